@@ -1,0 +1,8 @@
+* First integrator: rc1 around ota1
+
+.subckt integrator1 inp inn outp outn yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ b4 b3 b2 b1 b0 rst vcm vbn vbp vdd vss
+XRC inp inn sp sn outp outn yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ b4 b3 b2 b1 b0 rst vdd vss rc1
+XOTA sp sn outp outn vcm vbn vbp vdd vss ota1
+.ends integrator1

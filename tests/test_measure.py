@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def two_pole(frequency, gain, pole1, pole2, sign=1):
+    s = 2j * np.pi * frequency
+    return sign * gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+# loop margins
+
+def test_margins_of_two_pole_loop():
+    frequency = np.logspace(2, 10, 4000)
+    gain_db, ugf, pm = measure.margins(frequency, two_pole(frequency, 1000, 1e5, 100e6))
+
+    # |T| = 1 where (f/1e5) sqrt(1 + (f/1e8)^2) = 1000, and pm = 90 - atan(f/1e8)
+    f = 1e5 * 1000 / np.sqrt(1 + (78.615e6 / 1e8) ** 2)
+    assert gain_db == pytest.approx(60, abs=0.01)
+    assert ugf == pytest.approx(f, rel=0.01)
+    assert pm == pytest.approx(90 - np.degrees(np.arctan(f / 1e8)), abs=0.2)
+
+
+def test_margin_falls_with_a_closer_second_pole():
+    frequency = np.logspace(2, 10, 4000)
+    _, _, wide = measure.margins(frequency, two_pole(frequency, 1000, 1e5, 400e6))
+    _, ugf, close = measure.margins(frequency, two_pole(frequency, 1000, 1e5, 40e6))
+    assert wide > 70 > close
+
+    # (f/1e5)^2 (1 + (f/4e7)^2) = 1e6 gives f = 57.26 MHz
+    assert ugf == pytest.approx(57.26e6, rel=0.01)
+    assert close == pytest.approx(90 - np.degrees(np.arctan(57.26e6 / 40e6)), abs=0.3)
+
+
+def test_inverted_loop_gain_is_not_a_margin():
+    # positive feedback at DC: the phase starts at 180 deg and the margin is near zero or negative
+    frequency = np.logspace(2, 10, 4000)
+    _, _, pm = measure.margins(frequency, two_pole(frequency, 1000, 1e5, 100e6, sign=-1))
+    assert pm < 0
+    _, _, good = measure.margins(frequency, two_pole(frequency, 1000, 1e5, 100e6))
+    assert good > 50
+
+
+def test_margins_reject_bad_input():
+    frequency = np.logspace(2, 10, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(frequency, 0.5 * np.ones(100))
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(frequency, 10 * np.ones(100))
+    with pytest.raises(measure.MeasurementError):
+        measure.margins(frequency[::-1], two_pole(frequency, 1000, 1e5, 1e8))
+
+
+def test_read_columns_rejects_garbled_file(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "missing.dat", 4)
+    garbled = CASES / "garbled_wrdata.dat"
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(garbled, 4)
+
+
+def test_margins_command_reads_wrdata(tmp_path, capsys):
+    frequency = np.logspace(2, 10, 400)
+    loop_gain = two_pole(frequency, 1000, 1e5, 100e6)
+    path = tmp_path / "loop.dat"
+    np.savetxt(path, np.column_stack([frequency, loop_gain.real, frequency, loop_gain.imag]))
+    measure.main(["margins", str(path)])
+    out = capsys.readouterr().out
+    assert "gain_db = 60" in out
+    assert "pm_deg = 51.9" in out
+
+
+# spectrum
+
+def tone(bins, amplitudes, count=1024, phases=None):
+    n = np.arange(count)
+    phases = phases or [0.3] * len(bins)
+    return sum(a * np.sin(2 * np.pi * k * n / count + p) for k, a, p in zip(bins, amplitudes, phases))
+
+
+def test_sndr_counts_an_in_band_tone_as_distortion():
+    levels = tone([5, 9], [0.75, 0.75e-3])
+    value, signal_dbfs, _ = measure.sndr(levels, 5, 16)
+    assert value == pytest.approx(60, abs=0.05)
+    assert signal_dbfs == pytest.approx(20 * np.log10(0.75), abs=0.05)
+
+
+def test_sndr_ignores_out_of_band_tone():
+    levels = tone([5, 9, 40], [0.75, 0.75e-3, 0.1])
+    value, _, _ = measure.sndr(levels, 5, 16)
+    assert value == pytest.approx(60, abs=0.05)
+
+
+def test_sndr_counts_harmonics():
+    levels = tone([5, 10, 15], [0.75, 0.75e-3, 0.75e-3])
+    value, _, harmonics = measure.sndr(levels, 5, 16)
+    assert value == pytest.approx(60 - 10 * np.log10(2), abs=0.05)
+    assert harmonics[0] == pytest.approx(-60, abs=0.05)
+    assert harmonics[1] == pytest.approx(-60, abs=0.05)
+
+
+def test_sndr_of_white_noise_floor():
+    generator = np.random.default_rng(7)
+    noise = 1e-3 * generator.standard_normal(1024)
+    levels = tone([5], [0.75]) + noise
+    value, _, _ = measure.sndr(levels, 5, 16)
+
+    # Hann: a sine carries 1.5 bins of N^2 A^2/16, and each of 12 noise bins N sigma^2 * 3/8
+    expected = 10 * np.log10((1.5 * 1024**2 * 0.75**2 / 16) / (12 * 1024 * 1e-6 * 3 / 8))
+    assert value == pytest.approx(expected, abs=1.5)
+
+
+def test_sndr_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr(np.zeros(1024), 5, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr(tone([5], [0.5]), 20, 16)
+    with pytest.raises(measure.MeasurementError):
+        measure.sndr([0.1, np.nan] * 512, 5, 16)
+
+
+# thermometer code
+
+def test_counts_from_bits():
+    bits = np.array([[1.8, 1.8, 0, 0, 0, 0, 0],
+                     [1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8],
+                     [0, 0, 0, 0, 0, 0, 0]])
+    assert list(measure.counts_from_bits(bits, 0.9)) == [2, 7, 0]
+
+
+def test_counts_from_bits_rejects_bubble():
+    bits = np.array([[1.8, 0, 1.8, 0, 0, 0, 0]])
+    with pytest.raises(measure.MeasurementError):
+        measure.counts_from_bits(bits, 0.9)
