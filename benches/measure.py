@@ -1,5 +1,7 @@
 """Measurements on bench output: loop margins, spectra, decimated levels."""
 
+import argparse
+import os
 import sys
 
 import numpy as np
@@ -107,23 +109,92 @@ def print_figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def sample_record(path, bits, first, period, count, threshold):
+    """Thermometer counts sampled once a clock from a linearized wrdata file of the comparator bits."""
+    data = read_columns(path, 2 * bits)
+    time = data[:, 0]
+    times = first + period * np.arange(count)
+    if times[0] < time[0] or times[-1] > time[-1]:
+        raise MeasurementError(f"{path}: record from {times[0]:.4g} to {times[-1]:.4g} s is not all simulated")
+    columns = [np.interp(times, time, data[:, 2 * k + 1]) for k in range(bits)]
+    return counts_from_bits(np.column_stack(columns), threshold)
+
+
+def bench_file(name):
+    """A file of the current bench run: post scripts start in the project root with SIGNOFF_DIR set."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return name if os.path.isabs(name) else os.path.join(folder, name)
+
+
+def half_supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"]) / 2
+    except (KeyError, ValueError) as error:
+        raise MeasurementError("SIGNOFF_VDD is not set to a number") from error
+
+
+def decimate(levels, start, length):
+    """Mean of levels[start:start+length] under triangular (sinc2) weights."""
+    segment = np.asarray(levels[start:start + length], dtype=float)
+    if segment.size != length or length < 8:
+        raise MeasurementError(f"a window of {length} samples from {start} is not in the record")
+    weights = np.bartlett(length + 2)[1:-1]
+    return float(np.sum(weights * segment) / np.sum(weights))
+
+
 def main(argv):
-    """margins FILE...: each file holds frequency, real and imaginary loop gain (wrdata of three vectors)."""
-    if len(argv) < 2 or argv[0] != "margins":
-        raise SystemExit("usage: measure.py margins FILE [FILE ...] [--prefix NAME]")
-    prefix = ""
-    files = argv[1:]
-    if "--prefix" in files:
-        index = files.index("--prefix")
-        prefix = files[index + 1]
-        files = files[:index] + files[index + 2:]
-    for path in files:
-        data = read_columns(path, 4)
-        gain_db, ugf, pm = margins(data[:, 0], data[:, 1] + 1j * data[:, 3])
-        if prefix != "cm_":
-            print_figure(prefix + "gain_db", gain_db)
-            print_figure(prefix + "ugf_mhz", ugf / 1e6)
-        print_figure(prefix + "pm_deg", pm)
+    parser = argparse.ArgumentParser(prog="measure.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    loop_command = commands.add_parser("margins", help="gain, UGF and phase margin from loop-gain files")
+    loop_command.add_argument("files", nargs="+")
+    loop_command.add_argument("--prefix", default="")
+
+    spectrum = commands.add_parser("sndr", help="SNDR of a sampled thermometer record")
+    spectrum.add_argument("file")
+    spectrum.add_argument("--first", type=float, required=True, help="time of the first sample (s)")
+    spectrum.add_argument("--period", type=float, default=1 / 64e6)
+    spectrum.add_argument("--count", type=int, default=1024)
+    spectrum.add_argument("--tone-bin", type=int, required=True)
+    spectrum.add_argument("--band-bin", type=int, required=True)
+
+    levels_command = commands.add_parser("dc", help="decimated output against DC input levels")
+    levels_command.add_argument("file")
+    levels_command.add_argument("--first", type=float, required=True)
+    levels_command.add_argument("--period", type=float, default=1 / 64e6)
+    levels_command.add_argument("--count", type=int, required=True)
+    levels_command.add_argument("--window", action="append", nargs=3, metavar=("START", "LENGTH", "LEVEL"),
+                                required=True, help="samples from START, LENGTH long, against LEVEL (V)")
+    levels_command.add_argument("--full-scale", type=float, default=1.0)
+
+    args = parser.parse_args(argv)
+
+    if args.command == "margins":
+        for path in args.files:
+            data = read_columns(bench_file(path), 4)
+            gain_db, ugf, pm = margins(data[:, 0], data[:, 1] + 1j * data[:, 3])
+            if args.prefix != "cm_":
+                print_figure(args.prefix + "gain_db", gain_db)
+                print_figure(args.prefix + "ugf_mhz", ugf / 1e6)
+            print_figure(args.prefix + "pm_deg", pm)
+
+    elif args.command == "sndr":
+        path = bench_file(args.file)
+        counts = sample_record(path, 7, args.first, args.period, args.count, half_supply())
+        value, signal_dbfs, harmonics = sndr((2 * counts - 7) / 7, args.tone_bin, args.band_bin)
+        print_figure("sndr_db", value)
+        print_figure("signal_dbfs", signal_dbfs)
+        print_figure("hd2_dbc", harmonics[0])
+        print_figure("hd3_dbc", harmonics[1])
+        np.savetxt(path + ".counts", counts, fmt="%d")
+
+    elif args.command == "dc":
+        path = bench_file(args.file)
+        counts = sample_record(path, 7, args.first, args.period, args.count, half_supply())
+        levels = (2 * counts - 7) / 7 * args.full_scale
+        for start, length, level in args.window:
+            average = decimate(levels, int(start), int(length))
+            print_figure("dc_error_pct", 100 * abs(average - float(level)) / args.full_scale)
 
 
 if __name__ == "__main__":

@@ -139,3 +139,71 @@ def test_counts_from_bits_rejects_bubble():
     bits = np.array([[1.8, 0, 1.8, 0, 0, 0, 0]])
     with pytest.raises(measure.MeasurementError):
         measure.counts_from_bits(bits, 0.9)
+
+
+# sampled records
+
+def write_record(path, counts, period=1 / 64e6, points=16, vdd=1.8):
+    """A linearized wrdata file of seven thermometer bits, changing half a period after each sample."""
+    time = np.arange(len(counts) * points) * period / points
+    index = np.minimum(((time + period / 2) // period).astype(int), len(counts) - 1)
+    bits = (np.arange(7)[None, :] < np.asarray(counts)[index][:, None]) * vdd
+    columns = []
+    for k in range(7):
+        columns += [time, bits[:, k]]
+    np.savetxt(path, np.column_stack(columns))
+    return time
+
+
+def test_sample_record_reads_each_clock(tmp_path):
+    counts = np.array([0, 3, 7, 5, 4, 1, 2, 6] * 4)
+    write_record(tmp_path / "r.dat", counts)
+    sampled = measure.sample_record(tmp_path / "r.dat", 7, 1 / 64e6, 1 / 64e6, 30, 0.9)
+    assert list(sampled) == list(counts[1:31])
+
+
+def test_sample_record_rejects_record_beyond_the_run(tmp_path):
+    write_record(tmp_path / "r.dat", [4] * 20)
+    with pytest.raises(measure.MeasurementError):
+        measure.sample_record(tmp_path / "r.dat", 7, 1 / 64e6, 1 / 64e6, 40, 0.9)
+
+
+def test_dc_command_prints_error_of_each_level(tmp_path, monkeypatch, capsys):
+    # 100 samples at count 5 (+3/7) and 100 at count 2 (-3/7)
+    write_record(tmp_path / "s.dat", [5] * 101 + [2] * 101)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    measure.main(["dc", "s.dat", "--first", str(1 / 64e6), "--count", "200",
+                  "--window", "0", "90", "0.4", "--window", "100", "90", "-0.45"])
+    lines = capsys.readouterr().out.split("\n")
+    errors = [float(line.split("=")[1]) for line in lines if line.startswith("dc_error_pct")]
+    assert errors == pytest.approx([100 * (3 / 7 - 0.4), 100 * (0.45 - 3 / 7)], abs=1e-4)
+
+
+def test_sndr_command_needs_supply(tmp_path, monkeypatch):
+    write_record(tmp_path / "s.dat", [4] * 1100)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["sndr", "s.dat", "--first", "1e-6", "--tone-bin", "5", "--band-bin", "16"])
+
+
+def test_sndr_command_on_a_quantized_sine(tmp_path, monkeypatch, capsys):
+    n = np.arange(1100)
+    counts = np.clip(np.round(3.5 + 3.5 * 0.75 * np.sin(2 * np.pi * 5 * n / 1024)), 0, 7).astype(int)
+    write_record(tmp_path / "q.dat", counts)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    measure.main(["sndr", "q.dat", "--first", str(10 / 64e6), "--tone-bin", "5", "--band-bin", "16"])
+    out = capsys.readouterr().out
+    value = float(out.split("sndr_db = ")[1].split()[0])
+    direct, _, _ = measure.sndr((2 * counts[10:1034] - 7) / 7, 5, 16)
+    assert value == pytest.approx(direct, abs=1e-3)
+    # an 8-level quantizer with no noise shaping stays far below the modulator's figure
+    assert value < 50
+
+
+def test_decimate_weights():
+    assert measure.decimate([1.0] * 50 + [3.0] * 50, 0, 100) == pytest.approx(2.0, abs=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.decimate([1.0] * 20, 10, 20)

@@ -1,0 +1,43 @@
+* tumctsd whole circuit: decimated output at two DC input levels after calibration
+
+.include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/tumctsd.spice
+.include $ROOT/benches/fixture.inc
+
+* +0.5 V differential, then -0.3 V from clock 191 on
+vsigp inp_s 0 pwl(0 1.15 2.984u 1.15 2.994u 0.75)
+vsign inn_s 0 pwl(0 0.65 2.984u 0.65 2.994u 1.05)
+rsigp inp_s inp 50
+rsign inn_s inn 50
+
+.control
+set num_threads=1
+save v(clk) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
++ v(xtop.x1p) v(xtop.x1n) v(xtop.yp) v(xtop.yn)
+tran 0.9765625n 5.19u 0 100p
+
+meas tran cal_at when v(cal_done)=0.9 rise=1
+let cal_ok = cal_at < 1.25u
+if cal_ok = 0
+  echo "error: calibration not done before the record"
+  quit 1
+end
+
+* peak excursion of each OTA output from 0.9 V
+let x1dev = abs(v(xtop.x1p)-0.9)
+let x1ndev = abs(v(xtop.x1n)-0.9)
+let ydev = abs(v(xtop.yp)-0.9)
+let yndev = abs(v(xtop.yn)-0.9)
+meas tran ota1_swing_p max x1dev from=1.25u to=5.19u
+meas tran ota1_swing_n max x1ndev from=1.25u to=5.19u
+meas tran ota2_swing_p max ydev from=1.25u to=5.19u
+meas tran ota2_swing_n max yndev from=1.25u to=5.19u
+echo "ota1_swing_v = $&ota1_swing_p"
+echo "ota1_swing_v = $&ota1_swing_n"
+echo "ota2_swing_v = $&ota2_swing_p"
+echo "ota2_swing_v = $&ota2_swing_n"
+
+linearize v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
+wrdata steps_dout.dat v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
+.endc
+.end

@@ -1,0 +1,69 @@
+# tumctsd
+
+tumctsd is the baseband ADC of a low-IF receiver: a second-order, single-loop continuous-time
+sigma-delta modulator on SKY130. It converts a 1 MHz band at a 64 MHz clock (OSR 32) with a 3-bit
+flash quantizer, an active-RC loop filter in a feedback topology and NRZ resistive DACs, and aims at
+70 dB SNDR. The half-sample excess loop delay is compensated by a resistor R_z in series with the
+second integrating capacitor, so the direct path needs no summing amplifier. At reset, a
+successive-approximation search in SystemVerilog times a replica RC against the clock and sets the
+capacitor banks of both integrators.
+
+```
+          R_in1              C1+bank1          R2            R_z  C2+bank2
+ INP/N ---/\/\---+----------||-----------+---/\/\---+------/\/\---||------+---> quantizer input
+                 |   +-----[OTA1]--------+          |    +-----[OTA2]-----+
+                 |                                  |                     |
+        DAC1 ----+  R_u1 x7 (NRZ)          DAC2 ----+  R_u2 x7 (NRZ)      +--/\/\-- R_fb to int1 (resonator)
+          ^                                  ^
+          +------ retiming latches (CLK low) +---- SR latches <--- 7 comparators (CLK rise) <--- ladder
+ CLK ---> clock buffers                      cal_sar (SystemVerilog) <--- replica RC + comparator; code -> all banks
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
+that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
+the specification not built yet.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V | one supply for analog and logic |
+| INP, INN | in | CM 0.9 V, 1.0 V peak differential full scale | signal, into the 10 kOhm input resistors |
+| VREFP, VREFN | in | 1.4 V, 0.4 V | DAC and ladder references from the board, decoupled on chip |
+| CLK | in | 64 MHz | sampling clock |
+| RST_N | in | active low | holds the loop in reset; calibration runs after release. It must stay low for at least 5 us after the supply and references are valid, so that the bias has started before calibration. |
+| DOUT[6:0] | out | thermometer | quantizer code, changes after the falling CLK edge |
+| CAL_DONE | out | | high once the banks are set; the loop runs from then on |
+| CAL_CODE[4:0] | out | | bank code chosen by calibration |
+
+## Tools
+
+The checks need these tools on the path: `signoff` (the project's sign-off command, installed on the
+machine), ngspice 45, Icarus Verilog, GNU make, and Python 3.11 with numpy, scipy, matplotlib and
+pytest. The SKY130 PDK must be under `$PDK_ROOT`. `.ci/run` installs the Python packages.
+
+## Use
+
+```
+make top      # the whole circuit at typical: prints SNDR and power, writes doc/psd_top_tt.png
+make check    # what CI runs: unit tests, then signoff run signoff/tumctsd.toml
+```
+
+`make top` takes about TOP_MINUTES minutes on one core. `make check` runs every bench at every corner
+of the specification and takes CHECK_MINUTES minutes on eight cores.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block |
+| rtl/ | calibration logic |
+| benches/ | ngspice testbenches and the measurement script they share |
+| model/ | loop coefficients and the behavioural modulator (Python) |
+| signoff/ | sign-off configuration, locked limits, open items |
+| tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| doc/ | design review, design notes, verification record |
