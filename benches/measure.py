@@ -172,10 +172,10 @@ def main(argv):
     if args.command == "margins":
         for path in args.files:
             data = read_columns(bench_file(path), 4)
-            gain_db, ugf, pm = margins(data[:, 0], data[:, 1] + 1j * data[:, 3])
-            if args.prefix != "cm_":
-                print_figure(args.prefix + "gain_db", gain_db)
-                print_figure(args.prefix + "ugf_mhz", ugf / 1e6)
+            # The first point is the loop gain's peak, not the OTA's DC gain, which the deck prints.
+            _, ugf, pm = margins(data[:, 0], data[:, 1] + 1j * data[:, 3])
+            if not args.prefix:
+                print_figure("ugf_mhz", ugf / 1e6)
             print_figure(args.prefix + "pm_deg", pm)
 
     elif args.command == "sndr":

@@ -73,8 +73,11 @@ def test_margins_command_reads_wrdata(tmp_path, capsys):
     np.savetxt(path, np.column_stack([frequency, loop_gain.real, frequency, loop_gain.imag]))
     measure.main(["margins", str(path)])
     out = capsys.readouterr().out
-    assert "gain_db = 60" in out
+    assert "ugf_mhz = 78.6" in out
     assert "pm_deg = 51.9" in out
+    assert "gain_db" not in out
+    measure.main(["margins", "--prefix", "cm_", str(path)])
+    assert capsys.readouterr().out.startswith("cm_pm_deg = 51.9")
 
 
 # spectrum
