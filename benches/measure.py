@@ -95,14 +95,13 @@ def sndr(levels, tone_bin, band_bin):
 
 
 def counts_from_bits(bits, threshold):
-    """Thermometer count of each row of comparator bits; a bubble in the code is an error."""
+    """Count of high bits in each row, which is what the unit DACs sum, and the number of rows
+    whose code is not a clean thermometer (a bubble)."""
     high = np.asarray(bits) > threshold
     count = high.sum(axis=1)
     ordered = np.arange(high.shape[1])[None, :] < count[:, None]
-    bubbles = np.nonzero(np.any(high != ordered, axis=1))[0]
-    if bubbles.size:
-        raise MeasurementError(f"thermometer bubble in {bubbles.size} samples, first at {bubbles[0]}")
-    return count
+    bubbles = int(np.count_nonzero(np.any(high != ordered, axis=1)))
+    return count, bubbles
 
 
 def print_figure(name, value):
@@ -180,8 +179,9 @@ def main(argv):
 
     elif args.command == "sndr":
         path = bench_file(args.file)
-        counts = sample_record(path, 7, args.first, args.period, args.count, half_supply())
+        counts, bubbles = sample_record(path, 7, args.first, args.period, args.count, half_supply())
         value, signal_dbfs, harmonics = sndr((2 * counts - 7) / 7, args.tone_bin, args.band_bin)
+        print_figure("bubbles", bubbles)
         print_figure("sndr_db", value)
         print_figure("signal_dbfs", signal_dbfs)
         print_figure("hd2_dbc", harmonics[0])
@@ -190,8 +190,9 @@ def main(argv):
 
     elif args.command == "dc":
         path = bench_file(args.file)
-        counts = sample_record(path, 7, args.first, args.period, args.count, half_supply())
+        counts, bubbles = sample_record(path, 7, args.first, args.period, args.count, half_supply())
         levels = (2 * counts - 7) / 7 * args.full_scale
+        print_figure("bubbles", bubbles)
         for start, length, level in args.window:
             average = decimate(levels, int(start), int(length))
             print_figure("dc_error_pct", 100 * abs(average - float(level)) / args.full_scale)

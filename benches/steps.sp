@@ -14,11 +14,11 @@ rsign inn_s inn 50
 set num_threads=1
 save v(clk) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xtop.x1p) v(xtop.x1n) v(xtop.yp) v(xtop.yn)
-tran 0.9765625n 5.19u 0 100p
+tran 0.9765625n 5.19u
 
 meas tran cal_at when v(cal_done)=0.9 rise=1
-let cal_ok = cal_at < 1.25u
-if cal_ok = 0
+
+if cal_at > 1.25e-6
   echo "error: calibration not done before the record"
   quit 1
 end

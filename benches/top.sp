@@ -16,12 +16,12 @@ set num_threads=1
 save v(clk) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(xtop.x1p) v(xtop.x1n) v(xtop.yp) v(xtop.yn) i(vdd) i(vrefp) i(vrefn)
 * 80 clocks of reset and calibration, then the record
-tran 0.9765625n 17.28u 0 100p
+tran 0.9765625n 17.28u
 
 * calibration must be done before the record starts at 80 clocks
 meas tran cal_at when v(cal_done)=0.9 rise=1
-let cal_ok = cal_at < 1.25u
-if cal_ok = 0
+
+if cal_at > 1.25e-6
   echo "error: calibration not done before the record"
   quit 1
 end

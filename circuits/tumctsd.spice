@@ -1,8 +1,8 @@
 * tumctsd: second-order CT sigma-delta modulator, whole circuit
 
-.subckt tumctsd inp inn vrefp vrefn clk
+.subckt tumctsd inp inn vrefp vrefn clk rst_n
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6
-+ b4 b3 b2 b1 b0 rst
++ cal_clk rep_reset rep_charge rep_strobe code4 code3 code2 code1 code0 int_reset comp
 + vdd vss
 
 * bias and references
@@ -35,5 +35,10 @@ XDAC1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vrefp vrefn vdd vss dac_drv
 XDAC2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7 vrefp vrefn vdd vss dac_drv
+
+* calibration: replica RC, its comparator, control retiming and the bank code drivers
+* cal_sar itself sits outside, as synthesised logic will, on the ports above
+XREPLICA clk cal_clk rst_n rep_reset rep_charge rep_strobe code4 code3 code2 code1 code0 int_reset comp
++ b4 b3 b2 b1 b0 rst vrefp vrefn vbn vdd vss replica
 
 .ends tumctsd

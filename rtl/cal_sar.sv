@@ -6,7 +6,9 @@
 // when RC(code) is short enough, so a high comp keeps the trial bit and a low comp clears it.
 // The code holds after cal_done until the next reset.
 
-`timescale 1ns / 1ps
+// Keep the 10 ps precision. Under d_cosim, ngspice can step back a few ps after a rejected
+// time step, and the Icarus shim reports an error whenever it is more than one tick ahead.
+`timescale 1ns / 10ps
 
 module cal_sar (
     input  logic       clk,

@@ -135,13 +135,16 @@ def test_counts_from_bits():
     bits = np.array([[1.8, 1.8, 0, 0, 0, 0, 0],
                      [1.8, 1.8, 1.8, 1.8, 1.8, 1.8, 1.8],
                      [0, 0, 0, 0, 0, 0, 0]])
-    assert list(measure.counts_from_bits(bits, 0.9)) == [2, 7, 0]
+    counts, bubbles = measure.counts_from_bits(bits, 0.9)
+    assert list(counts) == [2, 7, 0]
+    assert bubbles == 0
 
 
-def test_counts_from_bits_rejects_bubble():
-    bits = np.array([[1.8, 0, 1.8, 0, 0, 0, 0]])
-    with pytest.raises(measure.MeasurementError):
-        measure.counts_from_bits(bits, 0.9)
+def test_counts_from_bits_counts_bubbles():
+    bits = np.array([[1.8, 0, 1.8, 0, 0, 0, 0], [1.8, 1.8, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 0, 1.8]])
+    counts, bubbles = measure.counts_from_bits(bits, 0.9)
+    assert list(counts) == [2, 2, 1]
+    assert bubbles == 2
 
 
 # sampled records
@@ -161,7 +164,8 @@ def write_record(path, counts, period=1 / 64e6, points=16, vdd=1.8):
 def test_sample_record_reads_each_clock(tmp_path):
     counts = np.array([0, 3, 7, 5, 4, 1, 2, 6] * 4)
     write_record(tmp_path / "r.dat", counts)
-    sampled = measure.sample_record(tmp_path / "r.dat", 7, 1 / 64e6, 1 / 64e6, 30, 0.9)
+    sampled, bubbles = measure.sample_record(tmp_path / "r.dat", 7, 1 / 64e6, 1 / 64e6, 30, 0.9)
+    assert bubbles == 0
     assert list(sampled) == list(counts[1:31])
 
 

@@ -1,0 +1,114 @@
+* RC calibration: cal_sar in Icarus against the replica, then int1 RC from a step
+
+.param period=15.625n
+.option klu
+.param release=68.4n
+.param tstep=620n
+
+* supplies and references
+vdd vdd 0 {vdd}
+vrefp vrefp_src 0 1.4
+rrefp vrefp_src vrefp 10
+crefp vrefp 0 20p
+vrefn vrefn_src 0 0.4
+rrefn vrefn_src vrefn 10
+crefn vrefn 0 20p
+xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
+xbias vbn vbp vdd 0 bias
+
+* clock and reset
+vclk clk_src 0 pulse(0 {vdd} 2n 100p 100p {period/2-100p} {period})
+rclk clk_src clk 50
+vrst rst_src 0 pulse(0 {vdd} {release} 200p 200p 10u 20u)
+rrst rst_src rst_n 50
+crst rst_n 0 5f
+
+* calibration logic
+* One threshold for the input bridge, because a band between two thresholds gives X, and Icarus
+* counts 1 to X to 0 as two falling edges. The 1 ns output delay is longer than any time step, so
+* d_cosim never cuts back a step it has taken. The replica retimes every control, so neither
+* setting enters the charge window.
+aadc [cal_clk rst_n comp] [clk_d rst_n_d comp_d] bridge_in
+asar [clk_d rst_n_d comp_d] [code4_d code3_d code2_d code1_d code0_d done_d reset_d charge_d strobe_d hold_d] sar
+adac [code4_d code3_d code2_d code1_d code0_d done_d reset_d charge_d strobe_d hold_d] [code4 code3 code2 code1 code0 done_a rep_reset rep_charge rep_strobe int_reset] bridge_out
+.model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=1n
+.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+xdone done_a 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
+cdone cal_done 0 10f
+
+* replica, retiming and code drivers
+xrep clk cal_clk rst_n rep_reset rep_charge rep_strobe code4 code3 code2 code1 code0 int_reset comp b4 b3 b2 b1 b0 rst vrefp vrefn vbn vdd 0 replica
+
+* int1 with its DAC ends, resonator inputs and R2 loads held at VCM
+vinp inp_src 0 pwl(0 0.9 {tstep} 0.9 {tstep+100p} 0.95)
+rinp inp_src inp 50
+vinn inn_src 0 pwl(0 0.9 {tstep} 0.9 {tstep+100p} 0.85)
+rinn inn_src inn 50
+xint inp inn outp outn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
++ b4 b3 b2 b1 b0 rst vcm vbn vbp vdd 0 integrator1
+XR2P1 outp r2p 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
+XR2P2 r2p vcm 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
+XR2N1 outn r2n 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
+XR2N2 r2n vcm 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
+.include $ROOT/circuits/integrator1.spice
+
+* bank2 on the code lines
+xload2 vcm 0 b4 b3 b2 b1 b0 vdd 0 bank w=2.96 sw=0.5
+xload3 vcm 0 b4 b3 b2 b1 b0 vdd 0 bank w=2.96 sw=0.5
+
+.control
+set num_threads=1
+save vdd clk rst_n cal_done b4 b3 b2 b1 b0 inp inn outp outn xint.sp xint.sn xrep.charge xrep.charge_n xrep.strobe xrep.a xrep.b comp
+tran 50p 670n
+
+let half = 0.5*v(vdd)[0]
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(cal_done)=$&half rise=1
+meas tran t_charge when v(xrep.charge)=$&half rise=5
+meas tran t_charge_n when v(xrep.charge_n)=$&half fall=5
+meas tran t_strobe when v(xrep.strobe)=$&half rise=5
+meas tran bit4 find v(b4) at=610n
+meas tran bit3 find v(b3) at=610n
+meas tran bit2 find v(b2) at=610n
+meas tran bit1 find v(b1) at=610n
+meas tran bit0 find v(b0) at=610n
+
+* int1 RC from the step
+* The seven DAC units and R_fb per side also reach the summing node, with 1.0056 times the
+* conductance of R_in1, so their current is added as a voltage across R_in1. Without it the
+* OTA offset alone would move the result by several percent.
+let vout = v(outp) - v(outn)
+let vsum = v(xint.sp) - v(xint.sn)
+meas tran out_start find vout at=625n
+meas tran out_end find vout at=665n
+let drive = v(inp) - v(inn) - 2.0056*vsum
+meas tran drive_area integ drive from=625n to=665n
+
+* replica margin on the last trial
+let ab = v(xrep.a) - v(xrep.b)
+meas tran rep_ab find ab at=$&t_strobe
+
+let window = 4*15.625e-9
+let cal_clocks = (t_done - t_release)/15.625e-9
+let skew_ns = (t_strobe - 0.5*(t_charge + t_charge_n) - window)*1e9
+let skew_charge_ns = (t_strobe - t_charge - window)*1e9
+let skew_charge_n_ns = (t_strobe - t_charge_n - window)*1e9
+let code_value = 16*floor(bit4/v(vdd)[0]+0.5) + 8*floor(bit3/v(vdd)[0]+0.5) + 4*floor(bit2/v(vdd)[0]+0.5) + 2*floor(bit1/v(vdd)[0]+0.5) + floor(bit0/v(vdd)[0]+0.5)
+let rc_ns = drive_area/abs(out_end - out_start)*1e9
+let rep_ab_mv = rep_ab*1e3
+let rc_error_pct = abs(rc_ns/32 - 1)*100
+if t_done > 610e-9
+  echo "calibration not done before the step"
+  quit 1
+end
+echo "cal_clocks = $&cal_clocks"
+echo "code = $&code_value"
+echo "rc_ns = $&rc_ns"
+echo "rc_error_pct = $&rc_error_pct"
+echo "skew_ns = $&skew_ns"
+echo "skew_charge_ns = $&skew_charge_ns"
+echo "skew_charge_n_ns = $&skew_charge_n_ns"
+echo "rep_ab_mv = $&rep_ab_mv"
+.endc
+.end

@@ -1,0 +1,56 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Loop and integrators
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The speed probe of the whole loop showed no input at all | the probe's sine was written `2M`, which SPICE reads as 2 mHz | frequencies are written with `Meg` or `k`, as in the top bench's `312.5k` |
+| The fit of the loop coefficients found a single R_z, where the plan expected two roots of a quadratic and took the larger | with the half-sample delay and the DAC1 line lag the two roots merge, and the residual is flat between R_z/R2 = 0.85 and 1.0 | we keep the least-squares solution (R_z = 13.1 kOhm, R2 = 14.1 kOhm); its pulse response matches the target within 0.1% of peak |
+
+## OTAs and bias
+
+| Failure | Cause | Fix |
+|---|---|---|
+| OTA1 first-stage CMFB loop at -16 deg of phase margin | the distributed RC of the 500 kOhm sense resistors and the control diode's pole sat below the 63 MHz crossing | MIM bypass capacitors across the sense resistors, and about 1 pF from each first-stage output to ground in place of 0.25 pF across them |
+| Second-stage and feed-forward tails in triode at ss (tail node at 0.10 V) | the nfet_01v8 threshold is about 0.77 V at -40 C with the gates at 0.9 V | low-threshold pairs at L = 0.35 um |
+| loop2 phase margin 37 deg at tt | the feed-forward zero sat too high for OTA2's R_z load | half the first-stage current in OTA2 and larger first-stage capacitors |
+| OTA2 output CMFB margin 33 to 36 deg | most of the output load current was in the CMFB-controlled mirror (ratio 8.5) | 170 uA fixed and 60 uA controlled |
+| OTA2 UGF 118 MHz at ss and 85 C | the feed-forward gm falls at high temperature | feed-forward current raised to 360 uA, second stage cut to 100 uA, input pair narrowed from 20 to 10 um. A wider feed-forward pair made it worse (113 MHz) through its own capacitance |
+| The margin script reported the loop gain's first point as the OTA's DC gain | an integrator's loop gain peaks above DC, so that point is not the amplifier's gain | the loop decks print gain_db themselves from the OTA's own transfer at 10 Hz, and the script prints only UGF and phase margin |
+| A swing check latched with both outputs at 0.13 V | bench loads tied to the VCM divider (about 9 kOhm) pulled VCM to 0.46 V | nothing draws DC current from vcm |
+| A bias stuck at zero could read as settled | the 2% test was relative to a final value of a few pA | the startup bench first checks that every final mirror current is above 2 uA |
+| The bias start-up pull-up (pfet W = 0.42 um, L = 20 um) stops ngspice's BSIM4 parameter check at ss (Pclm < 0) | the model is not valid at that length when cold | two L = 8 um devices in series |
+
+## Quantizer and DAC drivers
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Comparators repeated their last decision at 5 mV | the NAND SR latch loaded the two StrongARM outputs differently with the held state | each StrongARM output drives the bottom device of its NAND stack |
+| "Timestep too small" at a clock edge in the comp bench | ngspice breakpoint handling with a 5 ps step | 10 ps step, and the input step moved 0.5 ns after the falling edge |
+| Preamp offset 5.1 mV at W L = 5 um^2 | threshold mismatch of the four low-threshold input devices | W L = 6 um^2, at the cost of input capacitance (29 fF an input) |
+| Regular nfet input pairs had no headroom at tap 1 (0.675 V) at ss | the threshold is too high when cold | low-threshold devices at L = 0.5 um |
+| Tap kickback of 12 to 13 mV peak to peak | StrongARM clock edges couple through the tap-side devices | about 0.5 pF of MIM on each tap |
+
+## Calibration
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The search lost its sequence: CAL_DONE at 27 or 31 clocks, a charge window dropped, a wrong code | with `in_low=0.85 in_high=0.95` the adc_bridge gives X between the thresholds, and Icarus counts 1 to X to 0 as two falling edges | one threshold (0.9 V) on the input bridge |
+| "time reversal in Icarus Shim VPI" voided runs | with a 10 ps d_cosim delay, ngspice cut back steps the co-simulation had already taken | a 1 ns timescale with 10 ps precision and `delay=1n`; the replica's retiming flops keep both out of the charge window |
+| The replica StrongARM decided against a +12 mV input | a 100 ps maximum step does not resolve the regeneration | the cal bench runs with a 50 ps step, which matched a 10 ps run |
+| Replica comparator offset sigma about 3.4 mV | preamp gain of 4.7 and a small latch pair | about 26 kOhm preamp loads and a larger latch pair, giving 1.79 mV over 20 samples at tt |
+| A replica of small MIM units and one long resistor would not track rc1 over the corners | the MIM edge term and the resistor head vary with the corner | the replica uses six of rc1's own resistor segments and two C1-shaped plates |
+| int1 landed one code low at tt (code 11, -2.4%) once the cal bench measured the real integrator | the first stand-in counted the bank and reset-switch junctions as part of C1, but in int1 they sit on the virtual ground | the replica's fixed plate re-centred (side 22.355 um) against int1 with ota1 |
+| The first RC figures on the real integrator were off by about 4% | the summing node is not a perfect virtual ground, and the seven DAC units and R_fb on it conduct 1.0056 times as much as R_in1, so the OTA offset entered the figure | the bench integrates the input voltage less 2.0056 times the summing-node voltage |
+| The half-LSB unit of the plan made the search land 0.5 to 1.5 LSB low | a kept bit means the replica is still short, so the search stops on the largest code at or below target | the replica's fixed part is half an LSB smaller than the scaled C1, so the search rounds |
+
+## Whole circuit
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The whole-circuit transient ran at 7.5 s of CPU a clock, which put the top bench over two hours | a 100 ps maximum step forced 190 time points a clock, most of them where nothing switches | no maximum step; ngspice's own error control gives about 76 points a clock and 3.9 s a clock |
+| A steps run at the old step setting was cut at 50 minutes with no figure | the same maximum step | rerun without it |
+| With calibration in, the whole circuit ran at 5.6 s a clock (146 time points) even after CAL_DONE | the idle search logic and the replica's retiming flops still took every clock edge, and each edge through the co-simulation adds breakpoints | a kit clock gate (dlclkp) stops the calibration clock once the search is done; the search and the flops take the gated clock, and a new reset opens the gate again |
+| The steps bench stopped after its transient with "vector cal_ok is not available" | `let x = a < b` gives no vector in ngspice's control language | the bench tests `if cal_at > 1.25e-6` directly |
