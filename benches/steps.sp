@@ -4,6 +4,10 @@
 .include $ROOT/circuits/tumctsd.spice
 .include $ROOT/benches/fixture.inc
 
+* Absolute tolerances ten times looser than ngspice's defaults cut the run time by about
+* a quarter, which keeps this bench inside CI's time.
+.options abstol=1e-10 vntol=1e-5 chgtol=1e-13
+
 * +0.5 V differential, then -0.3 V from clock 191 on
 vsigp inp_s 0 pwl(0 1.15 2.984u 1.15 2.994u 0.75)
 vsign inn_s 0 pwl(0 0.65 2.984u 0.65 2.994u 1.05)

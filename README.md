@@ -21,7 +21,29 @@ capacitor banks of both integrators.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/tumctsd.toml` in a fresh clone, 2026-12-20, unless the row names
+another run. "Schematic" means every analog block as a transistor schematic with estimated wire
+loads. Nothing is drawn or extracted yet. The worst value over the corners and samples is given.
+
+| Figure | Limit | Result | Corners | From |
+|---|---|---|---|---|
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | TOP_SNDR | tt | schematic |
+| Power, supply and references, while converting | at most 7 mW | TOP_POWER | tt | schematic |
+| Decimated output against DC input | at most 1% of full scale | STEPS_ERROR | tt, ss, ff | schematic |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 38.8 uV (35.7 at ss) | tt, ss, ff | schematic |
+| RC error after calibration | at most 5% | 3.52% (ff), 1.62% (ss), 0.83% (tt) | tt, ss, ff, 5 seeds each | schematic |
+| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | schematic |
+| OTA1 DC gain in its integrator | at least 50 dB | 57.8 dB | tt, ss, ff | schematic |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 269 MHz | tt, ss, ff, bank codes 0 and 31 | schematic |
+| OTA1 loop phase margin | at least 55 deg | 84.4 deg | as above | schematic |
+| OTA1 CMFB phase margins | at least 45 deg | 69.3 deg | as above | schematic |
+| OTA2 loop phase margin | at least 45 deg | 58.4 deg | as above | schematic |
+| OTA2 CMFB phase margins | at least 45 deg | 80.4 deg | as above | schematic |
+| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.635 ns | ss | schematic |
+| Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
+| Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
+| Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
+| Calibration logic: RTL bench, reset test, OpenROAD flow | | not built yet | | |
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
