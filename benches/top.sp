@@ -18,7 +18,7 @@ rsign inn_s inn 50
 .control
 set num_threads=1
 save v(clk) v(cal_done) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
-+ v(xtop.x1p) v(xtop.x1n) v(xtop.yp) v(xtop.yn) i(vdd) i(vrefp) i(vrefn)
++ v(xtop.x1p) v(xtop.x1n) v(xtop.yp) v(xtop.yn) v(vdd_s) i(vdd) i(vrefp) i(vrefn)
 * 80 clocks of reset and calibration, then the record
 tran 0.9765625n 17.28u
 
@@ -34,7 +34,8 @@ end
 meas tran ivdd avg i(vdd) from=1.25u to=17.25u
 meas tran irefp avg i(vrefp) from=1.25u to=17.25u
 meas tran irefn avg i(vrefn) from=1.25u to=17.25u
-let power_mw = -(ivdd*{vdd} + irefp*1.4 + irefn*0.4)*1e3
+meas tran vsupply avg v(vdd_s) from=1.25u to=17.25u
+let power_mw = -(ivdd*vsupply + irefp*1.4 + irefn*0.4)*1e3
 echo "power_mw = $&power_mw"
 
 * peak excursion of each OTA output from 0.9 V
