@@ -28,8 +28,8 @@ loads. Nothing is drawn or extracted yet. The worst value over the corners and s
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
 | SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | TOP_SNDR | tt | schematic |
-| Power, supply and references, while converting | at most 7 mW | TOP_POWER | tt | schematic |
-| Decimated output against DC input | at most 1% of full scale | STEPS_ERROR | tt, ss, ff | schematic |
+| Power, supply and references, while converting | at most 7 mW | 2.80 mW (see below) | tt | schematic |
+| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.40% (0.42% at ss in a `signoff sim` run with the bench's present tolerances) | tt, ss, ff | schematic |
 | In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 38.8 uV (35.7 at ss) | tt, ss, ff | schematic |
 | RC error after calibration | at most 5% | 3.52% (ff), 1.62% (ss), 0.83% (tt) | tt, ss, ff, 5 seeds each | schematic |
 | Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | schematic |
@@ -44,6 +44,12 @@ loads. Nothing is drawn or extracted yet. The worst value over the corners and s
 | Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
 | Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
 | Calibration logic: RTL bench, reset test, OpenROAD flow | | not built yet | | |
+
+The whole-circuit SNDR and power come from `signoff sim` runs of the top deck at tt on 2026-12-20,
+not from the fresh-clone run, whose top bench had not finished. A run of the same deck with a
+512-sample record at 375 kHz (bin 3, band of 8 bins) gave 74.6 dB SNDR, with the second and third
+harmonics at -76.5 and -73.1 dBc, and drew 1.502 mA from the 1.8 V supply, 97.5 uA from VREFP and
+returned 96.6 uA to VREFN, which is 2.80 mW.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -75,8 +81,8 @@ make top      # the whole circuit at typical: prints SNDR and power, writes doc/
 make check    # what CI runs: unit tests, then signoff run signoff/tumctsd.toml
 ```
 
-`make top` takes about TOP_MINUTES minutes on one core. `make check` runs every bench at every corner
-of the specification and takes CHECK_MINUTES minutes on eight cores.
+`make top` takes about 80 minutes on one core. `make check` runs every bench at every corner of the
+specification and takes about 90 minutes on eight cores, most of it the top bench.
 
 ## Layout of the repository
 

@@ -52,5 +52,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 |---|---|---|
 | The whole-circuit transient ran at 7.5 s of CPU a clock, which put the top bench over two hours | a 100 ps maximum step forced 190 time points a clock, most of them where nothing switches | no maximum step; ngspice's own error control gives about 76 points a clock and 3.9 s a clock |
 | A steps run at the old step setting was cut at 50 minutes with no figure | the same maximum step | rerun without it |
-| With calibration in, the whole circuit ran at 5.6 s a clock (146 time points) even after CAL_DONE | the idle search logic and the replica's retiming flops still took every clock edge, and each edge through the co-simulation adds breakpoints | a kit clock gate (dlclkp) stops the calibration clock once the search is done; the search and the flops take the gated clock, and a new reset opens the gate again |
+| With calibration in, the whole circuit ran at 5.6 s a clock (146 time points) even after CAL_DONE | the idle search logic and the replica's retiming flops still took every clock edge, and each edge through the co-simulation adds breakpoints | a kit clock gate (dlclkp) stops the calibration clock once the search is done, and RST_N low holds it open. This saved only about 12%, and the rest came from the tolerances below |
 | The steps bench stopped after its transient with "vector cal_ok is not available" | `let x = a < b` gives no vector in ngspice's control language | the bench tests `if cal_at > 1.25e-6` directly |
+| The top bench's power line failed after a full transient ("RHS invalid") and voided the run | `{vdd}` is a netlist parameter, which the `.control` block does not see | the bench averages the supply node's voltage with `meas` and uses that |
+| The fresh-clone top run at default tolerances needed about 124 minutes, over its 110-minute cut | about 6.7 s a clock over 1,106 clocks | abstol, vntol and chgtol ten times looser in the whole-circuit decks, 4.2 s a clock; the steps figures at tt did not move |

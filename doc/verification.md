@@ -50,15 +50,25 @@ Figures from `signoff run signoff/tumctsd.toml` in a fresh clone with an empty H
 | steps, dc_error_pct at +0.5 V and -0.3 V | 0.387, 0.129 | 0.398, 0.095 | 0.398, 0.140 |
 | steps, peak OTA2 output excursion (V) | 0.50 | 0.43 | 0.38 |
 
+During the step to +0.5 V at tt, OTA2's output moved 0.50 V from 0.9 V, beyond the 0.45 V that its
+output stage was sized for. The decimated output still met its limit there.
+
 The steps figures above were taken with ngspice's default tolerances. The bench now runs with
-looser absolute tolerances (see CPU time below), and its figures with them are STEPS_D.
+looser absolute tolerances (see CPU time below), and `signoff sim` of the steps deck with them (2026-12-20, started 20:09) gave 0.387 and 0.129% at tt,
+0.420 and 0.095% at ss, and 0.398 and 0.129% at ff, with peak OTA2 excursions of 0.39, 0.39 and
+0.38 V. The tt DC errors are the same as at the default tolerances, and the runs took about 23
+minutes instead of 37.
 
 The cal figures measure the RC on int1 itself after the search. The replica tracks int1 less well at
 ff, where every switched-on replica unit adds its switch junction to a moving node and the search
 lands 1.7 LSB low. A smaller replica unit (side 4.899 um with the fixed plate at 22.861 um) brought ff
 to 2.0% in a two-seed trial, which is not in the design yet.
 
-The top bench is TOP_STATUS.
+The fresh-clone run's top bench used ngspice's default tolerances and ran at about 6.7 s a clock,
+so it could not have finished inside its 110-minute cut. It was stopped, and the run ended SIGNOFF FAIL on the
+two rows of that bench alone. Its control script also had a fault in the power line (a `{vdd}`
+parameter inside `.control`), which is fixed: a `signoff sim` of the top deck cut to 1.5 us ran the
+whole script and printed power_mw = 2.79 over 13 clocks. TOP_RESULT
 
 ## CPU time
 
@@ -73,10 +83,12 @@ above, on the eight-core machine, with up to eight runs at once.
 | loop2 | 3 | 0.8 to 1.0 |
 | comp | 1 | 1.3 |
 | cal | 15 | 3.9 to 4.1 |
-| steps | 3 | about 35 at ngspice's default tolerances |
-| top | 1 | TOP_MINUTES |
+| steps | 3 | about 37 at ngspice's default tolerances, 23 with the looser ones |
+| top | 1 | about 77 with the looser tolerances (4.2 s a clock), over 120 at the default ones |
 
 The whole-circuit benches cost about 6 s of CPU a clock at the default tolerances (146 time points a
 clock during calibration and about 130 after it). Loosening abstol, vntol and chgtol tenfold cut a
 57-clock run from 286 s to 210 s. A 100 ps maximum step had doubled the cost before. A looser reltol (3e-3) saved only 10%, and a
-larger trtol or Gear integration ran slower. The whole CI run is CHECK_TIME.
+larger trtol or Gear integration ran slower. The fresh-clone run took 93.5 minutes of wall time, of which the top bench was 87 (it started
+after 8 minutes, behind the cal samples, and was stopped). With the looser tolerances the whole run
+is expected at about 90 minutes on eight cores, inside CI's 120, but it has not been timed whole.
