@@ -27,7 +27,7 @@ loads. Nothing is drawn or extracted yet. The worst value over the corners and s
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | TOP_SNDR | tt | schematic |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 71.3 dB (see below) | tt | schematic |
 | Power, supply and references, while converting | at most 7 mW | 2.80 mW (see below) | tt | schematic |
 | Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.40% (0.42% at ss in a `signoff sim` run with the bench's present tolerances) | tt, ss, ff | schematic |
 | In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 38.8 uV (35.7 at ss) | tt, ss, ff | schematic |
@@ -45,11 +45,16 @@ loads. Nothing is drawn or extracted yet. The worst value over the corners and s
 | Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
 | Calibration logic: RTL bench, reset test, OpenROAD flow | | not built yet | | |
 
-The whole-circuit SNDR and power come from `signoff sim` runs of the top deck at tt on 2026-12-20,
-not from the fresh-clone run, whose top bench had not finished. A run of the same deck with a
-512-sample record at 375 kHz (bin 3, band of 8 bins) gave 74.6 dB SNDR, with the second and third
-harmonics at -76.5 and -73.1 dBc, and drew 1.502 mA from the 1.8 V supply, 97.5 uA from VREFP and
-returned 96.6 uA to VREFN, which is 2.80 mW.
+The whole-circuit SNDR and power come from `signoff sim signoff/tumctsd.toml top --corner tt`,
+started 2026-12-20 20:09, not from the fresh-clone run, whose top bench had not finished. That run's
+transient and record completed, but its power line failed (fixed since), so signoff took no figure
+from it. The bench's own script, `benches/measure.py sndr`, was run by hand on its record and gave
+71.3 dB SNDR at -2.55 dBFS, with the second and third harmonics at -76.3 and -78.8 dBc and no
+thermometer bubble. Over the record the circuit drew 1.502 mA from the 1.8 V supply and 97.4 uA from
+VREFP, and returned 96.5 uA to VREFN, which is 2.80 mW. The spectrum of that record is below
+(`scripts/plot_psd.py`, which `make top` runs).
+
+![Output spectrum at tt](doc/psd_top_tt.png)
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -81,8 +86,8 @@ make top      # the whole circuit at typical: prints SNDR and power, writes doc/
 make check    # what CI runs: unit tests, then signoff run signoff/tumctsd.toml
 ```
 
-`make top` takes about 80 minutes on one core. `make check` runs every bench at every corner of the
-specification and takes about 90 minutes on eight cores, most of it the top bench.
+`make top` takes about 60 minutes on one core. `make check` runs every bench at every corner of the
+specification and takes about 70 minutes on eight cores, most of it the top bench.
 
 ## Layout of the repository
 

@@ -68,7 +68,14 @@ The fresh-clone run's top bench used ngspice's default tolerances and ran at abo
 so it could not have finished inside its 110-minute cut. It was stopped, and the run ended SIGNOFF FAIL on the
 two rows of that bench alone. Its control script also had a fault in the power line (a `{vdd}`
 parameter inside `.control`), which is fixed: a `signoff sim` of the top deck cut to 1.5 us ran the
-whole script and printed power_mw = 2.79 over 13 clocks. TOP_RESULT
+whole script and printed power_mw = 2.79 over 13 clocks.
+
+`signoff sim signoff/tumctsd.toml top --corner tt` with the looser tolerances (started 2026-12-20
+20:09, 57 minutes) completed its transient and record before the old power line failed. Its record
+gives 71.3 dB SNDR (by `benches/measure.py sndr` run by hand), 2.80 mW from its measured currents,
+and peak excursions of 0.30 V at the OTA1 outputs and 0.47 V at the OTA2 outputs. The ideal loop in
+`model/modulator.py` gives 80 to 85 dB for the same record, so the transistors lose 9 to 14 dB, and
+the margin to the 70 dB limit is 1.3 dB.
 
 ## CPU time
 
@@ -84,11 +91,12 @@ above, on the eight-core machine, with up to eight runs at once.
 | comp | 1 | 1.3 |
 | cal | 15 | 3.9 to 4.1 |
 | steps | 3 | about 37 at ngspice's default tolerances, 23 with the looser ones |
-| top | 1 | about 77 with the looser tolerances (4.2 s a clock), over 120 at the default ones |
+| top | 1 | 57 with the looser tolerances (3.1 s a clock), about 124 at the default ones |
 
 The whole-circuit benches cost about 6 s of CPU a clock at the default tolerances (146 time points a
 clock during calibration and about 130 after it). Loosening abstol, vntol and chgtol tenfold cut a
 57-clock run from 286 s to 210 s. A 100 ps maximum step had doubled the cost before. A looser reltol (3e-3) saved only 10%, and a
 larger trtol or Gear integration ran slower. The fresh-clone run took 93.5 minutes of wall time, of which the top bench was 87 (it started
 after 8 minutes, behind the cal samples, and was stopped). With the looser tolerances the whole run
-is expected at about 90 minutes on eight cores, inside CI's 120, but it has not been timed whole.
+is expected at about 70 minutes on eight cores (8 minutes before the top bench starts, then its 57),
+but it has not been timed whole.
