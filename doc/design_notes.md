@@ -1,6 +1,8 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. The figures come
+from `signoff sim` runs of the named bench, or of scratch decks built the same way, at the corner
+named (tt where none is), on 2026-12-20.
 
 ## Loop and integrators
 
@@ -56,3 +58,5 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 | The steps bench stopped after its transient with "vector cal_ok is not available" | `let x = a < b` gives no vector in ngspice's control language | the bench tests `if cal_at > 1.25e-6` directly |
 | The top bench's power line failed after a full transient ("RHS invalid") and voided the run | `{vdd}` is a netlist parameter, which the `.control` block does not see | the bench averages the supply node's voltage with `meas` and uses that |
 | The fresh-clone top run at default tolerances needed about 124 minutes, over its 110-minute cut | about 6.7 s a clock over 1,106 clocks | abstol, vntol and chgtol ten times looser in the whole-circuit decks, 4.2 s a clock; the steps figures at tt did not move |
+| With the clock gate in, the search never started and no calibration figure came out | the gate's enable was the search's own int_reset, which the co-simulation leaves undefined until it sees a clock edge, so the gate stayed shut | the enable is int_reset or RST_N low (kit nand2b), so the gate is open through reset whatever the logic's state |
+| A loop bench's post command piped the margin script through sed, which would have hidden a failure of the script | a pipeline's exit status is the last command's | the script prints only UGF and phase margin, and the post commands chain with `&&` and no pipe |
