@@ -1,5 +1,7 @@
 * OTA1 loop gain in the first integrator, bank codes 0 and 31
 
+.include $ROOT/circuits/integrator1.spice
+
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
 vrefp vrefp 0 1.4

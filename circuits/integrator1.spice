@@ -6,3 +6,10 @@ XRC inp inn sp sn outp outn yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn
 + b4 b3 b2 b1 b0 rst vdd vss rc1
 XOTA sp sn outp outn vcm vbn vbp vdd vss ota1
 .ends integrator1
+
+* OTA1: the amplifier and its two CMFB amplifiers, each a drawn leaf cell
+.subckt ota1 inp inn outp outn vcm vbn vbp vdd vss
+XCORE inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss ota1_core
+XCMFB1 sense1 vcm ctl1 vbn vdd vss ota1_cmfb
+XCMFB2 sense2 vcm ctl2 vbn vdd vss ota1_cmfb
+.ends ota1

@@ -1,13 +1,7 @@
-* First integrator OTA
+* First integrator OTA without its CMFB amplifiers
 
-.subckt ota1 inp inn outp outn vcm vbn vbp vdd vss
-XCORE inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss ota1_core
-XCMFB1 sense1 vcm ctl1 vbn vdd vss ota1_cmfb
-XCMFB2 sense2 vcm ctl2 vbn vdd vss ota1_cmfb
-.ends ota1
-
-* Amplifier without its CMFB amplifiers. The loop1 bench opens each CMFB loop between
-* ota1_cmfb and this cell, so ota1 must stay wired exactly as above.
+* A leaf cell of its own, because the loop1 bench opens each CMFB loop between it and
+* ota1_cmfb, and a drawn cell can't be opened inside.
 .subckt ota1_core inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss
 
 * first stage, 100 uA
@@ -66,21 +60,3 @@ C_outp outp vss 10f
 C_outn outn vss 10f
 
 .ends ota1_core
-
-* CMFB amplifier: pulls ctl down, and the load current up, while sense is below vcm
-.subckt ota1_cmfb sense vcm ctl vbn vdd vss
-
-* error pair, 40 uA
-XMEA dump sense tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMEB ctl vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMET tail vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* diode loads
-* the unused side gets a matching diode so that both drains sit at the same voltage
-XMDA dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDB ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire load, estimated
-C_ctl ctl vss 5f
-
-.ends ota1_cmfb
