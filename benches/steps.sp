@@ -1,6 +1,7 @@
 * tumctsd whole circuit: decimated output at two DC input levels after calibration
 
 .include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/integrator2.spice
 .include $ROOT/circuits/tumctsd.spice
 .include $ROOT/benches/fixture.inc
 

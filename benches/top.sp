@@ -1,6 +1,7 @@
 * tumctsd whole circuit: calibration, then 1024 samples of a -2.5 dBFS sine at 312.5 kHz
 
 .include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/integrator2.spice
 .include $ROOT/circuits/tumctsd.spice
 .include $ROOT/benches/fixture.inc
 

@@ -1,13 +1,16 @@
 * Second integrator OTA
 
+* The 0 V sources are stability probes, as in integrator1.
+
 .subckt ota2 inp inn outp outn vcm vbn vbp vdd vss
 XCORE inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss ota2_core
-XCMFB1 sense1 vcm ctl1 vbn vdd vss ota2_cmfb
-XCMFB2 sense2 vcm ctl2 vbn vdd vss ota2_cmfb
+VSTB1 ctl1 cmfb1 0
+VSTB2 ctl2 cmfb2 0
+XCMFB1 sense1 vcm cmfb1 vbn vdd vss ota2_cmfb
+XCMFB2 sense2 vcm cmfb2 vbn vdd vss ota2_cmfb
 .ends ota2
 
-* Amplifier without its CMFB amplifiers. The loop2 bench opens each CMFB loop between
-* ota2_cmfb and this cell, so ota2 must stay wired exactly as above.
+* Amplifier without its CMFB amplifiers
 .subckt ota2_core inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss
 
 * first stage, 50 uA

@@ -12,9 +12,8 @@ XLADDER vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm vss ladder
 * loop filter
 XINT1 inp inn x1p x1n yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
 + b4 b3 b2 b1 b0 rst vcm vbn vbp vdd vss integrator1
-XRC2 x1p x1n s2p s2n yp yn ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
-+ b4 b3 b2 b1 b0 rst vdd vss rc2
-XOTA2 s2p s2n yp yn vcm vbn vbp vdd vss ota2
+XINT2 x1p x1n yp yn ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
++ b4 b3 b2 b1 b0 rst vcm vbn vbp vdd vss integrator2
 
 * flash quantizer
 * comparator k compares yp with tap k and yn with tap 8-k
