@@ -54,8 +54,8 @@ XMTF tailf vbn vss vss sky130_fd_pr__nfet_01v8 W=72 L=1 ad=20.88 as=20.88 pd=144
 
 * output loads, 170 uA fixed and 60 uA from the CMFB
 * a small CMFB share keeps the output CMFB loop's phase margin near 70 deg at ff
-XML2P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=1 ad=39.44 as=39.44 pd=272.6 ps=272.6
-XML2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=136 L=1 ad=39.44 as=39.44 pd=272.6 ps=272.6
+XML2P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XML2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
 XMC2P outp ctl2 vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMC2N outn ctl2 vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
