@@ -1,6 +1,6 @@
 * Whole-circuit fixture: supplies, references, clock, reset and the calibration logic
 
-* supply and references, 10 Ohm of bond wire and board each
+* supply through 0.1 Ohm, references through 10 Ohm of bond wire and board
 vdd vdd_s 0 {vdd}
 rvdd vdd_s vdd 0.1
 vrefp vrefp_s 0 1.4

@@ -1,7 +1,7 @@
 * Replica RC pair, its comparator, and the retiming of the calibration controls
 
 .subckt replica clk cal_clk rst_n rep_reset rep_charge rep_strobe code4 code3 code2 code1 code0 int_reset comp b4 b3 b2 b1 b0 rst vrefp vrefn vbn vdd vss
-+ unit=5.2436 fixed=22.355
++ unit=4.899 fixed=22.861
 
 * Each side is three R_in1 (six of its W=2.85, L=42.58 segments) on 0.9393 of the int1 capacitance,
 * so it reaches VCM at 4 T when the int1 RC is 32 ns. unit gives an LSB of 58.18 fF (0.9393 of bank1).
