@@ -4,7 +4,9 @@
 + unit=4.899 fixed=22.861
 
 * Each side is three R_in1 (six of its W=2.85, L=42.58 segments) on 0.9393 of the int1 capacitance,
-* so it reaches VCM at 4 T when the int1 RC is 32 ns. unit gives an LSB of 58.18 fF (0.9393 of bank1).
+* so it reaches VCM at 4 T when the int1 RC is 32 ns. unit is smaller than 0.9393 of bank1's unit,
+* because an on unit's switch junctions sit on the moving replica node and add to its LSB. With
+* the scaled unit the search landed 1.7 LSB low at ff (code 25), and this size lands ff on code 27.
 * The fixed part is half an LSB smaller than the scaled C1 fixed part. A kept bit means the replica
 * is still short, so the search stops on the largest code at or below target, and the half LSB
 * makes that the nearest code for int1. Half an LSB larger would make the search land low.
