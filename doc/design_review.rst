@@ -86,3 +86,40 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - medium
      - None yet.
      - Listed: a transistor run at each corner beyond full scale in both polarities, back to -2.5 dBFS.
+   * - F1
+     - The retiming latches timed a bit's rise and fall differently. A DAC1 unit switching down landed
+       108 ps after one switching up, an unshaped error that set a flat in-band floor (71.3 dB at tt).
+     - high
+     - Falling-edge flops in which both directions of a bit are timed by the same clock edge, dp and dn
+       driven at the same logic depth, DOUT buffered apart from the DAC drive.
+     - retime bench prints edge_skew_ps at every corner (row dac_edge_skew, at most 5 ps); top bench at tt.
+   * - F2
+     - The loop benches held the DAC ends, the resonator and the int2 DACs at ideal sources and rebuilt
+       integrator1's wiring, so a drawn int1 would not be the circuit they measured.
+     - medium
+     - loop1, loop2 and noise share one netlist of both integrators with dac_drv at code 4 on the real
+       references, the resonator closed through R_fb, and the input through 50 Ohm. The integrator
+       parents carry 0 V stability probes, and the benches inject into them.
+     - loop1 and loop2 at every corner, on the extracted int1.
+   * - F3
+     - OTA2's output left its sized swing (0.47 V from 0.9 V at tt, tail near 0.35 V at ss).
+     - medium
+     - The output common mode sat 60 mV below VCM at tt, because the fixed load gave 151 uA instead of
+       170 uA and the CMFB pair needed an offset to supply the rest. The fixed load was widened so the
+       CMFB sits near its balance point. Every whole-circuit bench prints both OTAs' peak swings.
+     - top at ss and ff (make targets, recorded); steps and overload at every corner.
+   * - F4
+     - Calibration landed on code 0 at ss with 85 C and 1.7 LSB low at ff.
+     - medium
+     - The replica unit was made smaller so that ff tracks (code 27, 0.6%). The bank's 60% span covers
+       the RC spread of the passives and temperature with no room to spare (see the verification
+       record), so the extreme crossings land on the end codes.
+     - cal at three corners with five seeds; rc_sweep (five temperatures across one LSB); crossings.
+   * - F5
+     - Comments were said to give resistor values 2.3 to 2.6% above the kit and a DAC1 line of 0.19 pF
+       where the kit gives 253 fF.
+     - low
+     - The passives bench simulates the drawn geometries with the kit's models. At tt, 27 C it gives
+       R_in1 9.99 kOhm, R_u1 69.9 kOhm, R_fb 1.772 MOhm and 186 fF on a DAC1 unit line, so the
+       comments stand. The fixture's supply comment now gives its 0.1 Ohm.
+     - passives bench at every corner; the pulse bench (model_agreement), listed.
