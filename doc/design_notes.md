@@ -23,6 +23,9 @@ named (tt where none is), on 2026-12-20.
 | The margin script reported the loop gain's first point as the OTA's DC gain | an integrator's loop gain peaks above DC, so that point is not the amplifier's gain | the loop decks print gain_db themselves from the OTA's own transfer at 10 Hz, and the script prints only UGF and phase margin |
 | A swing check latched with both outputs at 0.13 V | bench loads tied to the VCM divider (about 9 kOhm) pulled VCM to 0.46 V | nothing draws DC current from vcm |
 | A bias stuck at zero could read as settled | the 2% test was relative to a final value of a few pA | the startup bench first checks that every final mirror current is above 2 uA |
+| OTA2's output common mode sat at 0.84 V at tt, 60 mV below VCM, which is where most of its measured swing went | the fixed output load gave 151 uA where 170 uA was meant (mirror ratio at the output's drain voltage), and the CMFB pair needed a standing offset to make up the rest, since its gain is one stage | fixed load widened from 136 to 150 um, which leaves -13, -45 and +18 mV at tt, ss and ff (loop1 bench operating point) |
+| The loop benches' operating point put the input common mode at 0.97 V | a differential source stacked on a 0.9 V source moves the common mode by half its value | one source a side around 0.9 V |
+| With the resonator closed through the other integrator, loop2 reported a unity-gain frequency of 0.42 MHz and -174 deg | the resonator adds a notch near 0.6 MHz to the loop gain seen at OTA2's probes, and the margin sweep started at the loop gain's peak below it | the sweep starts at the loop gain's peak above 2 MHz |
 | The bias start-up pull-up (pfet W = 0.42 um, L = 20 um) stops ngspice's BSIM4 parameter check at ss (Pclm < 0) | the model is not valid at that length when cold | two L = 8 um devices in series |
 
 ## Quantizer and DAC drivers
@@ -46,6 +49,8 @@ named (tt where none is), on 2026-12-20.
 | A replica of small MIM units and one long resistor would not track rc1 over the corners | the MIM edge term and the resistor head vary with the corner | the replica uses six of rc1's own resistor segments and two C1-shaped plates |
 | int1 landed one code low at tt (code 11, -2.4%) once the cal bench measured the real integrator | the first stand-in counted the bank and reset-switch junctions as part of C1, but in int1 they sit on the virtual ground | the replica's fixed plate re-centred (side 22.355 um) against int1 with ota1 |
 | The first RC figures on the real integrator were off by about 4% | the summing node is not a perfect virtual ground, and the seven DAC units and R_fb on it conduct 1.0056 times as much as R_in1, so the OTA offset entered the figure | the bench integrates the input voltage less 2.0056 times the summing-node voltage |
+| The search landed 1.7 LSB low at ff (code 25, 3.5%) | an on unit's switch junctions sit on the moving replica node and add to its LSB, so a replica unit scaled from bank1's has too steep a slope | replica unit side 4.899 um with the fixed plates at 22.861 um, which lands ff on code 27 (0.60%), tt on 12 (0.67%) and ss on 2 (1.11%) in one nominal run each |
+| Two `signoff sim` runs of the cal bench at once stopped one of them | both used the same output folder | each run gets its own `--out` |
 | The half-LSB unit of the plan made the search land 0.5 to 1.5 LSB low | a kept bit means the replica is still short, so the search stops on the largest code at or below target | the replica's fixed part is half an LSB smaller than the scaled C1, so the search rounds |
 
 ## Whole circuit
