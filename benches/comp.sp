@@ -60,7 +60,8 @@ xcomp6 inp6 inn6 t6 t2 ckc cq6 cqb6 vbn vddc 0 comparator
 xcomp7 inp7 inn7 t7 t1 ckc cq7 cqb7 vbn vddc 0 comparator
 
 * retiming
-xretime clk cq1 cq2 cq3 cq4 cq5 cq6 cq7 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ckc vddr 0 retime
+xretime clk cq1 cq2 cq3 cq4 cq5 cq6 cq7 cqb1 cqb2 cqb3 cqb4 cqb5 cqb6 cqb7 q1 q2 q3 q4 q5 q6 q7
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 out1 out2 out3 out4 out5 out6 out7 ckc vddr 0 retime
 
 * DAC1 and DAC2 drivers, each output into a 70 kOhm unit of four segments
 * The units of one side meet at a summing node held at 0.9 V through a small poly resistor.

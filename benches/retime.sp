@@ -62,7 +62,8 @@ xcomp6 inp6 inn6 t6 t2 ckc c6 cb6 vbn vdd 0 comparator
 xcomp7 inp7 inn7 t7 t1 ckc c7 cb7 vbn vdd 0 comparator
 
 * retiming and DAC drivers
-xretime clk c1 c2 c3 c4 c5 c6 c7 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ckc vdd 0 retime
+xretime clk c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7 q1 q2 q3 q4 q5 q6 q7
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ckc vdd 0 retime
 xdac1 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vrefp vrefn vdd 0 dac_drv
 xdac2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7

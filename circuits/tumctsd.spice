@@ -26,13 +26,14 @@ XCMP6 yp yn t6 t2 ckc c6 cb6 vbn vdd vss comparator
 XCMP7 yp yn t7 t1 ckc c7 cb7 vbn vdd vss comparator
 
 * retiming on the falling edge
-XRETIME clk c1 c2 c3 c4 c5 c6 c7 dout0 dout1 dout2 dout3 dout4 dout5 dout6
-+ qb1 qb2 qb3 qb4 qb5 qb6 qb7 ckc vdd vss retime
+XRETIME clk c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++ q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 ckc vdd vss retime
 
 * DAC drivers
-XDAC1 dout0 dout1 dout2 dout3 dout4 dout5 dout6 qb1 qb2 qb3 qb4 qb5 qb6 qb7
+XDAC1 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vrefp vrefn vdd vss dac_drv
-XDAC2 dout0 dout1 dout2 dout3 dout4 dout5 dout6 qb1 qb2 qb3 qb4 qb5 qb6 qb7
+XDAC2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7 vrefp vrefn vdd vss dac_drv
 
 * calibration: replica RC, its comparator, control retiming and the bank code drivers
