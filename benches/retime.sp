@@ -70,6 +70,8 @@ xdac2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7 vrefp vrefn vdd 0 dac_drv
 
 * integrators as in the whole circuit, input held at 0.9 V through 50 Ohm, bank at mid code
+* Reset holds both integrators until the second falling clock edge, so they start from zero
+* whatever state the flops took at the operating point.
 vin in_s 0 0.9
 rinp in_s inp 50
 rinn in_s inn 50
@@ -77,10 +79,12 @@ vhigh high_s 0 {vdd}
 rhigh high_s high 1k
 vlow low_s 0 0
 rlow low_s low 1k
+vrst rst_s 0 pwl(0 {vdd} 36n {vdd} 36.2n 0)
+rrst rst_s rst 1k
 xint1 inp inn x1p x1n yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
-+ high low low low low low vcm vbn vbp vdd 0 integrator1
++ high low low low low rst vcm vbn vbp vdd 0 integrator1
 xint2 x1p x1n yp yn ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
-+ high low low low low low vcm vbn vbp vdd 0 integrator2
++ high low low low low rst vcm vbn vbp vdd 0 integrator2
 
 .control
 set num_threads=1
