@@ -267,7 +267,7 @@ if up7 < 0 or down7 < 0
 end
 
 * retimed outputs
-* Each must still be low 1 ns before the falling edge and rise after it, so the latch held through clk high.
+* Each must still be low 1 ns before the falling edge and rise after it, so the flop held through clk high.
 let probe = clkfall3 - 1n
 let held1 = -1
 let dac1 = -1

@@ -70,8 +70,8 @@ xdac2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
 + ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7 vrefp vrefn vdd 0 dac_drv
 
 * integrators as in the whole circuit, input held at 0.9 V through 50 Ohm, bank at mid code
-* Reset holds both integrators until the second falling clock edge, so they start from zero
-* whatever state the flops took at the operating point.
+* Reset holds both integrators for the first 36 ns, so they start from zero whatever state the
+* flops took at the operating point.
 vin in_s 0 0.9
 rinp in_s inp 50
 rinn in_s inn 50
