@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/tumctsd.toml
+CORNER ?= tt
+SCRATCH := build/scratch
 
-.PHONY: all build unit check signoff top crossings clean
+.PHONY: all build unit check signoff top top-mismatch powerup crossings clean
 
 all: build
 
@@ -22,10 +24,37 @@ signoff: build
 # what CI runs
 check: build unit signoff
 
-# the whole circuit at typical: SNDR, power and a PSD plot
+# the whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot
 top: build
-	signoff sim $(CONFIG) top --corner tt
-	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/tt/top_dout.dat.counts doc/psd_top_tt.png
+	signoff sim $(CONFIG) top --corner $(CORNER)
+	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/$(CORNER)/top_dout.dat.counts doc/psd_top_$(CORNER).png
+
+# the top bench at tt with mismatch, two fixed seeds
+top-mismatch: build
+	$(PYTHON) scripts/scratch_config.py mismatch $(SCRATCH)/top_mismatch.toml --bench top --samples 2
+	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch
+	$(PYTHON) scripts/figure_table.py build/signoff/top_mismatch/spec top
+
+# power-up from a supply ramp at ss, to a calibrated and decimated output
+powerup: build
+	$(PYTHON) scripts/scratch_config.py powerup $(SCRATCH)/powerup.toml
+	signoff sim $(SCRATCH)/powerup.toml powerup --corner ss --out build/signoff/powerup
+
+# Each block's shortest bench at the crossings, which are extra corners of a configuration
+# written under build/, because CI runs every configuration in signoff/. The table is written
+# even when a row is missed there, and the target still fails.
+CROSSING_BENCHES := comp loop1 loop2 noise startup cal
+CROSSING_CORNERS := ss_hot,ff_low_supply,ss_low_passives,ff_high_passives
+JOBS ?= 3
+
+crossings: build
+	$(PYTHON) scripts/scratch_config.py crossings $(SCRATCH)/crossings.toml
+	status=0; \
+	signoff sim $(SCRATCH)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 -j $(JOBS) \
+		--out build/signoff/crossings || status=$$?; \
+	$(PYTHON) scripts/figure_table.py build/signoff/crossings/spec $(CROSSING_BENCHES) > build/crossings.md || status=1; \
+	cat build/crossings.md build/signoff/crossings/spec/table.md; \
+	exit $$status
 
 clean:
 	rm -rf build
