@@ -26,9 +26,9 @@ check: build unit signoff
 
 # the whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot
 top: build
-	signoff sim $(CONFIG) top --corner $(CORNER)
-	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/$(CORNER)/top_dout.dat.counts doc/psd_top_$(CORNER).png
-	$(PYTHON) scripts/check_rows.py build/signoff/tumctsd.sim.top/spec/table.md
+	signoff sim $(CONFIG) top --corner $(CORNER) --out build/signoff/top_$(CORNER)
+	$(PYTHON) scripts/plot_psd.py build/signoff/top_$(CORNER)/spec/top/$(CORNER)/top_dout.dat.counts doc/psd_top_$(CORNER).png
+	$(PYTHON) scripts/check_rows.py build/signoff/top_$(CORNER)/spec/table.md
 
 # the top bench at tt with mismatch, two fixed seeds
 top-mismatch: build
