@@ -15,7 +15,7 @@ capacitor banks of both integrators.
                  |                                  |                     |
         DAC1 ----+  R_u1 x7 (NRZ)          DAC2 ----+  R_u2 x7 (NRZ)      +--/\/\-- R_fb to int1 (resonator)
           ^                                  ^
-          +------ retiming latches (CLK low) +---- SR latches <--- 7 comparators (CLK rise) <--- ladder
+          +------ retiming flops (CLK fall) +----- SR latches <--- 7 comparators (CLK rise) <--- ladder
  CLK ---> clock buffers                      cal_sar (SystemVerilog) <--- replica RC + comparator; code -> all banks
 ```
 

@@ -36,6 +36,9 @@ named (tt where none is), on 2026-12-20.
 | "Timestep too small" at a clock edge in the comp bench | ngspice breakpoint handling with a 5 ps step | 10 ps step, and the input step moved 0.5 ns after the falling edge |
 | Preamp offset 5.1 mV at W L = 5 um^2 | threshold mismatch of the four low-threshold input devices | W L = 6 um^2, at the cost of input capacitance (29 fF an input) |
 | Regular nfet input pairs had no headroom at tap 1 (0.675 V) at ss | the threshold is too high when cold | low-threshold devices at L = 0.5 um |
+| A DAC1 unit switching down landed 101 ps after one switching up at tt (retime bench, 743 against 844 ps after the falling edge), which set a flat in-band floor and held the whole circuit at 71.3 dB | the transparent retiming latch opened its transmission gate's pfet about 100 ps before its nfet and the release of the feedback device, and dn was one inverter deeper than dp | a sense-amplifier flop on the falling edge with a NAND latch, in which a rise and a fall take mirror-image paths from the same clock edge, q and qb each one inverter from the latch, and DOUT buffered from q. The skew is 0.74, 1.36 and 0.49 ps at tt, ss and ff, and the top bench gives 81.1 dB at tt |
+| The first retime bench started both integrators from an unbalanced operating point, with int1 at 1.65 V differential | the DAC code at time zero is not the one the loop settles to | both integrators are held in reset for the first 36 ns |
+| The flops made the whole circuit 27% slower to simulate (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points) | 119 more transistors | none; the top bench takes 75 minutes at tt, inside its 110-minute cut |
 | Tap kickback of 12 to 13 mV peak to peak | StrongARM clock edges couple through the tap-side devices | about 0.5 pF of MIM on each tap |
 
 ## Calibration
