@@ -45,14 +45,16 @@ powerup: build
 
 # Each block's shortest bench at the crossings, which are extra corners of a configuration
 # written under build/, because CI runs every configuration in signoff/. The table of figures
-# is written before the rows are checked, so a missed row still leaves it.
+# is written before the rows are checked, so a missed row still leaves it. signoff sim takes no
+# single sample: --samples 0 runs the cal bench once on the nominal models, which rows of the
+# scratch configuration judge in place of the locked ones.
 CROSSING_BENCHES := comp loop1 loop2 noise startup cal
 CROSSING_CORNERS := ss_hot,ff_low_supply,ss_low_passives,ff_high_passives
 JOBS ?= 3
 
 crossings: build
 	$(PYTHON) scripts/scratch_config.py crossings $(SCRATCH)/crossings.toml
-	signoff sim $(SCRATCH)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 1 -j $(JOBS) \
+	signoff sim $(SCRATCH)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
 		--out build/signoff/crossings
 	$(PYTHON) scripts/figure_table.py build/signoff/crossings/spec $(CROSSING_BENCHES) > build/crossings.md
 	cat build/crossings.md build/signoff/crossings/spec/table.md

@@ -17,6 +17,14 @@ CROSSINGS = [
     {"name": "ff_high_passives", "process": "ff", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
 ]
 
+# The locked cal rows take samples, which the crossings leave out, so these judge the nominal run.
+CROSSING_ROWS = [
+    {"name": "crossing_rc_cal", "figure": "cal.rc_error_pct", "max": 5, "unit": "%",
+     "about": "RC error after calibration at a crossing, nominal models"},
+    {"name": "crossing_cal_time", "figure": "cal.cal_clocks", "max": 64, "unit": "clocks",
+     "about": "Calibration time at a crossing, nominal models"},
+]
+
 POWERUP = {
     "bench": {
         "name": "powerup",
@@ -59,6 +67,8 @@ def crossings():
     text = f'include = "{CONFIG}"\n'
     for corner in CROSSINGS:
         text += "\n" + table("[[corner]]", corner)
+    for row in CROSSING_ROWS:
+        text += "\n" + table("[[spec]]", row)
     return text
 
 
