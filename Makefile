@@ -28,24 +28,21 @@ check: build unit signoff
 top: build
 	signoff sim $(CONFIG) top --corner $(CORNER)
 	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/$(CORNER)/top_dout.dat.counts doc/psd_top_$(CORNER).png
-	$(PYTHON) scripts/check_rows.py build/signoff/tumctsd.sim.top/spec/table.md
 
 # the top bench at tt with mismatch, two fixed seeds
 top-mismatch: build
 	$(PYTHON) scripts/scratch_config.py mismatch $(SCRATCH)/top_mismatch.toml --bench top --samples 2
 	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch
 	$(PYTHON) scripts/figure_table.py build/signoff/top_mismatch/spec top
-	$(PYTHON) scripts/check_rows.py build/signoff/top_mismatch/spec/table.md
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output
 powerup: build
 	$(PYTHON) scripts/scratch_config.py powerup $(SCRATCH)/powerup.toml
 	signoff sim $(SCRATCH)/powerup.toml powerup --corner ss --out build/signoff/powerup
-	$(PYTHON) scripts/check_rows.py build/signoff/powerup/spec/table.md
 
 # Each block's shortest bench at the crossings, which are extra corners of a configuration
 # written under build/, because CI runs every configuration in signoff/. The table of figures
-# is written before the rows are checked, so a missed row still leaves it. signoff sim takes no
+# is written even when signoff sim fails there, and the target still fails. signoff sim takes no
 # single sample: --samples 0 runs the cal bench once on the nominal models, which rows of the
 # scratch configuration judge in place of the locked ones.
 CROSSING_BENCHES := comp loop1 loop2 noise startup cal
@@ -54,11 +51,12 @@ JOBS ?= 3
 
 crossings: build
 	$(PYTHON) scripts/scratch_config.py crossings $(SCRATCH)/crossings.toml
+	status=0; \
 	signoff sim $(SCRATCH)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
-		--out build/signoff/crossings
-	$(PYTHON) scripts/figure_table.py build/signoff/crossings/spec $(CROSSING_BENCHES) > build/crossings.md
-	cat build/crossings.md build/signoff/crossings/spec/table.md
-	$(PYTHON) scripts/check_rows.py build/signoff/crossings/spec/table.md
+		--out build/signoff/crossings || status=$$?; \
+	$(PYTHON) scripts/figure_table.py build/signoff/crossings/spec $(CROSSING_BENCHES) > build/crossings.md || status=1; \
+	cat build/crossings.md; \
+	exit $$status
 
 clean:
 	rm -rf build
