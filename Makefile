@@ -24,16 +24,22 @@ signoff: build
 # what CI runs
 check: build unit signoff
 
-# the whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot
+# The whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot. The plot is
+# drawn even when a row is missed, which signoff sim reports by its exit status.
 top: build
-	signoff sim $(CONFIG) top --corner $(CORNER)
-	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/$(CORNER)/top_dout.dat.counts doc/psd_top_$(CORNER).png
+	status=0; \
+	signoff sim $(CONFIG) top --corner $(CORNER) || status=$$?; \
+	$(PYTHON) scripts/plot_psd.py build/signoff/tumctsd.sim.top/spec/top/$(CORNER)/top_dout.dat.counts \
+		doc/psd_top_$(CORNER).png || status=1; \
+	exit $$status
 
 # the top bench at tt with mismatch, two fixed seeds
 top-mismatch: build
 	$(PYTHON) scripts/scratch_config.py mismatch $(SCRATCH)/top_mismatch.toml --bench top --samples 2
-	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch
-	$(PYTHON) scripts/figure_table.py build/signoff/top_mismatch/spec top
+	status=0; \
+	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch || status=$$?; \
+	$(PYTHON) scripts/figure_table.py build/signoff/top_mismatch/spec top || status=1; \
+	exit $$status
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output
 powerup: build
