@@ -1,8 +1,4 @@
-"""Every figure printed by a signoff sim run, benches by corners: python3 scripts/figure_table.py RUNS BENCH...
-
-RUNS is the run's spec folder, which holds BENCH/CORNER/run.log (and post.log for a bench with a
-post script). The table goes to stdout in Markdown.
-"""
+"""Every figure of a signoff sim run as a Markdown table: python3 scripts/figure_table.py RUNS/spec BENCH..."""
 
 import re
 import sys
