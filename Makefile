@@ -51,7 +51,7 @@ powerup: build
 # is written even when signoff sim fails there, and the target still fails. signoff sim takes no
 # single sample: --samples 0 runs the cal bench once on the nominal models, which rows of the
 # scratch configuration judge in place of the locked ones.
-CROSSING_BENCHES := comp loop1 loop2 noise startup cal
+CROSSING_BENCHES := comp retime loop1 loop2 noise startup cal
 CROSSING_CORNERS := ss_hot,ff_low_supply,ss_low_passives,ff_high_passives
 JOBS ?= 3
 
