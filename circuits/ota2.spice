@@ -54,8 +54,8 @@ XMTF tailf vbn vss vss sky130_fd_pr__nfet_01v8 W=72 L=1 ad=20.88 as=20.88 pd=144
 
 * output loads, 170 uA fixed and 60 uA from the CMFB
 * a small CMFB share keeps the output CMFB loop's phase margin near 70 deg at ff
-XML2P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
-XML2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=150 L=1 ad=43.5 as=43.5 pd=300.6 ps=300.6
+XML2P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156 L=1 ad=45.24 as=45.24 pd=312.6 ps=312.6
+XML2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156 L=1 ad=45.24 as=45.24 pd=312.6 ps=312.6
 XMC2P outp ctl2 vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XMC2N outn ctl2 vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
@@ -77,8 +77,9 @@ C_outn outn vss 10f
 .subckt ota2_cmfb sense vcm ctl vbn vdd vss
 
 * error pair, 40 uA
-XMEA dump sense tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMEB ctl vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide, so that its gm holds the output common mode within about 30 mV of vcm at every corner
+XMEA dump sense tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMEB ctl vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMET tail vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * diode loads
