@@ -53,7 +53,7 @@ XMFN outn inp tailf vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 
 XMTF tailf vbn vss vss sky130_fd_pr__nfet_01v8 W=72 L=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
 
 * output loads, 170 uA fixed and 60 uA from the CMFB
-* a small CMFB share keeps the output CMFB loop's phase margin near 70 deg at ff
+* a small CMFB share keeps the CMFB loops above 55 deg of phase margin
 XML2P outp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156 L=1 ad=45.24 as=45.24 pd=312.6 ps=312.6
 XML2N outn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=156 L=1 ad=45.24 as=45.24 pd=312.6 ps=312.6
 XMC2P outp ctl2 vdd vdd sky130_fd_pr__pfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
