@@ -63,11 +63,31 @@ def table(header, entries):
     return "\n".join(lines) + "\n"
 
 
-def crossings():
-    text = f'include = "{CONFIG}"\n'
-    for corner in CROSSINGS:
+def standalone(limits, project, corners):
+    """Kind, models, corners, library and drawn cells of the project, with no rows or benches."""
+    text = table("", {key: limits[key] for key in ("kind", "kit")}).lstrip("\n")
+    text += "\n" + table("[models]", limits["models"])
+    for corner in corners:
         text += "\n" + table("[[corner]]", corner)
-    for row in CROSSING_ROWS:
+    text += "\n" + table("[library]", project["library"])
+    for cell in project.get("cell", []):
+        text += "\n" + table("[[cell]]", cell)
+    return text
+
+
+def crossings():
+    """The project's benches at the lock's corners and the crossings, as a standalone copy.
+
+    Rows that take samples or sweep with `at` would add runs that the crossings don't need, so
+    they are left out, and the cal rows of this file judge the nominal cal run in their place.
+    """
+    limits = tomllib.loads(LIMITS.read_text())
+    project = tomllib.loads(CONFIG.read_text())
+    text = standalone(limits, project, limits["corner"] + CROSSINGS)
+    for bench in project["bench"]:
+        text += "\n" + table("[[bench]]", bench)
+    rows = [row for row in limits["spec"] + project.get("spec", []) if "samples" not in row and "at" not in row]
+    for row in rows + CROSSING_ROWS:
         text += "\n" + table("[[spec]]", row)
     return text
 
@@ -92,11 +112,7 @@ def mismatch(bench, samples):
     if not benches or not rows:
         raise SystemExit(f"scratch_config: no bench or row named {bench}")
 
-    text = table("", {key: limits[key] for key in ("kind", "kit")}).lstrip("\n")
-    text += "\n" + table("[models]", limits["models"])
-    for corner in limits["corner"]:
-        text += "\n" + table("[[corner]]", corner)
-    text += "\n" + table("[library]", project["library"])
+    text = standalone(limits, project, limits["corner"])
     text += "\n" + table("[[bench]]", benches[0])
     for row in rows:
         row = {key: entry for key, entry in row.items() if key not in ("corners", "reason", "samples")}
