@@ -1,9 +1,10 @@
 # tumctsd build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/tumctsd.toml
 
-.PHONY: all build unit check signoff top crossings clean
+.PHONY: all build layout unit check signoff top crossings clean
 
 all: build
 
@@ -13,6 +14,10 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# first integrator GDS under build/layout, and its picture
+layout:
+	$(PYTHON_EXE) layout/int1.py build/layout doc/int1_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -20,7 +25,7 @@ signoff: build
 	signoff run $(CONFIG)
 
 # what CI runs
-check: build unit signoff
+check: build layout unit signoff
 
 # the whole circuit at typical: SNDR, power and a PSD plot
 top: build

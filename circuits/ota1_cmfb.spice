@@ -13,7 +13,4 @@ XMET tail vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 p
 XMDA dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMDB ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* wire load, estimated
-C_ctl ctl vss 5f
-
 .ends ota1_cmfb

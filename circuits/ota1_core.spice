@@ -53,10 +53,4 @@ XRS2N outn sense2 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XCS2P sense2 outp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 XCS2N sense2 outn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* wire load, estimated
-C_x1p x1p vss 5f
-C_x1n x1n vss 5f
-C_outp outp vss 10f
-C_outn outn vss 10f
-
 .ends ota1_core

@@ -1,0 +1,400 @@
+# First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing them
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+DEV = os.path.join(OUT, "dev")
+RC = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+
+L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
+L_POLY, L_LICON, L_LI, L_MCON = (66, 20), (66, 44), (67, 20), (67, 44)
+L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
+L_NSDM, L_PSDM = (93, 44), (94, 20)
+LABEL = {L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5), L_M4: (71, 5)}
+
+TRACK = 0.8
+SPINE = 1.2
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(
+        db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# device generators
+
+def device_name(kind, **p):
+    return kind + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(p.items()))
+
+
+DEVICE_CALLS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "nlvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "plvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "rpo35": "sky130_fd_pr__res_high_po_0p35",
+    "rpo285": "sky130_fd_pr__res_high_po_2p85",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+def generate(name, kind, p):
+    os.makedirs(DEV, exist_ok=True)
+    call = DEVICE_CALLS[kind]
+    settings = dict(p)
+    if kind != "mim":
+        settings["guard"] = 0
+    if kind in ("nfet", "nlvt", "pfet", "plvt"):
+        settings["botc"] = 0
+    lines = [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{call}_defaults]"]
+    lines += [f"dict set p {key} {value}" for key, value in settings.items()]
+    lines += [f"sky130::{call}_draw $p", f"save {DEV}/{name}", f"gds write {DEV}/{name}.gds", "quit -noprompt"]
+    script = os.path.join(DEV, name + ".tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", RC, script],
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+
+
+devices = {}
+
+
+def merged(cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def device(kind, **p):
+    name = device_name(kind, **p)
+    if name not in devices:
+        path = os.path.join(DEV, name + ".gds")
+        if not os.path.exists(path):
+            generate(name, kind, p)
+        source = db.Layout()
+        source.read(path)
+        cell = layout.create_cell("int1_" + name)
+        cell.copy_tree(source.top_cell())
+        m1 = merged(cell, L_M1)
+        diff = merged(cell, L_DIFF)
+        strips = sorted((q.bbox() for q in m1.interacting(diff).each()), key=lambda b: b.left)
+        pads = sorted((q.bbox() for q in m1.not_interacting(diff).each()), key=lambda b: (b.left, b.bottom))
+        m4 = sorted((q.bbox() for q in merged(cell, L_M4).each()), key=lambda b: b.left)
+        devices[name] = (cell, strips, pads, m4, cell.bbox())
+    return devices[name]
+
+
+# routing: m2 tracks along rows, m3 spines between rows
+
+class Block:
+    def __init__(self, name, nets):
+        self.cell = layout.create_cell(name)
+        self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
+        self.tracks = []
+        self.rings = []
+
+    def place(self, kind, p, x, y):
+        cell, strips, pads, m4, bbox = device(kind, **p)
+        dx, dy = um(x) - bbox.left, um(y) - bbox.bottom
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        shift = lambda boxes: [b.moved(db.Vector(dx, dy)) for b in boxes]
+        return shift(strips), shift(pads), shift(m4), bbox.moved(db.Vector(dx, dy))
+
+    def via1(self, x, y):
+        box(self.cell, L_M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        box(self.cell, L_VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via23(self, x, y):
+        box(self.cell, L_M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_M4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def track(self, net, y, xs):
+        self.tracks.append((net, y, list(xs)))
+
+    def finish(self, ports):
+        drops = {}
+        for net, y, xs in self.tracks:
+            for ring_net, x, y1, y2 in self.rings:
+                if ring_net == net and y1 < y < y2:
+                    xs.append(x)
+                    self.via1(x, y)
+            if net in self.spine:
+                xs.append(self.spine[net])
+                box(self.cell, L_VIA2, self.spine[net] - 0.1, y - 0.1, self.spine[net] + 0.1, y + 0.1)
+                drops.setdefault(net, []).append(y)
+            box(self.cell, L_M2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        for net, ys in drops.items():
+            x = self.spine[net]
+            box(self.cell, L_M3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
+            if net in ports:
+                label(self.cell, L_M3, net, x, (min(ys) + max(ys)) / 2)
+
+
+def tracks_for(nets, y0):
+    order = []
+    for net in nets:
+        if net not in order:
+            order.append(net)
+    return {net: y0 + 0.5 + i * TRACK for i, net in enumerate(order)}, y0 + 0.2 + len(order) * TRACK
+
+
+def row_width(kind, units, gap=0.5):
+    return sum(device(kind, **p)[4].width() * 0.001 + gap for p, *_ in units) - gap
+
+
+def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
+    """units: (device, gate, drain, source); returns the row's top"""
+    sd_nets = [n for _, g, d, s in units for n in (d, s)]
+    sd_y, y = tracks_for(sd_nets, y0)
+    y += 0.6
+    x = x0
+    placed = []
+    for p, g, d, s in units:
+        strips, pads, _, bbox = blk.place(kind, p, x, y)
+        placed.append((strips, pads, bbox, g, d, s))
+        x = bbox.right * 0.001 + gap
+    top = max(b.top for _, _, b, *_ in placed) * 0.001
+    if taps:
+        strip(blk, top + 0.6, *taps)
+        top += 1.0
+    gate_y, y_end = tracks_for([g for *_, g, _, _ in placed], top + 0.4)
+    reach = {}
+    for strips, pads, bbox, g, d, s in placed:
+        for i, b in enumerate(strips):
+            net = s if i % 2 == 0 else d
+            cx = b.center().x * 0.001
+            box(blk.cell, L_M1, b.left * 0.001, b.bottom * 0.001 + 0.1, b.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+        left = min(b.left for b in pads) * 0.001
+        right = max(b.right for b in pads) * 0.001
+        bottom = min(b.bottom for b in pads) * 0.001
+        upper = max(b.top for b in pads) * 0.001
+        box(blk.cell, L_M1, left, bottom, right, upper)
+        cx = (left + right) / 2
+        box(blk.cell, L_M1, cx - 0.13, upper - 0.1, cx + 0.13, gate_y[g])
+        blk.via1(cx, gate_y[g])
+        reach.setdefault((g, gate_y[g]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return y_end, x
+
+
+def res_row(blk, kind, y0, pairs, x0=0.0):
+    """pairs of series segments joined at the top: (segment, start, end)"""
+    sd_y, y = tracks_for([n for _, a, b in pairs for n in (a, b)], y0)
+    y += 0.6
+    x = x0
+    reach = {}
+    for p, start, end in pairs:
+        ends = []
+        for net in (start, end):
+            _, pads, _, bbox = blk.place(kind, p, x, y)
+            x = bbox.right * 0.001
+            low, high = sorted(pads, key=lambda b: b.bottom)
+            cx = low.center().x * 0.001
+            box(blk.cell, L_M1, low.left * 0.001, low.top * 0.001 - 0.2, low.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+            ends.append(high)
+        box(blk.cell, L_M1, ends[0].left * 0.001, ends[0].bottom * 0.001, ends[1].right * 0.001, ends[1].bottom * 0.001 + 0.4)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return bbox.top * 0.001 + 0.4, x
+
+
+def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
+    """caps: (size, top plate, bottom plate)"""
+    sd_y, y = tracks_for([n for _, a, b in caps for n in (a, b)], y0)
+    y += 1.6
+    x = x0
+    reach = {}
+    for p, top, bottom in caps:
+        _, _, m4, bbox = blk.place("mim", p, x, y)
+        x = bbox.right * 0.001 + gap
+        for net, plate in ((top, m4[0]), (bottom, m4[-1])):
+            cx = plate.center().x * 0.001
+            box(blk.cell, L_M4, cx - 0.2, plate.bottom * 0.001 + 0.4, cx + 0.2, sd_y[net])
+            blk.via23(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return bbox.top * 0.001 + 1.6, x
+
+
+def strip(blk, y, x1, x2):
+    """ntap across a pfet row, tied to the ring's sides in li"""
+    c = blk.cell
+    box(c, L_TAP, x1, y - 0.205, x2, y + 0.205)
+    box(c, L_NSDM, x1, y - 0.335, x2, y + 0.335)
+    box(c, L_LI, x1, y - 0.165, x2, y + 0.165)
+    count = int((x2 - x1 - 1.0) / 0.5)
+    for i in range(count + 1):
+        px = round((x1 + 0.5 + i * 0.5) / 0.01) * 0.01
+        box(c, L_LICON, px - 0.085, y - 0.085, px + 0.085, y + 0.085)
+
+
+def ring(blk, net, x1, y1, x2, y2):
+    """tap ring on the outline x1..x2, y1..y2; ntap in its own nwell for vdd"""
+    n = net == "vdd"
+    c = blk.cell
+    half = 0.205
+    for a, b, cc, d in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        box(c, L_TAP, a - half, b - half, cc + half, d + half)
+        box(c, L_NSDM if n else L_PSDM, a - half - 0.13, b - half - 0.13, cc + half + 0.13, d + half + 0.13)
+        box(c, L_LI, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        box(c, L_M1, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        length = max(cc - a, d - b)
+        count = int((length - 1.0) / 0.5)
+        for i in range(count + 1):
+            t = round((0.5 + i * 0.5 + (length - 1.0 - count * 0.5) / 2) / 0.01) * 0.01
+            px, py = (a + t, b) if d == b else (a, b + t)
+            box(c, L_LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+            box(c, L_MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+    if n:
+        box(c, L_NWELL, x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+    blk.rings.append((net, x1, y1, y2))
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+# ota1_cmfb
+
+def ota1_cmfb():
+    blk = Block("ota1_cmfb", ["vss", "vdd", "vbn", "sense", "vcm", "ctl", "dump", "tail"])
+    pair = dict(w=2, l=0.5, nf=1)
+    tail = dict(w=4, l=1, nf=2)
+    load = dict(w=4, l=1, nf=2)
+    dn = ("vss", "vss", "vss")
+    dp = ("vdd", "vdd", "vdd")
+    a = ("sense", "dump", "tail")
+    b = ("vcm", "ctl", "tail")
+    y, right = mos_row(blk, "nfet", 0.4, [(tail, *dn), (tail, "vbn", "tail", "vss"), (tail, *dn)], x0=1.0)
+    y, right2 = mos_row(blk, "nlvt", y, [(pair, *dn), (pair, *a), (pair, *b), (pair, *b), (pair, *a), (pair, *dn)], x0=1.0)
+    x2 = max(right, right2) + 0.6
+    ring(blk, "vss", -0.8, 0.0, x2, y + 0.4)
+    start = y + 3.0
+    y, right = mos_row(blk, "pfet", start + 0.4, [(load, *dp), (load, "dump", "dump", "vdd"), (load, "ctl", "ctl", "vdd"),
+                                             (load, "ctl", "ctl", "vdd"), (load, "dump", "dump", "vdd"), (load, *dp)], x0=1.0)
+    ring(blk, "vdd", -0.8, start, max(x2, right + 0.6), y + 0.4)
+    blk.finish(["sense", "vcm", "ctl", "vbn", "vdd", "vss"])
+    return blk.cell
+
+
+# ota1_core
+
+def cc(a, b):
+    """four units a side, common centroid in one row"""
+    return [a, b, b, a, b, a, a, b]
+
+
+def ota1_core():
+    blk = Block("ota1_core", ["vss", "vdd", "vbn", "vbp", "inp", "inn", "x1p", "x1n", "outp", "outn",
+                              "sense1", "ctl1", "sense2", "ctl2", "tail1", "tail2", "tailf"])
+    dn = ("vss", "vss", "vss")
+    dp = ("vdd", "vdd", "vdd")
+
+    # passives
+    y = 0.4
+    big = dict(w=11, l=11)
+    p, n = (big, "x1p", "vss"), (big, "x1n", "vss")
+    y, right = cap_row(blk, y, [p, n, n, p], x0=1.0)
+    y, right = cap_row(blk, y, [n, p, p, n], x0=1.0)
+    small = dict(w=4, l=4)
+    y, right = cap_row(blk, y, [(small, "sense1", "x1p"), (small, "sense2", "outp"),
+                                (small, "sense2", "outn"), (small, "sense1", "x1n")], x0=1.0)
+    r1 = dict(l=62.5)
+    dummy1 = (r1, "vss", "vss")
+    chain = {"p": ["x1p", "r1p1", "r1p2", "r1p3", "sense1"], "n": ["x1n", "r1n1", "r1n2", "r1n3", "sense1"]}
+    used = {"p": 0, "n": 0}
+    units = [dummy1]
+    for side in "pnnpnppn":
+        k = used[side]
+        units.append((r1, chain[side][k], chain[side][k + 1]))
+        used[side] += 1
+    y, right = res_row(blk, "rpo35", y, units + [dummy1], x0=1.0)
+    r2 = dict(l=25)
+    dummy2 = (r2, "vss", "vss")
+    y, right = res_row(blk, "rpo35", y, [dummy2, (r2, "outp", "r2p"), (r2, "outn", "r2n"),
+                                         (r2, "r2n", "sense2"), (r2, "r2p", "sense2"), dummy2], x0=1.0)
+
+    # nfets
+    start = y + 1.0
+    tail1, tail2, tailf = dict(w=5, l=1, nf=4), dict(w=8, l=1, nf=4), dict(w=10, l=1, nf=4)
+    y, right = mos_row(blk, "nfet", start + 0.4, [(dict(w=5, l=1, nf=1), *dn), (tail1, "vbn", "tail1", "vss"),
+                                                  (tail2, "vbn", "tail2", "vss"), (tailf, "vbn", "tailf", "vss"),
+                                                  (dict(w=10, l=1, nf=1), *dn)], x0=1.0)
+    rights = [right]
+    for size, a, b in ((dict(w=5, l=0.5, nf=2), ("inp", "x1p", "tail1"), ("inn", "x1n", "tail1")),
+                       (dict(w=3, l=0.35, nf=2), ("x1p", "outp", "tail2"), ("x1n", "outn", "tail2")),
+                       (dict(w=3.75, l=0.35, nf=2), ("inn", "outp", "tailf"), ("inp", "outn", "tailf"))):
+        dummy = (dict(size, nf=1), *dn)
+        y, right = mos_row(blk, "nlvt", y, [dummy] + [(size, *u) for u in cc(a, b)] + [dummy], x0=1.0)
+        rights.append(right)
+    x2 = max(rights) + 0.6
+    ring(blk, "vss", -0.8, start, x2, y + 0.4)
+
+    # pfets
+    rows = []
+    for size, a, b in ((dict(w=3, l=1, nf=2), ("vbp", "x1p", "vdd"), ("vbp", "x1n", "vdd")),
+                       (dict(w=2, l=1, nf=2), ("ctl1", "x1p", "vdd"), ("ctl1", "x1n", "vdd")),
+                       (dict(w=6, l=1, nf=2), ("vbp", "outp", "vdd"), ("vbp", "outn", "vdd")),
+                       (dict(w=6, l=1, nf=4), ("ctl2", "outp", "vdd"), ("ctl2", "outn", "vdd"))):
+        dummy = (dict(size, nf=1), *dp)
+        rows.append([dummy] + [(size, *u) for u in cc(a, b)] + [dummy])
+    x2 = max(row_width("pfet", units) for units in rows) + 1.6
+    start = y + 3.0
+    y = start + 0.4
+    for units in rows:
+        y, right = mos_row(blk, "pfet", y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+    blk.finish(["inp", "inn", "outp", "outn", "sense1", "ctl1", "sense2", "ctl2", "vbn", "vbp", "vdd", "vss"])
+    return blk.cell
+
+
+# int1: the leaf cells side by side, wired by the schematic
+
+def render(path, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 800)
+
+
+os.makedirs(OUT, exist_ok=True)
+cells = {}
+for build in (ota1_cmfb, ota1_core):
+    cell = build()
+    write(cell, os.path.join(OUT, cell.name + ".gds"))
+    cells[cell.name] = cell
+
+top = layout.create_cell("int1")
+x = 0
+for name in ("ota1_core", "ota1_cmfb", "ota1_cmfb"):
+    bbox = cells[name].bbox()
+    top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(x - bbox.left, -bbox.bottom)))
+    x += bbox.width() + um(20)
+write(top, os.path.join(OUT, "int1.gds"))
+if len(sys.argv) > 2:
+    render(os.path.join(OUT, "int1.gds"), sys.argv[2])
