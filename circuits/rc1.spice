@@ -92,10 +92,4 @@ XBANKN sn outp b4 b3 b2 b1 b0 vdd vss bank w=5.415 sw=0.5
 XMRSTP sp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSTN sn rst outp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire load, estimated
-C_sp sp vss 20f
-C_sn sn vss 20f
-C_outp outp vss 30f
-C_outn outn vss 30f
-
 .ends rc1

@@ -14,7 +14,7 @@ L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
 L_POLY, L_LICON, L_LI, L_MCON = (66, 20), (66, 44), (67, 20), (67, 44)
 L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
-L_NSDM, L_PSDM = (93, 44), (94, 20)
+L_NSDM, L_PSDM, L_NPC = (93, 44), (94, 20), (95, 20)
 LABEL = {L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5), L_M4: (71, 5)}
 
 TRACK = 0.8
@@ -170,7 +170,7 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
         x = bbox.right * 0.001 + gap
     top = max(b.top for _, _, b, *_ in placed) * 0.001
     if taps:
-        strip(blk, top + 0.6, *taps)
+        strip(blk, top + 0.6, *taps, L_NSDM if kind[0] == "p" else L_PSDM)
         top += 1.0
     gate_y, y_end = tracks_for([g for *_, g, _, _ in placed], top + 0.4)
     reach = {}
@@ -195,27 +195,41 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
     return y_end, x
 
 
-def res_row(blk, kind, y0, pairs, x0=0.0):
-    """pairs of series segments joined at the top: (segment, start, end)"""
-    sd_y, y = tracks_for([n for _, a, b in pairs for n in (a, b)], y0)
+def res_row(blk, y0, units, x0=0.0):
+    """units of series strips joined top and bottom in turn: (kind, segment, start, end, strips)"""
+    sd_y, y = tracks_for([n for _, _, a, b, _ in units for n in (a, b)], y0)
     y += 0.6
     x = x0
     reach = {}
-    for p, start, end in pairs:
+    top = y
+    for kind, p, start, end, count in units:
         ends = []
-        for net in (start, end):
+        for i in range(count):
             _, pads, _, bbox = blk.place(kind, p, x, y)
+            # implants of neighbouring strips closer than their spacing rule, so drawn as one
+            cell, *_, origin = device(kind, **p)
+            for layer in (L_PSDM, L_NPC):
+                edge = merged(cell, layer).bbox()
+                low, high = (edge.bottom - origin.bottom) * 0.001, (edge.top - origin.bottom) * 0.001
+                box(blk.cell, layer, bbox.left * 0.001, y + low, bbox.right * 0.001, y + high)
             x = bbox.right * 0.001
-            low, high = sorted(pads, key=lambda b: b.bottom)
+            top = max(top, bbox.top * 0.001)
+            ends.append(sorted(pads, key=lambda b: b.bottom))
+        for i, net in ((0, start), (count - 1, end)):
+            low = ends[i][0]
             cx = low.center().x * 0.001
             box(blk.cell, L_M1, low.left * 0.001, low.top * 0.001 - 0.2, low.right * 0.001, sd_y[net])
             blk.via1(cx, sd_y[net])
             reach.setdefault((net, sd_y[net]), []).append(cx)
-            ends.append(high)
-        box(blk.cell, L_M1, ends[0].left * 0.001, ends[0].bottom * 0.001, ends[1].right * 0.001, ends[1].bottom * 0.001 + 0.4)
+        for i in range(count - 1):
+            (low1, high1), (low2, high2) = ends[i], ends[i + 1]
+            if i % 2 == 0:
+                box(blk.cell, L_M1, high1.left * 0.001, high1.top * 0.001 - 0.4, high2.right * 0.001, high1.top * 0.001)
+            else:
+                box(blk.cell, L_M1, low1.left * 0.001, low1.bottom * 0.001, low2.right * 0.001, low1.bottom * 0.001 + 0.4)
     for (net, ty), xs in reach.items():
         blk.track(net, ty, xs)
-    return bbox.top * 0.001 + 0.4, x
+    return top + 0.4, x
 
 
 def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
@@ -224,9 +238,11 @@ def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
     y += 1.6
     x = x0
     reach = {}
+    upper = y
     for p, top, bottom in caps:
         _, _, m4, bbox = blk.place("mim", p, x, y)
         x = bbox.right * 0.001 + gap
+        upper = max(upper, bbox.top * 0.001)
         for net, plate in ((top, m4[0]), (bottom, m4[-1])):
             cx = plate.center().x * 0.001
             box(blk.cell, L_M4, cx - 0.2, plate.bottom * 0.001 + 0.4, cx + 0.2, sd_y[net])
@@ -234,14 +250,14 @@ def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
             reach.setdefault((net, sd_y[net]), []).append(cx)
     for (net, ty), xs in reach.items():
         blk.track(net, ty, xs)
-    return bbox.top * 0.001 + 1.6, x
+    return upper + 1.6, x
 
 
-def strip(blk, y, x1, x2):
-    """ntap across a pfet row, tied to the ring's sides in li"""
+def strip(blk, y, x1, x2, implant):
+    """tap across a row, tied to the ring's sides in li"""
     c = blk.cell
     box(c, L_TAP, x1, y - 0.205, x2, y + 0.205)
-    box(c, L_NSDM, x1, y - 0.335, x2, y + 0.335)
+    box(c, implant, x1, y - 0.335, x2, y + 0.335)
     box(c, L_LI, x1, y - 0.165, x2, y + 0.165)
     count = int((x2 - x1 - 1.0) / 0.5)
     for i in range(count + 1):
@@ -323,19 +339,19 @@ def ota1_core():
     y, right = cap_row(blk, y, [(small, "sense1", "x1p"), (small, "sense2", "outp"),
                                 (small, "sense2", "outn"), (small, "sense1", "x1n")], x0=1.0)
     r1 = dict(l=62.5)
-    dummy1 = (r1, "vss", "vss")
+    dummy1 = ("rpo35", r1, "vss", "vss", 2)
     chain = {"p": ["x1p", "r1p1", "r1p2", "r1p3", "sense1"], "n": ["x1n", "r1n1", "r1n2", "r1n3", "sense1"]}
     used = {"p": 0, "n": 0}
     units = [dummy1]
     for side in "pnnpnppn":
         k = used[side]
-        units.append((r1, chain[side][k], chain[side][k + 1]))
+        units.append(("rpo35", r1, chain[side][k], chain[side][k + 1], 2))
         used[side] += 1
-    y, right = res_row(blk, "rpo35", y, units + [dummy1], x0=1.0)
+    y, right = res_row(blk, y, units + [dummy1], x0=1.0)
     r2 = dict(l=25)
-    dummy2 = (r2, "vss", "vss")
-    y, right = res_row(blk, "rpo35", y, [dummy2, (r2, "outp", "r2p"), (r2, "outn", "r2n"),
-                                         (r2, "r2n", "sense2"), (r2, "r2p", "sense2"), dummy2], x0=1.0)
+    dummy2 = ("rpo35", r2, "vss", "vss", 2)
+    y, right = res_row(blk, y, [dummy2, ("rpo35", r2, "outp", "r2p", 2), ("rpo35", r2, "outn", "r2n", 2),
+                                ("rpo35", r2, "r2n", "sense2", 2), ("rpo35", r2, "r2p", "sense2", 2), dummy2], x0=1.0)
 
     # nfets
     start = y + 1.0
@@ -371,6 +387,117 @@ def ota1_core():
     return blk.cell
 
 
+# rc1
+
+def rc1():
+    dac = [f"d{s}{k}" for s in "pn" for k in range(1, 8)]
+    switched = [f"{kind}{s}{k}" for kind in "tn" for s in "pn" for k in range(5)]
+    blk = Block("rc1", ["vss", "vdd", "rst"] + [f"b{k}" for k in range(5)] + switched
+                + ["outp", "outn", "sp", "sn", "inp", "inn", "yp", "yn"] + dac)
+
+    # input, DAC1 and resonator resistors
+    # R_fb segments are drawn as four series strips each, which LVS merges back into one.
+    unit = dict(w=2.85, l=152.15)
+    rin = dict(w=2.85, l=42.58)
+    fb = dict(l=111.05)
+    dummy = ("rpo285", unit, "vss", "vss", 2)
+    units = [dummy]
+    count = {"p": 0, "n": 0}
+    for slot, side in enumerate("pnnppnnpnppnnppn"):
+        if slot == 7:
+            units.append(("rpo285", rin, "inp", "sp", 2))
+        elif slot == 8:
+            units.append(("rpo285", rin, "inn", "sn", 2))
+        else:
+            count[side] += 1
+            units.append(("rpo285", unit, f"d{side}{count[side]}", "sn" if side == "p" else "sp", 4))
+    units.append(dummy)
+    fb_chain = {"p": ["yp", "fp1", "fp2", "fp3", "sn"], "n": ["yn", "fn1", "fn2", "fn3", "sp"]}
+    count = {"p": 0, "n": 0}
+    units.append(("rpo35", fb, "vss", "vss", 2))
+    for side in "pnnpnppn":
+        k = count[side]
+        units.append(("rpo35", fb, fb_chain[side][k], fb_chain[side][k + 1], 4))
+        count[side] += 1
+    units.append(("rpo35", fb, "vss", "vss", 2))
+    y, right = res_row(blk, 0.4, units, x0=1.0)
+
+    # C1 and both banks, common centroid, in a ring of dummies
+    # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
+    # Bit 0 has one unit a side, so its two units face each other instead.
+    size = dict(w=5.415, l=5.415)
+    columns = 14
+    rows_each = 3
+    demands = []
+    for bit in (4, 3, 2, 1):
+        for _ in range(2 ** bit // 2):
+            demands += [("p", bit), ("n", bit)]
+    grid = {}
+    slots = [(r, c) for r in range(1, rows_each + 1) for c in range(columns)]
+    for (r, c), demand in zip(slots, demands):
+        grid[(r, c)] = grid[(-r, columns - 1 - c)] = demand
+    r, c = slots[len(demands)]
+    grid[(r, c)], grid[(-r, columns - 1 - c)] = ("p", 0), ("n", 0)
+    plate = {"p": "outn", "n": "outp"}
+    blank = (size, "vss", "vss")
+
+    def unit_row(r):
+        caps = [blank]
+        for c in range(columns):
+            side_bit = grid.get((r, c))
+            caps.append((size, f"t{side_bit[0]}{side_bit[1]}", plate[side_bit[0]]) if side_bit else blank)
+        return caps + [blank]
+
+    y, right = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+    for r in range(-rows_each, 0):
+        y, right = cap_row(blk, y, unit_row(r), x0=1.0)
+    c1 = dict(w=24.51, l=24.51)
+    p, n = (c1, "sp", "outn"), (c1, "sn", "outp")
+    y, right = cap_row(blk, y, [blank, p, n, n, p, blank], x0=1.0, gap=3.8)
+    for r in range(1, rows_each + 1):
+        y, right = cap_row(blk, y, unit_row(r), x0=1.0)
+    y, right = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+
+    # bank switches and reset
+    nlvt, plvt, inverter = [], [], []
+    for side, virtual, out in (("p", "sp", "outn"), ("n", "sn", "outp")):
+        for k in range(5):
+            w = 0.5 * 2 ** k
+            nsize = dict(w=w, l=0.35, nf=1) if w < 5 else dict(w=w / 2, l=0.35, nf=2)
+            psize = dict(w=2 * w, l=0.35, nf=1) if w < 3 else dict(w=w / 2, l=0.35, nf=4)
+            t, nk = f"t{side}{k}", f"n{side}{k}"
+            nlvt += [(nsize, f"b{k}", virtual, t), (nsize, nk, out, t)]
+            plvt += [(psize, nk, virtual, t), (psize, f"b{k}", out, t)]
+            inverter.append((f"b{k}", nk))
+    reset = dict(w=2, l=0.35, nf=1)
+    nlvt += [(reset, "rst", "sp", "outn"), (reset, "rst", "sn", "outp")]
+    ndummy = (dict(w=0.5, l=0.35, nf=1), "vss", "vss", "vss")
+    pdummy = (dict(w=1, l=0.35, nf=1), "vdd", "vdd", "vdd")
+    small_n, small_p = dict(w=0.42, l=0.15, nf=1), dict(w=0.84, l=0.15, nf=1)
+    nrows = [("nlvt", [ndummy] + nlvt + [ndummy]),
+             ("nfet", [(small_n, "vss", "vss", "vss")] + [(small_n, b, nk, "vss") for b, nk in inverter]
+              + [(small_n, "vss", "vss", "vss")])]
+    prows = [("plvt", [pdummy] + plvt + [pdummy]),
+             ("pfet", [(small_p, "vdd", "vdd", "vdd")] + [(small_p, b, nk, "vdd") for b, nk in inverter]
+              + [(small_p, "vdd", "vdd", "vdd")])]
+    x2 = max(row_width(kind, units) for kind, units in nrows) + 1.6
+    start = y + 1.0
+    y = start + 0.4
+    for kind, units in nrows:
+        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vss", -0.8, start, x2, y + 0.4)
+    x2 = max(row_width(kind, units) for kind, units in prows) + 1.6
+    start = y + 3.0
+    y = start + 0.4
+    for kind, units in prows:
+        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+
+    blk.finish(["inp", "inn", "sp", "sn", "outp", "outn", "yp", "yn"] + dac
+               + [f"b{k}" for k in range(5)] + ["rst", "vdd", "vss"])
+    return blk.cell
+
+
 # int1: the leaf cells side by side, wired by the schematic
 
 def render(path, png):
@@ -382,16 +509,25 @@ def render(path, png):
     view.save_image(png, 800, 800)
 
 
+# rc1 with its banks for LVS, without the banks' estimated wire loads, which the drawn banks replace
 os.makedirs(OUT, exist_ok=True)
+with open(os.path.join(OUT, "rc1.spice"), "w") as target:
+    for path in ("circuits/rc1.spice", "circuits/bank.spice"):
+        estimate = False
+        for line in open(path):
+            estimate = line.startswith("* wire load, estimated") or (estimate and line.startswith("C"))
+            if not estimate:
+                target.write(line)
+
 cells = {}
-for build in (ota1_cmfb, ota1_core):
+for build in (ota1_cmfb, ota1_core, rc1):
     cell = build()
     write(cell, os.path.join(OUT, cell.name + ".gds"))
     cells[cell.name] = cell
 
 top = layout.create_cell("int1")
 x = 0
-for name in ("ota1_core", "ota1_cmfb", "ota1_cmfb"):
+for name in ("rc1", "ota1_core", "ota1_cmfb", "ota1_cmfb"):
     bbox = cells[name].bbox()
     top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(x - bbox.left, -bbox.bottom)))
     x += bbox.width() + um(20)
