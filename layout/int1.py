@@ -79,6 +79,10 @@ def merged(cell, layer):
 
 
 def device(kind, **p):
+    # MIM top plates are contacted by a via3 strip over a fifth of their width, not a full m4 plate,
+    # because Magic counts m4 over the m3 bottom plate as 4 to 5% more plate-to-plate capacitance.
+    if kind == "mim":
+        p = dict(p, ccov=20)
     name = device_name(kind, **p)
     if name not in devices:
         path = os.path.join(DEV, name + ".gds")
@@ -234,7 +238,10 @@ def res_row(blk, y0, units, x0=0.0):
 
 def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
     """caps: (size, top plate, bottom plate)"""
-    sd_y, y = tracks_for([n for _, a, b in caps for n in (a, b)], y0)
+    # bottom-plate nets first, with vss between the two sides
+    bottoms = sorted({b for _, _, b in caps} - {"vss"})
+    nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
+    sd_y, y = tracks_for(nets, y0)
     y += 1.6
     x = x0
     reach = {}
@@ -391,9 +398,9 @@ def ota1_core():
 
 def rc1():
     dac = [f"d{s}{k}" for s in "pn" for k in range(1, 8)]
-    switched = [f"{kind}{s}{k}" for kind in "tn" for s in "pn" for k in range(5)]
-    blk = Block("rc1", ["vss", "vdd", "rst"] + [f"b{k}" for k in range(5)] + switched
-                + ["outp", "outn", "sp", "sn", "inp", "inn", "yp", "yn"] + dac)
+    switched = [f"{kind}{s}{k}" for kind in "nt" for s in "pn" for k in range(5)]
+    blk = Block("rc1", ["outp", "outn", "vss", "vdd", "rst"] + [f"b{k}" for k in range(5)] + switched
+                + ["sp", "sn", "inp", "inn", "yp", "yn"] + dac)
 
     # input, DAC1 and resonator resistors
     # R_fb segments are drawn as four series strips each, which LVS merges back into one.
