@@ -11,7 +11,7 @@ DEV = os.path.join(OUT, "dev")
 RC = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
 
 L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
-L_POLY, L_LICON, L_LI, L_MCON = (66, 20), (66, 44), (67, 20), (67, 44)
+L_LICON, L_LI, L_MCON = (66, 44), (67, 20), (67, 44)
 L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
 L_NSDM, L_PSDM, L_NPC = (93, 44), (94, 20), (95, 20)
@@ -162,7 +162,7 @@ def row_width(kind, units, gap=0.5):
 
 
 def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
-    """units: (device, gate, drain, source); returns the row's top"""
+    """units are (size, gate, drain, source), and the row's top and right end are returned"""
     sd_nets = [n for _, g, d, s in units for n in (d, s)]
     sd_y, y = tracks_for(sd_nets, y0)
     y += 0.6
@@ -200,7 +200,7 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
 
 
 def res_row(blk, y0, units, x0=0.0):
-    """units of series strips joined top and bottom in turn: (kind, segment, start, end, strips)"""
+    """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn"""
     sd_y, y = tracks_for([n for _, _, a, b, _ in units for n in (a, b)], y0)
     y += 0.6
     x = x0
@@ -237,7 +237,7 @@ def res_row(blk, y0, units, x0=0.0):
 
 
 def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
-    """caps: (size, top plate, bottom plate)"""
+    """caps are (size, top plate, bottom plate)"""
     # bottom-plate nets first, with vss between the two sides
     bottoms = sorted({b for _, _, b in caps} - {"vss"})
     nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
@@ -273,7 +273,7 @@ def strip(blk, y, x1, x2, implant):
 
 
 def ring(blk, net, x1, y1, x2, y2):
-    """tap ring on the outline x1..x2, y1..y2; ntap in its own nwell for vdd"""
+    """tap ring centred on the outline, an ntap in its own nwell for vdd"""
     n = net == "vdd"
     c = blk.cell
     half = 0.205
@@ -326,7 +326,7 @@ def ota1_cmfb():
 # ota1_core
 
 def cc(a, b):
-    """four units a side, common centroid in one row"""
+    """four units a side in one row, common centroid"""
     return [a, b, b, a, b, a, a, b]
 
 
@@ -505,7 +505,9 @@ def rc1():
     return blk.cell
 
 
-# int1: the leaf cells side by side, wired by the schematic
+# int1
+# The leaf cells are placed side by side. Their wiring stays in the schematic, which keeps the
+# stability probes between them.
 
 def render(path, png):
     import klayout.lay as lay
