@@ -1,11 +1,12 @@
 # tumctsd build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build unit check signoff top top-mismatch powerup crossings clean
+.PHONY: all build layout unit check signoff top top-mismatch powerup crossings clean
 
 all: build
 
@@ -15,18 +16,30 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# first integrator GDS under build/layout, and its picture
+layout:
+	$(PYTHON_EXE) layout/int1.py build/layout doc/int1_layout.png
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	signoff run $(CONFIG)
+# Both configurations, the short one for the drawn int1 alongside the long one. Each run's
+# failure fails the target.
+signoff: build layout
+	mkdir -p build
+	status=0; \
+	signoff run signoff/int1.toml > build/signoff_int1.log 2>&1 & int1=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$int1 || status=$$?; \
+	echo; echo "signoff run signoff/int1.toml:"; cat build/signoff_int1.log; \
+	exit $$status
 
 # what CI runs
-check: build unit signoff
+check: build layout unit signoff
 
 # The whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot. The plot is
 # drawn even when a row is missed, which signoff sim reports by its exit status.
-top: build
+top: build layout
 	status=0; \
 	signoff sim $(CONFIG) top --corner $(CORNER) --out build/signoff/top_$(CORNER) || status=$$?; \
 	$(PYTHON) scripts/plot_psd.py build/signoff/top_$(CORNER)/spec/top/$(CORNER)/top_dout.dat.counts \
@@ -34,7 +47,7 @@ top: build
 	exit $$status
 
 # the top bench at tt with mismatch, two fixed seeds
-top-mismatch: build
+top-mismatch: build layout
 	$(PYTHON) scripts/scratch_config.py mismatch $(SCRATCH)/top_mismatch.toml --bench top --samples 2
 	status=0; \
 	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch || status=$$?; \
@@ -42,7 +55,7 @@ top-mismatch: build
 	exit $$status
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output
-powerup: build
+powerup: build layout
 	$(PYTHON) scripts/scratch_config.py powerup $(SCRATCH)/powerup.toml
 	signoff sim $(SCRATCH)/powerup.toml powerup --corner ss --out build/signoff/powerup
 
@@ -55,7 +68,7 @@ CROSSING_BENCHES := comp retime loop1 loop2 noise startup cal
 CROSSING_CORNERS := ss_hot,ff_low_supply,ss_low_passives,ff_high_passives
 JOBS ?= 3
 
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/scratch_config.py crossings $(SCRATCH)/crossings.toml
 	status=0; \
 	signoff sim $(SCRATCH)/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \

@@ -1,0 +1,545 @@
+# First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing them
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
+DEV = os.path.join(OUT, "dev")
+RC = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+
+L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
+L_LICON, L_LI, L_MCON = (66, 44), (67, 20), (67, 44)
+L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
+L_NSDM, L_PSDM, L_NPC = (93, 44), (94, 20), (95, 20)
+LABEL = {L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5), L_M4: (71, 5)}
+
+TRACK = 0.8
+SPINE = 1.2
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(
+        db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# device generators
+
+def device_name(kind, **p):
+    return kind + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(p.items()))
+
+
+DEVICE_CALLS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "nlvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "plvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "rpo35": "sky130_fd_pr__res_high_po_0p35",
+    "rpo285": "sky130_fd_pr__res_high_po_2p85",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+def generate(name, kind, p):
+    os.makedirs(DEV, exist_ok=True)
+    call = DEVICE_CALLS[kind]
+    settings = dict(p)
+    if kind != "mim":
+        settings["guard"] = 0
+    if kind in ("nfet", "nlvt", "pfet", "plvt"):
+        settings["botc"] = 0
+    lines = [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{call}_defaults]"]
+    lines += [f"dict set p {key} {value}" for key, value in settings.items()]
+    lines += [f"sky130::{call}_draw $p", f"save {DEV}/{name}", f"gds write {DEV}/{name}.gds", "quit -noprompt"]
+    script = os.path.join(DEV, name + ".tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", RC, script],
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+
+
+devices = {}
+
+
+def merged(cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def device(kind, **p):
+    # MIM top plates are contacted by a via3 strip over a fifth of their width, not a full m4 plate,
+    # because Magic counts m4 over the m3 bottom plate as 4 to 5% more plate-to-plate capacitance.
+    if kind == "mim":
+        p = dict(p, ccov=20)
+    name = device_name(kind, **p)
+    if name not in devices:
+        path = os.path.join(DEV, name + ".gds")
+        if not os.path.exists(path):
+            generate(name, kind, p)
+        source = db.Layout()
+        source.read(path)
+        cell = layout.create_cell("int1_" + name)
+        cell.copy_tree(source.top_cell())
+        m1 = merged(cell, L_M1)
+        diff = merged(cell, L_DIFF)
+        strips = sorted((q.bbox() for q in m1.interacting(diff).each()), key=lambda b: b.left)
+        pads = sorted((q.bbox() for q in m1.not_interacting(diff).each()), key=lambda b: (b.left, b.bottom))
+        m4 = sorted((q.bbox() for q in merged(cell, L_M4).each()), key=lambda b: b.left)
+        devices[name] = (cell, strips, pads, m4, cell.bbox())
+    return devices[name]
+
+
+# routing: m2 tracks along rows, m3 spines between rows
+
+class Block:
+    def __init__(self, name, nets):
+        self.cell = layout.create_cell(name)
+        self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
+        self.tracks = []
+        self.rings = []
+
+    def place(self, kind, p, x, y):
+        cell, strips, pads, m4, bbox = device(kind, **p)
+        dx, dy = um(x) - bbox.left, um(y) - bbox.bottom
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        shift = lambda boxes: [b.moved(db.Vector(dx, dy)) for b in boxes]
+        return shift(strips), shift(pads), shift(m4), bbox.moved(db.Vector(dx, dy))
+
+    def via1(self, x, y):
+        box(self.cell, L_M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        box(self.cell, L_VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via23(self, x, y):
+        box(self.cell, L_M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_M4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def track(self, net, y, xs):
+        self.tracks.append((net, y, list(xs)))
+
+    def finish(self, ports):
+        drops = {}
+        for net, y, xs in self.tracks:
+            for ring_net, x, y1, y2 in self.rings:
+                if ring_net == net and y1 < y < y2:
+                    xs.append(x)
+                    self.via1(x, y)
+            if net in self.spine:
+                xs.append(self.spine[net])
+                box(self.cell, L_VIA2, self.spine[net] - 0.1, y - 0.1, self.spine[net] + 0.1, y + 0.1)
+                drops.setdefault(net, []).append(y)
+            box(self.cell, L_M2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        for net, ys in drops.items():
+            x = self.spine[net]
+            box(self.cell, L_M3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
+            if net in ports:
+                label(self.cell, L_M3, net, x, (min(ys) + max(ys)) / 2)
+
+
+def tracks_for(nets, y0):
+    order = []
+    for net in nets:
+        if net not in order:
+            order.append(net)
+    return {net: y0 + 0.5 + i * TRACK for i, net in enumerate(order)}, y0 + 0.2 + len(order) * TRACK
+
+
+def row_width(kind, units, gap=0.5):
+    return sum(device(kind, **p)[4].width() * 0.001 + gap for p, *_ in units) - gap
+
+
+def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
+    """units are (size, gate, drain, source), and the row's top and right end are returned"""
+    sd_nets = [n for _, g, d, s in units for n in (d, s)]
+    sd_y, y = tracks_for(sd_nets, y0)
+    y += 0.6
+    x = x0
+    placed = []
+    for p, g, d, s in units:
+        strips, pads, _, bbox = blk.place(kind, p, x, y)
+        placed.append((strips, pads, bbox, g, d, s))
+        x = bbox.right * 0.001 + gap
+    top = max(b.top for _, _, b, *_ in placed) * 0.001
+    if taps:
+        strip(blk, top + 0.6, *taps, L_NSDM if kind[0] == "p" else L_PSDM)
+        top += 1.0
+    gate_y, y_end = tracks_for([g for *_, g, _, _ in placed], top + 0.4)
+    reach = {}
+    for strips, pads, bbox, g, d, s in placed:
+        for i, b in enumerate(strips):
+            net = s if i % 2 == 0 else d
+            cx = b.center().x * 0.001
+            box(blk.cell, L_M1, b.left * 0.001, b.bottom * 0.001 + 0.1, b.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+        left = min(b.left for b in pads) * 0.001
+        right = max(b.right for b in pads) * 0.001
+        bottom = min(b.bottom for b in pads) * 0.001
+        upper = max(b.top for b in pads) * 0.001
+        box(blk.cell, L_M1, left, bottom, right, upper)
+        cx = (left + right) / 2
+        box(blk.cell, L_M1, cx - 0.13, upper - 0.1, cx + 0.13, gate_y[g])
+        blk.via1(cx, gate_y[g])
+        reach.setdefault((g, gate_y[g]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return y_end, x
+
+
+def res_row(blk, y0, units, x0=0.0):
+    """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn"""
+    sd_y, y = tracks_for([n for _, _, a, b, _ in units for n in (a, b)], y0)
+    y += 0.6
+    x = x0
+    reach = {}
+    top = y
+    for kind, p, start, end, count in units:
+        ends = []
+        for i in range(count):
+            _, pads, _, bbox = blk.place(kind, p, x, y)
+            # implants of neighbouring strips closer than their spacing rule, so drawn as one
+            cell, *_, origin = device(kind, **p)
+            for layer in (L_PSDM, L_NPC):
+                edge = merged(cell, layer).bbox()
+                low, high = (edge.bottom - origin.bottom) * 0.001, (edge.top - origin.bottom) * 0.001
+                box(blk.cell, layer, bbox.left * 0.001, y + low, bbox.right * 0.001, y + high)
+            x = bbox.right * 0.001
+            top = max(top, bbox.top * 0.001)
+            ends.append(sorted(pads, key=lambda b: b.bottom))
+        for i, net in ((0, start), (count - 1, end)):
+            low = ends[i][0]
+            cx = low.center().x * 0.001
+            box(blk.cell, L_M1, low.left * 0.001, low.top * 0.001 - 0.2, low.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+        for i in range(count - 1):
+            (low1, high1), (low2, high2) = ends[i], ends[i + 1]
+            if i % 2 == 0:
+                box(blk.cell, L_M1, high1.left * 0.001, high1.top * 0.001 - 0.4, high2.right * 0.001, high1.top * 0.001)
+            else:
+                box(blk.cell, L_M1, low1.left * 0.001, low1.bottom * 0.001, low2.right * 0.001, low1.bottom * 0.001 + 0.4)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return top + 0.4, x
+
+
+def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
+    """caps are (size, top plate, bottom plate)"""
+    # bottom-plate nets first, with vss between the two sides
+    bottoms = sorted({b for _, _, b in caps} - {"vss"})
+    nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
+    sd_y, y = tracks_for(nets, y0)
+    y += 1.6
+    x = x0
+    reach = {}
+    upper = y
+    for p, top, bottom in caps:
+        _, _, m4, bbox = blk.place("mim", p, x, y)
+        x = bbox.right * 0.001 + gap
+        upper = max(upper, bbox.top * 0.001)
+        for net, plate in ((top, m4[0]), (bottom, m4[-1])):
+            cx = plate.center().x * 0.001
+            box(blk.cell, L_M4, cx - 0.2, plate.bottom * 0.001 + 0.4, cx + 0.2, sd_y[net])
+            blk.via23(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return upper + 1.6, x
+
+
+def strip(blk, y, x1, x2, implant):
+    """tap across a row, tied to the ring's sides in li"""
+    c = blk.cell
+    box(c, L_TAP, x1, y - 0.205, x2, y + 0.205)
+    box(c, implant, x1, y - 0.335, x2, y + 0.335)
+    box(c, L_LI, x1, y - 0.165, x2, y + 0.165)
+    count = int((x2 - x1 - 1.0) / 0.5)
+    for i in range(count + 1):
+        px = round((x1 + 0.5 + i * 0.5) / 0.01) * 0.01
+        box(c, L_LICON, px - 0.085, y - 0.085, px + 0.085, y + 0.085)
+
+
+def ring(blk, net, x1, y1, x2, y2):
+    """tap ring centred on the outline, an ntap in its own nwell for vdd"""
+    n = net == "vdd"
+    c = blk.cell
+    half = 0.205
+    for a, b, cc, d in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        box(c, L_TAP, a - half, b - half, cc + half, d + half)
+        box(c, L_NSDM if n else L_PSDM, a - half - 0.13, b - half - 0.13, cc + half + 0.13, d + half + 0.13)
+        box(c, L_LI, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        box(c, L_M1, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        length = max(cc - a, d - b)
+        count = int((length - 1.0) / 0.5)
+        for i in range(count + 1):
+            t = round((0.5 + i * 0.5 + (length - 1.0 - count * 0.5) / 2) / 0.01) * 0.01
+            px, py = (a + t, b) if d == b else (a, b + t)
+            box(c, L_LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+            box(c, L_MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+    if n:
+        box(c, L_NWELL, x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+    blk.rings.append((net, x1, y1, y2))
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+# ota1_cmfb
+
+def ota1_cmfb():
+    blk = Block("ota1_cmfb", ["vss", "vdd", "vbn", "sense", "vcm", "ctl", "dump", "tail"])
+    pair = dict(w=2, l=0.5, nf=1)
+    tail = dict(w=4, l=1, nf=2)
+    load = dict(w=4, l=1, nf=2)
+    dn = ("vss", "vss", "vss")
+    dp = ("vdd", "vdd", "vdd")
+    a = ("sense", "dump", "tail")
+    b = ("vcm", "ctl", "tail")
+    y, right = mos_row(blk, "nfet", 0.4, [(tail, *dn), (tail, "vbn", "tail", "vss"), (tail, *dn)], x0=1.0)
+    y, right2 = mos_row(blk, "nlvt", y, [(pair, *dn), (pair, *a), (pair, *b), (pair, *b), (pair, *a), (pair, *dn)], x0=1.0)
+    x2 = max(right, right2) + 0.6
+    ring(blk, "vss", -0.8, 0.0, x2, y + 0.4)
+    start = y + 3.0
+    y, right = mos_row(blk, "pfet", start + 0.4, [(load, *dp), (load, "dump", "dump", "vdd"), (load, "ctl", "ctl", "vdd"),
+                                             (load, "ctl", "ctl", "vdd"), (load, "dump", "dump", "vdd"), (load, *dp)], x0=1.0)
+    ring(blk, "vdd", -0.8, start, max(x2, right + 0.6), y + 0.4)
+    blk.finish(["sense", "vcm", "ctl", "vbn", "vdd", "vss"])
+    return blk.cell
+
+
+# ota1_core
+
+def cc(a, b):
+    """four units a side in one row, common centroid"""
+    return [a, b, b, a, b, a, a, b]
+
+
+def ota1_core():
+    blk = Block("ota1_core", ["vss", "vdd", "vbn", "vbp", "inp", "inn", "x1p", "x1n", "outp", "outn",
+                              "sense1", "ctl1", "sense2", "ctl2", "tail1", "tail2", "tailf"])
+    dn = ("vss", "vss", "vss")
+    dp = ("vdd", "vdd", "vdd")
+
+    # passives
+    y = 0.4
+    big = dict(w=11, l=11)
+    p, n = (big, "x1p", "vss"), (big, "x1n", "vss")
+    y, right = cap_row(blk, y, [p, n, n, p], x0=1.0)
+    y, right = cap_row(blk, y, [n, p, p, n], x0=1.0)
+    small = dict(w=4, l=4)
+    y, right = cap_row(blk, y, [(small, "sense1", "x1p"), (small, "sense2", "outp"),
+                                (small, "sense2", "outn"), (small, "sense1", "x1n")], x0=1.0)
+    r1 = dict(l=62.5)
+    dummy1 = ("rpo35", r1, "vss", "vss", 2)
+    chain = {"p": ["x1p", "r1p1", "r1p2", "r1p3", "sense1"], "n": ["x1n", "r1n1", "r1n2", "r1n3", "sense1"]}
+    used = {"p": 0, "n": 0}
+    units = [dummy1]
+    for side in "pnnpnppn":
+        k = used[side]
+        units.append(("rpo35", r1, chain[side][k], chain[side][k + 1], 2))
+        used[side] += 1
+    y, right = res_row(blk, y, units + [dummy1], x0=1.0)
+    r2 = dict(l=25)
+    dummy2 = ("rpo35", r2, "vss", "vss", 2)
+    y, right = res_row(blk, y, [dummy2, ("rpo35", r2, "outp", "r2p", 2), ("rpo35", r2, "outn", "r2n", 2),
+                                ("rpo35", r2, "r2n", "sense2", 2), ("rpo35", r2, "r2p", "sense2", 2), dummy2], x0=1.0)
+
+    # nfets
+    start = y + 1.0
+    tail1, tail2, tailf = dict(w=5, l=1, nf=4), dict(w=8, l=1, nf=4), dict(w=10, l=1, nf=4)
+    y, right = mos_row(blk, "nfet", start + 0.4, [(dict(w=5, l=1, nf=1), *dn), (tail1, "vbn", "tail1", "vss"),
+                                                  (tail2, "vbn", "tail2", "vss"), (tailf, "vbn", "tailf", "vss"),
+                                                  (dict(w=10, l=1, nf=1), *dn)], x0=1.0)
+    rights = [right]
+    for size, a, b in ((dict(w=5, l=0.5, nf=2), ("inp", "x1p", "tail1"), ("inn", "x1n", "tail1")),
+                       (dict(w=3, l=0.35, nf=2), ("x1p", "outp", "tail2"), ("x1n", "outn", "tail2")),
+                       (dict(w=3.75, l=0.35, nf=2), ("inn", "outp", "tailf"), ("inp", "outn", "tailf"))):
+        dummy = (dict(size, nf=1), *dn)
+        y, right = mos_row(blk, "nlvt", y, [dummy] + [(size, *u) for u in cc(a, b)] + [dummy], x0=1.0)
+        rights.append(right)
+    x2 = max(rights) + 0.6
+    ring(blk, "vss", -0.8, start, x2, y + 0.4)
+
+    # pfets
+    rows = []
+    for size, a, b in ((dict(w=3, l=1, nf=2), ("vbp", "x1p", "vdd"), ("vbp", "x1n", "vdd")),
+                       (dict(w=2, l=1, nf=2), ("ctl1", "x1p", "vdd"), ("ctl1", "x1n", "vdd")),
+                       (dict(w=6, l=1, nf=2), ("vbp", "outp", "vdd"), ("vbp", "outn", "vdd")),
+                       (dict(w=6, l=1, nf=4), ("ctl2", "outp", "vdd"), ("ctl2", "outn", "vdd"))):
+        dummy = (dict(size, nf=1), *dp)
+        rows.append([dummy] + [(size, *u) for u in cc(a, b)] + [dummy])
+    x2 = max(row_width("pfet", units) for units in rows) + 1.6
+    start = y + 3.0
+    y = start + 0.4
+    for units in rows:
+        y, right = mos_row(blk, "pfet", y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+    blk.finish(["inp", "inn", "outp", "outn", "sense1", "ctl1", "sense2", "ctl2", "vbn", "vbp", "vdd", "vss"])
+    return blk.cell
+
+
+# rc1
+
+def rc1():
+    dac = [f"d{s}{k}" for s in "pn" for k in range(1, 8)]
+    switched = [f"{kind}{s}{k}" for kind in "nt" for s in "pn" for k in range(5)]
+    blk = Block("rc1", ["outp", "outn", "vss", "vdd", "rst"] + [f"b{k}" for k in range(5)] + switched
+                + ["sp", "sn", "inp", "inn", "yp", "yn"] + dac)
+
+    # input, DAC1 and resonator resistors
+    # R_fb segments are drawn as four series strips each, which LVS merges back into one.
+    unit = dict(w=2.85, l=152.15)
+    rin = dict(w=2.85, l=42.58)
+    fb = dict(l=111.05)
+    dummy = ("rpo285", unit, "vss", "vss", 2)
+    units = [dummy]
+    count = {"p": 0, "n": 0}
+    for slot, side in enumerate("pnnppnnpnppnnppn"):
+        if slot == 7:
+            units.append(("rpo285", rin, "inp", "sp", 2))
+        elif slot == 8:
+            units.append(("rpo285", rin, "inn", "sn", 2))
+        else:
+            count[side] += 1
+            units.append(("rpo285", unit, f"d{side}{count[side]}", "sn" if side == "p" else "sp", 4))
+    units.append(dummy)
+    fb_chain = {"p": ["yp", "fp1", "fp2", "fp3", "sn"], "n": ["yn", "fn1", "fn2", "fn3", "sp"]}
+    count = {"p": 0, "n": 0}
+    units.append(("rpo35", fb, "vss", "vss", 2))
+    for side in "pnnpnppn":
+        k = count[side]
+        units.append(("rpo35", fb, fb_chain[side][k], fb_chain[side][k + 1], 4))
+        count[side] += 1
+    units.append(("rpo35", fb, "vss", "vss", 2))
+    y, right = res_row(blk, 0.4, units, x0=1.0)
+
+    # C1 and both banks, common centroid, in a ring of dummies
+    # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
+    # Bit 0 has one unit a side, so its two units face each other instead.
+    size = dict(w=5.415, l=5.415)
+    columns = 14
+    rows_each = 3
+    demands = []
+    for bit in (4, 3, 2, 1):
+        for _ in range(2 ** bit // 2):
+            demands += [("p", bit), ("n", bit)]
+    grid = {}
+    slots = [(r, c) for r in range(1, rows_each + 1) for c in range(columns)]
+    for (r, c), demand in zip(slots, demands):
+        grid[(r, c)] = grid[(-r, columns - 1 - c)] = demand
+    r, c = slots[len(demands)]
+    grid[(r, c)], grid[(-r, columns - 1 - c)] = ("p", 0), ("n", 0)
+    plate = {"p": "outn", "n": "outp"}
+    blank = (size, "vss", "vss")
+
+    def unit_row(r):
+        caps = [blank]
+        for c in range(columns):
+            side_bit = grid.get((r, c))
+            caps.append((size, f"t{side_bit[0]}{side_bit[1]}", plate[side_bit[0]]) if side_bit else blank)
+        return caps + [blank]
+
+    y, right = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+    for r in range(-rows_each, 0):
+        y, right = cap_row(blk, y, unit_row(r), x0=1.0)
+    c1 = dict(w=24.51, l=24.51)
+    p, n = (c1, "sp", "outn"), (c1, "sn", "outp")
+    y, right = cap_row(blk, y, [blank, p, n, n, p, blank], x0=1.0, gap=3.8)
+    for r in range(1, rows_each + 1):
+        y, right = cap_row(blk, y, unit_row(r), x0=1.0)
+    y, right = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+
+    # bank switches and reset
+    nlvt, plvt, inverter = [], [], []
+    for side, virtual, out in (("p", "sp", "outn"), ("n", "sn", "outp")):
+        for k in range(5):
+            w = 0.5 * 2 ** k
+            nsize = dict(w=w, l=0.35, nf=1) if w < 5 else dict(w=w / 2, l=0.35, nf=2)
+            psize = dict(w=2 * w, l=0.35, nf=1) if w < 3 else dict(w=w / 2, l=0.35, nf=4)
+            t, nk = f"t{side}{k}", f"n{side}{k}"
+            nlvt += [(nsize, f"b{k}", virtual, t), (nsize, nk, out, t)]
+            plvt += [(psize, nk, virtual, t), (psize, f"b{k}", out, t)]
+            inverter.append((f"b{k}", nk))
+    reset = dict(w=2, l=0.35, nf=1)
+    nlvt += [(reset, "rst", "sp", "outn"), (reset, "rst", "sn", "outp")]
+    ndummy = (dict(w=0.5, l=0.35, nf=1), "vss", "vss", "vss")
+    pdummy = (dict(w=1, l=0.35, nf=1), "vdd", "vdd", "vdd")
+    small_n, small_p = dict(w=0.42, l=0.15, nf=1), dict(w=0.84, l=0.15, nf=1)
+    nrows = [("nlvt", [ndummy] + nlvt + [ndummy]),
+             ("nfet", [(small_n, "vss", "vss", "vss")] + [(small_n, b, nk, "vss") for b, nk in inverter]
+              + [(small_n, "vss", "vss", "vss")])]
+    prows = [("plvt", [pdummy] + plvt + [pdummy]),
+             ("pfet", [(small_p, "vdd", "vdd", "vdd")] + [(small_p, b, nk, "vdd") for b, nk in inverter]
+              + [(small_p, "vdd", "vdd", "vdd")])]
+    x2 = max(row_width(kind, units) for kind, units in nrows) + 1.6
+    start = y + 1.0
+    y = start + 0.4
+    for kind, units in nrows:
+        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vss", -0.8, start, x2, y + 0.4)
+    x2 = max(row_width(kind, units) for kind, units in prows) + 1.6
+    start = y + 3.0
+    y = start + 0.4
+    for kind, units in prows:
+        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+
+    blk.finish(["inp", "inn", "sp", "sn", "outp", "outn", "yp", "yn"] + dac
+               + [f"b{k}" for k in range(5)] + ["rst", "vdd", "vss"])
+    return blk.cell
+
+
+# int1
+# The leaf cells are placed side by side. Their wiring stays in the schematic, which keeps the
+# stability probes between them.
+
+def render(path, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 800)
+
+
+# rc1 with its banks for LVS, without the banks' estimated wire loads, which the drawn banks replace
+os.makedirs(OUT, exist_ok=True)
+with open(os.path.join(OUT, "rc1.spice"), "w") as target:
+    for path in ("circuits/rc1.spice", "circuits/bank.spice"):
+        estimate = False
+        for line in open(path):
+            estimate = line.startswith("* wire load, estimated") or (estimate and line.startswith("C"))
+            if not estimate:
+                target.write(line)
+
+cells = {}
+for build in (ota1_cmfb, ota1_core, rc1):
+    cell = build()
+    write(cell, os.path.join(OUT, cell.name + ".gds"))
+    cells[cell.name] = cell
+
+top = layout.create_cell("int1")
+x = 0
+for name in ("rc1", "ota1_core", "ota1_cmfb", "ota1_cmfb"):
+    bbox = cells[name].bbox()
+    top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(x - bbox.left, -bbox.bottom)))
+    x += bbox.width() + um(20)
+write(top, os.path.join(OUT, "int1.gds"))
+if len(sys.argv) > 2:
+    render(os.path.join(OUT, "int1.gds"), sys.argv[2])
