@@ -58,7 +58,8 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
    * - R7
      - The top bench could not fit its CPU budget at 3 s a clock.
      - medium
-     - Hand-drawn retiming latches instead of kit flip-flops, and CPU time recorded per bench.
+     - A hand-drawn retiming stage instead of kit flip-flops (sense-amplifier flops since F1), and CPU
+       time recorded per bench.
      - CPU times in the verification record.
    * - S1
      - The replica's half-LSB unit was added on the wrong side. A kept bit means RC is short, so the
@@ -67,14 +68,15 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - high
      - The replica's fixed capacitor is half an LSB smaller than the integrator's equivalent, so the
        search rounds to the nearest code.
-     - cal bench at three corners. A sweep of the RC across one LSB is listed.
+     - cal bench at three corners, and rc_sweep across one LSB.
    * - S2
      - Nothing held RST_N low until the bias had started, so CAL_DONE could rise at 0.53 us with the OTAs
        unbiased.
      - medium
      - RST_N must stay low for at least 5 us after the supply and references are valid (README port
        table).
-     - A power-up run to valid DOUT is listed.
+     - ``make powerup``: the whole circuit from a 2 us supply ramp at ss, RST_N released 5 us after
+       it, to a calibrated and decimated output (recorded in the verification record).
    * - S3
      - The SNDR tone was not fixed, so a tone at bin 7 of 1024 puts its third harmonic out of band.
      - medium
@@ -84,8 +86,9 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
    * - S4
      - The 64-clock overload recovery had no bench or row.
      - medium
-     - None yet.
-     - Listed: a transistor run at each corner beyond full scale in both polarities, back to -2.5 dBFS.
+     - None needed. The loop returns to normal codes about 10 clocks after the input comes back.
+     - overload bench at every corner: +1.3 V and -1.3 V for 50 clocks each, back to +0.5 V, the
+       decimated error from 64 clocks after the return (row overload_recovery, at most 1%).
    * - F1
      - The retiming latches timed a bit's rise and fall differently. A DAC1 unit switching down landed
        108 ps after one switching up, an unshaped error that set a flat in-band floor (71.3 dB at tt).
