@@ -68,3 +68,21 @@ named (tt where none is), on 2026-12-20.
 | The fresh-clone top run at default tolerances needed about 124 minutes, over its 110-minute cut | about 6.7 s a clock over 1,106 clocks | abstol, vntol and chgtol ten times looser in the whole-circuit decks, 4.2 s a clock; the steps figures at tt did not move |
 | With the clock gate in, the search never started and no calibration figure came out | the gate's enable was the search's own int_reset, which the co-simulation leaves undefined until it sees a clock edge, so the gate stayed shut | the enable is int_reset or RST_N low (kit nand2b), so the gate is open through reset whatever the logic's state |
 | A loop bench's post command piped the margin script through sed, which would have hidden a failure of the script | a pipeline's exit status is the last command's | the script prints only UGF and phase margin, and the post commands chain with `&&` and no pipe |
+
+## First integrator layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| On the first extraction the RC after calibration was 4.72% off at tt, against 0.83% on the schematic | Magic counts the generator's full metal-4 contact over the top plate as extra plate capacitance (53 fF on a C1 plate, 4.4%, and 3.0 fF on a bank unit, 4.9%, measured in a test cell), which the replica, still a schematic, does not have | the top plates are contacted by a via3 strip over a fifth of the width (13 fF and 1.2 fF), which brings tt back to 1.09% |
+| OTA1's loop unity-gain frequency fell from 283 to 133 MHz at tt on the extraction | wiring capacitance on the summing nodes and on the outputs together (267 MHz with none of rc1's wiring capacitance, 155 MHz with only sp and sn cleared, 161 MHz with only the outputs cleared) | none, it is still twice the 64 MHz limit |
+| LVS of rc1 refused the schematic | the bank's estimated wire loads are ideal capacitors inside rc1 | the layout script writes rc1 with the bank and without those loads as rc1's LVS schematic |
+| DRC: metal-3 pads under the minimum area, metal 3 within 1.34 um of a MIM, diffusion more than 15 um from a tap in long rows, implant spacing between 2.85 um resistor strips, ring contacts off grid, and one row overlapping C1 | slips in the first script | pads enlarged, MIM clearance kept, tap strips across long rows, merged implants over the resistor array, contacts snapped to 10 nm, row heights taken from the tallest device |
+
+## Benches and targets
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The power-up deck stopped at a `let` with a comparison | ngspice reads `>` in a control line as an output redirect | `gt` |
+| `signoff sim --samples 1` was refused, and `--samples 0` left the cal rows unjudged | `--samples 0` runs the nominal models and leaves out the rows that take samples | the crossings configuration judges the nominal cal run with rows of its own |
+| `signoff sim --at res=low` was refused | the passives are a corner's setting, not a parameter | the crossings are extra corners of a configuration written under build/ |
+| A `signoff sim` of the cal bench at ss ran at five temperatures and no run at -40 C | the rc_sweep row's temperatures apply to every corner that `signoff sim` is given | `--at temp=-40` with `--corner ss`, and the crossings configuration leaves the swept row out |
