@@ -7,6 +7,8 @@
 
 * Absolute tolerances ten times looser than ngspice's defaults, as in the steps bench.
 .options abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* KLU in place of the default sparse solver runs a whole-circuit clock about 1.4 times faster.
+.option klu
 
 * input in clocks: 0 V to 80, +1.3 V to 130, -1.3 V to 180, then +0.5 V
 vsigp inp_s 0 pwl(0 0.9 1.245u 0.9 1.255u 1.55 2.0325u 1.55 2.0425u 0.25 2.8075u 0.25 2.8175u 1.15)

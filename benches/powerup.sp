@@ -5,6 +5,8 @@
 .include $ROOT/circuits/tumctsd.spice
 
 .options abstol=1e-10 vntol=1e-5 chgtol=1e-13
+* KLU in place of the default sparse solver runs a whole-circuit clock about 1.4 times faster.
+.option klu
 .csparam supply={vdd}
 
 * supply and references ramp from zero in 2 us
