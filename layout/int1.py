@@ -487,18 +487,13 @@ def rc1():
     prows = [("plvt", [pdummy] + plvt + [pdummy]),
              ("pfet", [(small_p, "vdd", "vdd", "vdd")] + [(small_p, b, nk, "vdd") for b, nk in inverter]
               + [(small_p, "vdd", "vdd", "vdd")])]
-    x2 = max(row_width(kind, units) for kind, units in nrows) + 1.6
-    start = y + 1.0
-    y = start + 0.4
-    for kind, units in nrows:
-        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
-    ring(blk, "vss", -0.8, start, x2, y + 0.4)
-    x2 = max(row_width(kind, units) for kind, units in prows) + 1.6
-    start = y + 3.0
-    y = start + 0.4
-    for kind, units in prows:
-        y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
-    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+    for rows, net, gap in ((nrows, "vss", 1.0), (prows, "vdd", 3.0)):
+        x2 = max(row_width(kind, units) for kind, units in rows) + 1.6
+        start = y + gap
+        y = start + 0.4
+        for kind, units in rows:
+            y, right = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+        ring(blk, net, -0.8, start, x2, y + 0.4)
 
     blk.finish(["inp", "inn", "sp", "sn", "outp", "outn", "yp", "yn"] + dac
                + [f"b{k}" for k in range(5)] + ["rst", "vdd", "vss"])
