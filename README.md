@@ -21,40 +21,27 @@ capacitor banks of both integrators.
 
 ## Results
 
-Figures from `signoff run signoff/tumctsd.toml` in a fresh clone, 2026-12-20, unless the row names
-another run. "Schematic" means every analog block as a transistor schematic with estimated wire
-loads. Nothing is drawn or extracted yet. The worst value over the corners and samples is given.
+Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
+empty HOME, started {{CI_START}}, unless the row names another run. The first integrator's leaf cells
+(ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
+their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
+loads. The worst value over the corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 71.3 dB (see below) | tt | schematic |
-| Power, supply and references, while converting | at most 7 mW | 2.80 mW (see below) | tt | schematic |
-| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.40% (0.42% at ss in a `signoff sim` run with the bench's present tolerances) | tt, ss, ff | schematic |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 38.8 uV (35.7 at ss) | tt, ss, ff | schematic |
-| RC error after calibration | at most 5% | 3.52% (ff), 1.62% (ss), 0.83% (tt) | tt, ss, ff, 5 seeds each | schematic |
-| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | schematic |
-| OTA1 DC gain in its integrator | at least 50 dB | 57.8 dB | tt, ss, ff | schematic |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 269 MHz | tt, ss, ff, bank codes 0 and 31 | schematic |
-| OTA1 loop phase margin | at least 55 deg | 84.4 deg | as above | schematic |
-| OTA1 CMFB phase margins | at least 45 deg | 69.3 deg | as above | schematic |
-| OTA2 loop phase margin | at least 45 deg | 58.4 deg | as above | schematic |
-| OTA2 CMFB phase margins | at least 45 deg | 80.4 deg | as above | schematic |
-| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.635 ns | ss | schematic |
-| Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
+{{ROWS}}
 | Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
 | Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
 | Calibration logic: RTL bench, reset test, OpenROAD flow | | not built yet | | |
 
-The whole-circuit SNDR and power come from `signoff sim signoff/tumctsd.toml top --corner tt`,
-started 2026-12-20 20:09, not from the fresh-clone run, whose top bench had not finished. That run's
-transient and record completed, but its power line failed (fixed since), so signoff took no figure
-from it. The bench's own script, `benches/measure.py sndr`, was run by hand on its record and gave
-71.3 dB SNDR at -2.55 dBFS, with the second and third harmonics at -76.3 and -78.8 dBc and no
-thermometer bubble. Over the record the circuit drew 1.502 mA from the 1.8 V supply and 97.4 uA from
-VREFP, and returned 96.5 uA to VREFN, which is 2.80 mW. The spectrum of that record is below
-(`scripts/plot_psd.py`, which `make top` runs).
+The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
+
+Longer runs are make targets outside CI, and the verification record gives their figures. At ss and
+ff the top bench gave 77.1 and 82.5 dB SNDR with 2.16 and 3.88 mW, and two mismatch seeds at tt gave
+76.0 and 79.9 dB (all with the schematic of int1). The power-up run at ss calibrated in 32.1 clocks
+and gave a decimated error of 0.31%.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -76,27 +63,40 @@ the specification not built yet.
 ## Tools
 
 The checks need these tools on the path: `signoff` (the project's sign-off command, installed on the
-machine), ngspice 45, Icarus Verilog, GNU make, and Python 3.11 with numpy, scipy, matplotlib and
-pytest. The SKY130 PDK must be under `$PDK_ROOT`. `.ci/run` installs the Python packages.
+machine), ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, GNU make, and Python 3.11 with numpy,
+scipy, matplotlib and pytest, and a Python with the klayout module for the layout script
+(`$PYTHON_EXE`). The SKY130 PDK must be under `$PDK_ROOT`. `.ci/run` installs the Python packages.
 
 ## Use
 
 ```
 make top      # the whole circuit at typical: prints SNDR and power, writes doc/psd_top_tt.png
-make check    # what CI runs: unit tests, then signoff run signoff/tumctsd.toml
+make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml and signoff/tumctsd.toml
 ```
 
-`make top` takes about 60 minutes on one core. `make check` runs every bench at every corner of the
-specification and takes about 70 minutes on eight cores, most of it the top bench.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make layout` | the first integrator's GDS under build/layout and doc/int1_layout.png |
+| `make top CORNER=ss` | the top bench at any corner of the configuration |
+| `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
+| `make powerup` | the whole circuit from a supply ramp at ss to a calibrated output |
+| `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
+
+`make top` takes {{TOP_MIN}} minutes on one core. `make check` runs every bench at every corner of the
+specification and took {{CI_MIN}} minutes on eight cores, most of it the top bench.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block |
+| circuits/ | one SPICE subcircuit a block, and the integrator parents |
+| layout/ | the first integrator's layout script and its gain testbench |
 | rtl/ | calibration logic |
 | benches/ | ngspice testbenches and the measurement script they share |
 | model/ | loop coefficients and the behavioural modulator (Python) |
-| signoff/ | sign-off configuration, locked limits, open items |
+| scripts/ | spectrum plot and the configurations of the runs outside CI |
+| signoff/ | sign-off configurations, locked limits, open items |
 | tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | design review, design notes, verification record |
+| doc/ | design review, design notes, verification record, layout picture |

@@ -24,6 +24,7 @@ named (tt where none is), on 2026-12-20.
 | A swing check latched with both outputs at 0.13 V | bench loads tied to the VCM divider (about 9 kOhm) pulled VCM to 0.46 V | nothing draws DC current from vcm |
 | A bias stuck at zero could read as settled | the 2% test was relative to a final value of a few pA | the startup bench first checks that every final mirror current is above 2 uA |
 | OTA2's output common mode sat at 0.84 V at tt, 60 mV below VCM, which is where most of its measured swing went | the fixed output load gave 151 uA where 170 uA was meant (mirror ratio at the output's drain voltage), and the CMFB pair needed a standing offset to make up the rest, since its gain is one stage | fixed load widened from 136 to 150 um, which leaves -13, -45 and +18 mV at tt, ss and ff (loop1 bench operating point) |
+| The top bench at ss still took OTA2 0.49 V from 0.9 V, with hd3 at -78 dBc (77.1 dB SNDR) | the output common mode was still 45 mV low at ss, because the CMFB pair's gm sets the standing error and the mirror ratio moves with the corner | CMFB error pair widened from 4 to 16 um and the fixed load to 156 um, which leaves +6, -18 and +32 mV at tt, ss and ff, with the lowest CMFB phase margin at 55.7 deg (loop2 bench). The top bench at ss was not run again after this change |
 | The loop benches' operating point put the input common mode at 0.97 V | a differential source stacked on a 0.9 V source moves the common mode by half its value | one source a side around 0.9 V |
 | With the resonator closed through the other integrator, loop2 reported a unity-gain frequency of 0.42 MHz and -174 deg | the resonator adds a notch near 0.6 MHz to the loop gain seen at OTA2's probes, and the margin sweep started at the loop gain's peak below it | the sweep starts at the loop gain's peak above 2 MHz |
 | The bias start-up pull-up (pfet W = 0.42 um, L = 20 um) stops ngspice's BSIM4 parameter check at ss (Pclm < 0) | the model is not valid at that length when cold | two L = 8 um devices in series |
