@@ -76,6 +76,7 @@ named (tt where none is), on 2026-12-20.
 |---|---|---|
 | On the first extraction the RC after calibration was 4.72% off at tt, against 0.83% on the schematic | Magic counts the generator's full metal-4 contact over the top plate as extra plate capacitance (53 fF on a C1 plate, 4.4%, and 3.0 fF on a bank unit, 4.9%, measured in a test cell), which the replica, still a schematic, does not have | the top plates are contacted by a via3 strip over a fifth of the width (13 fF and 1.2 fF), which brings tt back to 1.09% |
 | OTA1's loop unity-gain frequency fell from 283 to 133 MHz at tt on the extraction | wiring capacitance on the summing nodes and on the outputs together (267 MHz with none of rc1's wiring capacitance, 155 MHz with only sp and sn cleared, 161 MHz with only the outputs cleared) | none, it is still twice the 64 MHz limit |
+| On the extraction the retime bench gave 5.9, 8.6 and 4.0 ps of up/down DAC1 edge difference at tt, ss and ff, where the schematic gives 0.74 ps at tt | rc1's drawn DAC1 wiring, worst on bit 7 (up 732.1 ps, down 738.0 ps at tt). The port wiring capacitance of dp7 and dn7 differs by only 1 fF, so the cause is more likely coupling between neighbouring DAC lines, which the bench toggles in opposite phase | open: listed in the open items until the DAC1 lines are drawn symmetric |
 | LVS of rc1 refused the schematic | the bank's estimated wire loads are ideal capacitors inside rc1 | the layout script writes rc1 with the bank and without those loads as rc1's LVS schematic |
 | DRC: metal-3 pads under the minimum area, metal 3 within 1.34 um of a MIM, diffusion more than 15 um from a tap in long rows, implant spacing between 2.85 um resistor strips, ring contacts off grid, and one row overlapping C1 | slips in the first script | pads enlarged, MIM clearance kept, tap strips across long rows, merged implants over the resistor array, contacts snapped to 10 nm, row heights taken from the tallest device |
 

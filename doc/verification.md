@@ -62,11 +62,13 @@ schematic of int1, because they were started before the layout was merged, and t
 | top at ff | `make top CORNER=ff` | 12-21 00:03 | 82.5 dB SNDR (hd2 -98.0, hd3 -83.8 dBc), 3.88 mW, peak swings OTA1 0.28 V, OTA2 0.44 V, 80 min |
 | top at tt, mismatch seed 1 | `make top-mismatch` | 12-21 00:03 | 76.0 dB SNDR (hd2 -79.9, hd3 -79.1 dBc), 2.73 mW |
 | top at tt, mismatch seed 2 | `make top-mismatch` | 12-21 00:03 | 79.9 dB SNDR (hd2 -85.6, hd3 -83.0 dBc), 2.48 mW |
-| power-up at ss | `make powerup` | POWERUP_START | POWERUP_RESULT |
+| power-up at ss | `make powerup` | 12-21 01:14 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.31% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.35 V, 40 min |
 | crossings | `make crossings` | CROSS_START | table below |
 
-The ss and ff top runs above were made with OTA2's first CMFB fix only (output common mode 45 mV low
-at ss). TOP_SS2
+The ss and ff top runs, the mismatch runs and the power-up run were made with OTA2's first common-mode
+fix only, which left its output common mode 45 mV below VCM at ss. The second fix (a wider CMFB pair)
+brings that to 18 mV below in the loop2 bench's operating point, but the top bench at ss has not been
+run since, so its 0.49 V swing and -78 dBc third harmonic are the figures before that fix.
 
 With mismatch, the harmonics rise to -80 dBc and the SNDR falls by 1 to 5 dB against the nominal run.
 The two seeds differ by 4 dB. The mismatch covers every device, so the DAC1
