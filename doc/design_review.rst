@@ -122,7 +122,9 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - Comments were said to give resistor values 2.3 to 2.6% above the kit and a DAC1 line of 0.19 pF
        where the kit gives 253 fF.
      - low
-     - The passives bench simulates the drawn geometries with the kit's models. At tt, 27 C it gives
+     - The passives bench simulates the drawn geometries with the kit's models. At tt, 27 C
+       (``signoff sim signoff/tumctsd.toml passives --corner tt``, 2026-12-20) it gives
        R_in1 9.99 kOhm, R_u1 69.9 kOhm, R_fb 1.772 MOhm and 186 fF on a DAC1 unit line, so the
        comments stand. The fixture's supply comment now gives its 0.1 Ohm.
-     - passives bench at every corner; the pulse bench (model_agreement), listed.
+     - passives bench, which no row judges, so it runs by ``signoff sim``; the pulse bench
+       (model_agreement), listed.

@@ -19,7 +19,7 @@ Two planted faults must each turn a met row into a missed one: `tests/faults/ota
 | loop1 | both integrators at DAC code 4 with the input balanced, resonator closed, quantizer as load; double injection at int1's stability probes and at each CMFB probe; bank codes 0 and 31 | ota1_gain, ota1_ugf, ota1_pm, ota1_cm_pm |
 | loop2 | the same netlist, injected at int2's probes | ota2_pm, ota2_cm_pm |
 | noise | .noise of the same netlist at bank code 13, input-referred at the quantizer input, 1 kHz to 1 MHz | noise_in |
-| passives | the drawn resistor geometries and one DAC1 unit line with the kit's models | none (printed) |
+| passives | the drawn resistor geometries and one DAC1 unit line with the kit's models | none, so `signoff run` leaves it out and `signoff sim` runs it |
 | comp | ladder, seven comparators and the retiming flops, +5 mV and -5 mV around each threshold | comp_delay |
 | retime | every bit toggled up and down through the comparators, flops and DAC drivers into both integrators; charge-equivalent DAC1 edge of each bit | dac_edge_skew |
 | startup | 10 us supply ramp from zero with the OTAs as load | bias_startup |
