@@ -48,7 +48,46 @@ answers and garbled inputs.
 
 ## Results
 
-RESULTS_CI
+Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
+2026-12-21 02:28 on the eight-core machine, with the crossings run beside it on one more core. int1
+is the extraction in every bench that holds it.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| top, sndr_db | TOP_SNDR | | |
+| top, power_mw | TOP_POWER | | |
+| top, hd2_dbc and hd3_dbc | TOP_HD | | |
+| top, peak OTA1 and OTA2 swing (V) | TOP_SWING | | |
+| noise, vn_in_uv | 38.0 | 36.2 | 39.3 |
+| loop1, gain_db | 59.7 | 60.0 | 59.2 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 133.2 | 123.9 | 155.9 |
+| loop1, lowest pm_deg | 72.0 | 74.8 | 69.0 |
+| loop1, lowest cm_pm_deg | 71.2 | 72.2 | 70.0 |
+| loop2, lowest pm_deg | 60.9 | 58.0 | 63.5 |
+| loop2, lowest cm_pm_deg | 56.4 | 63.6 | 58.0 |
+| comp, slowest delay_ns of 14 | | 0.634 | |
+| retime, edge_skew_ps | 5.90 (missed) | 8.60 (missed) | 4.03 |
+| startup, settle_us | 0 | 0 | 0 |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.66 (12) | 1.09 (2) | 2.77 (26, 27) |
+| cal, cal_clocks | 32.33 | 32.34 | 32.33 |
+| cal, worst skew_ns between charge start and strobe | 0.033 | 0.055 | 0.036 |
+| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.09, 1.56, 0.62, 1.13, 1.66 (12, 12, 11, 11, 11) | | |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.297, 0.174 | 0.297, 0.163 | 0.308, 0.174 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.24, 0.35 | 0.27, 0.44 | 0.23, 0.42 |
+| overload, dc_error_pct | OVL_TT | OVL_SS | OVL_FF |
+| overload, peak OTA1 and OTA2 swing during overload (V) | OVLS_TT | OVLS_SS | OVLS_FF |
+| int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 56.1 | 56.4 | 55.6 |
+
+`signoff run signoff/int1.toml` in the same run: DRC clean in KLayout's deck and Magic, LVS matched for
+ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The cell areas are 1,203,
+20,334 and 133,590 um^2.
+
+On the extraction, OTA1's loop unity-gain frequency is about half the schematic's (283 MHz at tt),
+because of the wiring capacitance on the summing nodes and the outputs (see the design notes). The
+DAC1 edge difference is the one row that the extraction moves past its limit. On the schematic the
+retime bench gives 0.74 ps at tt (`signoff sim signoff/tumctsd.toml retime --corner tt --schematic`,
+2026-12-21 03:00), and on the extraction bit 7 is the worst, with its falling edge 5.9 ps after its
+rising one at tt. It stands in the open items until the DAC1 lines of rc1 are drawn symmetric.
 
 ## Runs outside CI
 
