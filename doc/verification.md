@@ -54,10 +54,10 @@ is the extraction in every bench that holds it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| top, sndr_db | TOP_SNDR | | |
-| top, power_mw | TOP_POWER | | |
-| top, hd2_dbc and hd3_dbc | TOP_HD | | |
-| top, peak OTA1 and OTA2 swing (V) | TOP_SWING | | |
+| top, sndr_db | 81.97 | | |
+| top, power_mw | 2.83 | | |
+| top, hd2_dbc and hd3_dbc | -88.6, -85.7 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.33, 0.46 | | |
 | noise, vn_in_uv | 38.0 | 36.2 | 39.3 |
 | loop1, gain_db | 59.7 | 60.0 | 59.2 |
 | loop1, lowest ugf_mhz (codes 0 and 31) | 133.2 | 123.9 | 155.9 |
@@ -74,8 +74,8 @@ is the extraction in every bench that holds it.
 | rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.09, 1.56, 0.62, 1.13, 1.66 (12, 12, 11, 11, 11) | | |
 | steps, dc_error_pct at +0.5 V and -0.3 V | 0.297, 0.174 | 0.297, 0.163 | 0.308, 0.174 |
 | steps, peak OTA1 and OTA2 swing (V) | 0.24, 0.35 | 0.27, 0.44 | 0.23, 0.42 |
-| overload, dc_error_pct | OVL_TT | OVL_SS | OVL_FF |
-| overload, peak OTA1 and OTA2 swing during overload (V) | OVLS_TT | OVLS_SS | OVLS_FF |
+| overload, dc_error_pct | 0.297 | 0.308 | 0.308 |
+| overload, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.80, 0.85 | 0.73, 0.94 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 56.1 | 56.4 | 55.6 |
 
 `signoff run signoff/int1.toml` in the same run: DRC clean in KLayout's deck and Magic, LVS matched for
@@ -91,8 +91,8 @@ rising one at tt. It stands in the open items until the DAC1 lines of rc1 are dr
 
 ## Runs outside CI
 
-Each make target below calls `signoff sim` on the same configuration. All of these runs used the
-schematic of int1, because they were started before the layout was merged, and they ran on
+Each make target below calls `signoff sim` on the same configuration. All of these runs but the
+crossings used the schematic of int1, because they were started before the layout was merged, and they ran on
 2026-12-20 and 21 on an eight-core machine with six to nine runs at once.
 
 | Run | Command | Started | Result |
@@ -102,7 +102,7 @@ schematic of int1, because they were started before the layout was merged, and t
 | top at tt, mismatch seed 1 | `make top-mismatch` | 12-21 00:03 | 76.0 dB SNDR (hd2 -79.9, hd3 -79.1 dBc), 2.73 mW |
 | top at tt, mismatch seed 2 | `make top-mismatch` | 12-21 00:03 | 79.9 dB SNDR (hd2 -85.6, hd3 -83.0 dBc), 2.48 mW |
 | power-up at ss | `make powerup` | 12-21 01:14 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.31% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.35 V, 40 min |
-| crossings | `make crossings` | CROSS_START | table below |
+| crossings | `make crossings JOBS=1` | 12-21 02:28 | table below |
 
 The ss and ff top runs, the mismatch runs and the power-up run were made with OTA2's first common-mode
 fix only, which left its output common mode 45 mV below VCM at ss. The second fix (a wider CMFB pair)
@@ -115,7 +115,23 @@ units, the comparator offsets and the bank units all carry their own draw.
 
 ### Crossings
 
-CROSSINGS_TABLE
+`make crossings JOBS=1`, started 2026-12-21 02:28 on the final circuit with the extracted int1,
+each bench once on the nominal models. Every row is met at every crossing except the DAC1 edge
+difference, which misses as it does at the corners. The cal bench at ff with high passives had not
+finished when this record was written.
+
+| Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
+|---|---|---|---|---|
+| comp, slowest delay_ns of 14 | 0.825 | 0.646 | 0.665 | 0.449 |
+| retime, edge_skew_ps | 7.70 | 4.46 | 9.23 | 3.90 |
+| loop1, gain_db | 59.5 | 58.7 | 60.2 | 58.9 |
+| loop1, lowest ugf_mhz | 114.0 | 152.8 | 180.6 | 101.8 |
+| loop1, lowest pm_deg and cm_pm_deg | 73.7, 73.8 | 69.3, 70.3 | 69.2, 69.8 | 75.2, 69.8 |
+| loop2, lowest pm_deg and cm_pm_deg | 60.2, 66.5 | 63.6, 60.8 | 59.6, 67.2 | 61.9, 54.4 |
+| noise, vn_in_uv | 46.3 | 39.2 | 29.5 | 47.9 |
+| startup, settle_us | 0 | 0 | 0 | 0 |
+| cal, code and rc_error_pct | 0, 0.39 | 27, 2.49 | 31, 0.89 | not finished |
+| cal, cal_clocks | 32.34 | 32.33 | 32.34 | not finished |
 
 ### Calibration range
 
@@ -131,4 +147,27 @@ this case stays as it is and is recorded here.
 
 ## CPU time
 
-CPU_TIME
+Each ngspice run takes one core. The minutes below are wall-clock times of each run in the CI run
+above, from its files, with up to eight runs at once and one more run beside them.
+
+| Bench | Runs | Minutes a run |
+|---|---|---|
+| noise | 3 | 0.2 to 0.3 |
+| startup | 3 | 0.4 to 0.5 |
+| loop1 | 3 | 2.3 to 3.1 |
+| loop2 | 3 | 2.3 to 3.2 |
+| comp | 1 | 2.6 |
+| retime | 3 | 5.4 to 6.2 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 6.0 to 7.1 |
+| steps | 3 | 22.6 to 24.2 |
+| overload | 3 | 20.5 to 23.0 |
+| top | 1 | 64.7 |
+
+signoff starts the runs in the order of the locked rows, so the top bench starts after the cal
+samples and the loop benches, about 14 minutes into the run, although it comes first in the
+configuration. The whole-circuit benches run on the KLU solver, which took 6.0 minutes of CPU for
+the first 96 clocks of the top bench where the default sparse solver had not finished after 8.7
+(the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
+dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
+number of time points). `signoff run signoff/int1.toml` takes about half a minute and runs beside
+the main configuration. The whole `.ci/run` took CI_MIN minutes.
