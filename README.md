@@ -102,7 +102,7 @@ Other targets:
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 
 `make top` takes about 65 minutes on one core. `make check` runs every bench at every corner of the
-specification and took {{CI_MIN}} minutes on eight cores, most of it the top bench.
+specification and took 82 minutes on eight cores, most of it the top bench.
 
 ## Layout of the repository
 
