@@ -119,8 +119,10 @@ units, the comparator offsets and the bank units all carry their own draw.
 
 `make crossings JOBS=1`, started 2026-12-21 02:28 on the final circuit with the extracted int1,
 each bench once on the nominal models. Every row is met at every crossing except the DAC1 edge
-difference, which misses as it does at the corners. The cal bench at ff with high passives had not
-finished when this record was written.
+difference, which misses as it does at the corners. At ff with high passives the cal bench printed a
+charge-to-strobe skew of 46.9 ns, where every other run gives under 0.06 ns, while its calibration
+time and code are normal. That points at a wrong edge in the bench's skew measure rather than at
+the circuit, but it has not been looked into yet.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
 |---|---|---|---|---|
@@ -132,8 +134,8 @@ finished when this record was written.
 | loop2, lowest pm_deg and cm_pm_deg | 60.2, 66.5 | 63.6, 60.8 | 59.6, 67.2 | 61.9, 54.4 |
 | noise, vn_in_uv | 46.3 | 39.2 | 29.5 | 47.9 |
 | startup, settle_us | 0 | 0 | 0 | 0 |
-| cal, code and rc_error_pct | 0, 0.39 | 27, 2.49 | 31, 0.89 | not finished |
-| cal, cal_clocks | 32.34 | 32.33 | 32.34 | not finished |
+| cal, code and rc_error_pct | 0, 0.39 | 27, 2.49 | 31, 0.89 | 0, 0.13 |
+| cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
 
 ### Calibration range
 
