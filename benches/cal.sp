@@ -66,7 +66,10 @@ let half = 0.5*v(vdd)[0]
 meas tran t_release when v(rst_n)=$&half rise=1
 meas tran t_done when v(cal_done)=$&half rise=1
 meas tran t_charge when v(xrep.charge)=$&half rise=5
-meas tran t_charge_n when v(xrep.charge_n)=$&half fall=5
+* charge_n's edge of the same trial, counted from charge's, since an edge of charge_n while the
+* supplies settle would shift its count
+let td_n = t_charge - 5e-9
+meas tran t_charge_n when v(xrep.charge_n)=$&half fall=1 td=$&td_n
 meas tran t_strobe when v(xrep.strobe)=$&half rise=5
 meas tran bit4 find v(b4) at=610n
 meas tran bit3 find v(b3) at=610n

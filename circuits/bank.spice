@@ -77,8 +77,6 @@ XMFP4 out b4 t4 vdd sky130_fd_pr__pfet_01v8_lvt W={32*sw} L=0.35 ad={9.28*sw} as
 XMIN4 n4 b4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIP4 n4 b4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* wire load, estimated
-C_vg vg vss 5f
-C_out out vss 10f
+* The wiring inside the bank is its user's: estimated beside an undrawn bank, extracted from a drawn one.
 
 .ends bank

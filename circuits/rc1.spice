@@ -87,6 +87,7 @@ XC1N1 sn outp sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
 XC1N2 sn outp sky130_fd_pr__cap_mim_m3_1 w=24.51 l=24.51
 XBANKP sp outn b4 b3 b2 b1 b0 vdd vss bank w=5.415 sw=0.5
 XBANKN sn outp b4 b3 b2 b1 b0 vdd vss bank w=5.415 sw=0.5
+* The banks' wiring is drawn: it comes with the extraction, and a schematic run leaves it out.
 
 * reset across C1
 XMRSTP sp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -50,6 +50,11 @@ XC2P zp outn sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34
 XC2N zn outp sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34
 XBANKP zp outn b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
 XBANKN zn outp b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
+* the banks' own wiring, estimated: 5 fF at the switches, 10 fF at the bottom plates
+C_bankzp zp vss 5f
+C_bankzn zn vss 5f
+C_bankoutn outn vss 10f
+C_bankoutp outp vss 10f
 
 * reset across R_z and C2
 XMRSTP sp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -63,6 +63,8 @@ XRA6 ra5 a vss sky130_fd_pr__res_high_po w=2.85 l=42.58
 * reset settles 4.4 pF to 0.1 mV within one clock
 XSRA a reset vrefn vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBKA a vss b4 b3 b2 b1 b0 vdd vss bank w={unit} sw=0.5
+* the bank's own wiring at its switches, estimated
+C_bka a vss 5f
 * A fixed capacitor
 XCFA1 a vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 XCFA2 a vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
@@ -77,6 +79,8 @@ XRB5 rb4 rb5 vss sky130_fd_pr__res_high_po w=2.85 l=42.58
 XRB6 rb5 b vss sky130_fd_pr__res_high_po w=2.85 l=42.58
 XSRB b reset_n vrefp vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBKB b vss b4 b3 b2 b1 b0 vdd vss bank w={unit} sw=0.5
+* the bank's own wiring at its switches, estimated
+C_bkb b vss 5f
 * B fixed capacitor
 XCFB1 b vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 XCFB2 b vss sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}

@@ -199,9 +199,21 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
     return y_end, x
 
 
-def res_row(blk, y0, units, x0=0.0):
-    """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn"""
-    sd_y, y = tracks_for([n for _, _, a, b, _ in units for n in (a, b)], y0)
+def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
+    """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn
+
+    order puts tracks first in the given order, where a net named again is a shield track across the
+    row; the two tracks of each pair are drawn over the same span"""
+    nets = list(order) + [n for _, _, a, b, _ in units for n in (a, b)]
+    sd_y, shields = {}, []
+    for i, net in enumerate(order):
+        ty = y0 + 0.5 + i * TRACK
+        if net in sd_y:
+            shields.append((net, ty))
+        else:
+            sd_y[net] = ty
+    rest, y = tracks_for([n for n in nets if n not in sd_y], y0 + len(order) * TRACK)
+    sd_y.update(rest)
     y += 0.6
     x = x0
     reach = {}
@@ -231,6 +243,12 @@ def res_row(blk, y0, units, x0=0.0):
                 box(blk.cell, L_M1, high1.left * 0.001, high1.top * 0.001 - 0.4, high2.right * 0.001, high1.top * 0.001)
             else:
                 box(blk.cell, L_M1, low1.left * 0.001, low1.bottom * 0.001, low2.right * 0.001, low1.bottom * 0.001 + 0.4)
+    for a, b in pairs:
+        ends = reach[(a, sd_y[a])] + reach[(b, sd_y[b])] + [blk.spine[a], blk.spine[b]]
+        for net in (a, b):
+            reach[(net, sd_y[net])] += [min(ends), max(ends)]
+    for net, ty in shields:
+        reach[(net, ty)] = [x0, x]
     for (net, ty), xs in reach.items():
         blk.track(net, ty, xs)
     return top + 0.4, x
@@ -397,7 +415,7 @@ def ota1_core():
 # rc1
 
 def rc1():
-    dac = [f"d{s}{k}" for s in "pn" for k in range(1, 8)]
+    dac = [f"d{s}{k}" for k in range(1, 8) for s in "pn"]
     switched = [f"{kind}{s}{k}" for kind in "nt" for s in "pn" for k in range(5)]
     blk = Block("rc1", ["outp", "outn", "vss", "vdd", "rst"] + [f"b{k}" for k in range(5)] + switched
                 + ["sp", "sn", "inp", "inn", "yp", "yn"] + dac)
@@ -427,7 +445,11 @@ def rc1():
         units.append(("rpo35", fb, fb_chain[side][k], fb_chain[side][k + 1], 4))
         count[side] += 1
     units.append(("rpo35", fb, "vss", "vss", 2))
-    y, right = res_row(blk, 0.4, units, x0=1.0)
+    # Each bit's dp and dn tracks run side by side over the same span, with a vss shield track between
+    # bits, so both lines of a bit carry the same capacitance whatever the other bits do.
+    order = ["vss"] + [net for k in range(1, 8) for net in (f"dp{k}", f"dn{k}", "vss")]
+    pairs = [(f"dp{k}", f"dn{k}") for k in range(1, 8)]
+    y, right = res_row(blk, 0.4, units, x0=1.0, order=order, pairs=pairs)
 
     # C1 and both banks, common centroid, in a ring of dummies
     # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
@@ -513,16 +535,7 @@ def render(path, png):
     view.save_image(png, 800, 800)
 
 
-# rc1 with its banks for LVS, without the banks' estimated wire loads, which the drawn banks replace
 os.makedirs(OUT, exist_ok=True)
-with open(os.path.join(OUT, "rc1.spice"), "w") as target:
-    for path in ("circuits/rc1.spice", "circuits/bank.spice"):
-        estimate = False
-        for line in open(path):
-            estimate = line.startswith("* wire load, estimated") or (estimate and line.startswith("C"))
-            if not estimate:
-                target.write(line)
-
 cells = {}
 for build in (ota1_cmfb, ota1_core, rc1):
     cell = build()
