@@ -94,8 +94,10 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
        108 ps after one switching up, an unshaped error that set a flat in-band floor (71.3 dB at tt).
      - high
      - Falling-edge flops in which both directions of a bit are timed by the same clock edge, dp and dn
-       driven at the same logic depth, DOUT buffered apart from the DAC drive.
-     - retime bench prints edge_skew_ps at every corner (row dac_edge_skew, at most 5 ps); top bench at tt.
+       driven at the same logic depth, DOUT buffered apart from the DAC drive. In the drawn rc1 each
+       bit's dp and dn tracks run side by side over the same span, with a vss shield between bits.
+     - retime bench prints edge_skew_ps at every corner on the extracted int1 (row dac_edge_skew, at
+       most 5 ps); top bench at tt.
    * - F2
      - The loop benches held the DAC ends, the resonator and the int2 DACs at ideal sources and rebuilt
        integrator1's wiring, so a drawn int1 would not be the circuit they measured.

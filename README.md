@@ -22,29 +22,29 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-21 02:28, unless the row names another run. The first integrator's leaf cells
+empty HOME, started 2026-12-21 05:35, unless the row names another run. The first integrator's leaf cells
 (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
 their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
 loads. The worst value over the corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 82.0 dB | tt | extracted int1 |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 89.4 dB | tt | extracted int1 |
 | Power, supply and references, while converting | at most 7 mW | 2.83 mW | tt | extracted int1 |
-| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.31% | tt, ss, ff | extracted int1 |
+| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 |
 | Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.31% | tt, ss, ff | extracted int1 |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.3 uV | tt, ss, ff | extracted int1 |
-| RC error after calibration | at most 5% | 2.77% (ff), 1.09% (ss), 1.66% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
-| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.66% | tt | extracted int1 |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1 |
+| RC error after calibration | at most 5% | 2.72% (ff), 0.94% (ss), 1.54% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
+| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.69% | tt | extracted int1 |
 | Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 |
 | OTA1 DC gain in its integrator | at least 50 dB | 59.2 dB | tt, ss, ff | extracted |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 124 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
-| OTA1 loop phase margin | at least 55 deg | 69.0 deg | as above | extracted |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 124.5 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
+| OTA1 loop phase margin | at least 55 deg | 69.2 deg | as above | extracted |
 | OTA1 CMFB phase margins | at least 45 deg | 70.0 deg | as above | extracted |
 | OTA2 loop phase margin | at least 45 deg | 58.0 deg | as above | schematic |
 | OTA2 CMFB phase margins | at least 45 deg | 56.4 deg | as above | schematic |
 | Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.634 ns | ss | schematic |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 8.6 ps, missed (0.74 ps at tt on the schematic) | tt, ss, ff | extracted int1 |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.77 ps | tt, ss, ff | extracted int1 |
 | Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
 | Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
@@ -55,10 +55,11 @@ The spectrum of the top bench's record at tt in that run is below (`scripts/plot
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-Longer runs are make targets outside CI, and the verification record gives their figures. At ss and
-ff the top bench gave 77.1 and 82.5 dB SNDR with 2.16 and 3.88 mW, and two mismatch seeds at tt gave
-76.0 and 79.9 dB (all with the schematic of int1). The power-up run at ss calibrated in 32.1 clocks
-and gave a decimated error of 0.31%.
+Longer runs are make targets outside CI, and the verification record gives their figures. At ss the
+top bench gave 83.9 dB SNDR with 2.14 mW on the final circuit with the extracted int1. At ff it gave
+82.5 dB with 3.88 mW, and two mismatch seeds at tt gave 76.0 and 79.9 dB, all three on an earlier
+circuit (the schematic of int1, and OTA2 before its second common-mode fix). The power-up run at ss calibrated in
+32.1 clocks and gave a decimated error of 0.31%.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of

@@ -76,7 +76,7 @@ named (tt where none is), on 2026-12-20.
 |---|---|---|
 | On the first extraction the RC after calibration was 4.72% off at tt, against 0.83% on the schematic | Magic counts the generator's full metal-4 contact over the top plate as extra plate capacitance (53 fF on a C1 plate, 4.4%, and 3.0 fF on a bank unit, 4.9%, measured in a test cell), which the replica, still a schematic, does not have | the top plates are contacted by a via3 strip over a fifth of the width (13 fF and 1.2 fF), which brings tt back to 1.09% |
 | OTA1's loop unity-gain frequency fell from 283 to 133 MHz at tt on the extraction | wiring capacitance on the summing nodes and on the outputs together (267 MHz with none of rc1's wiring capacitance, 155 MHz with only sp and sn cleared, 161 MHz with only the outputs cleared) | none, it is still twice the 64 MHz limit |
-| On the extraction the retime bench gave 5.9, 8.6 and 4.0 ps of up/down DAC1 edge difference at tt, ss and ff, where the schematic gives 0.74 ps at tt | rc1's DAC tracks lay in the order their units first appear, so bit 7's dp track ran beside dp6's (11.3 fF, switched in the opposite direction by the bench) and its dn track beside the resonator's yp (12.5 fF, quiet); read from the coupling capacitors of the extraction. With the driver's pull-up and pull-down unequal, unequal loads on dp and dn turn into an up/down difference | each bit's dp and dn tracks side by side over the same span, a vss shield track between bits, and the port spines in pairs (layout/int1.py). The retime bench on the extraction then gave 1.03, 1.77 and 0.61 ps at tt, ss and ff (signoff sim signoff/tumctsd.toml retime, 2026-12-21 05:20 to 05:35). The bits' mean delays still rise by 12 to 17 ps from bit 1 to bit 7 with the track length; that offset is the same up and down, so its error is the first difference of the code and is shaped out of the band |
+| On the extraction the retime bench gave 5.9, 8.6 and 4.0 ps of up/down DAC1 edge difference at tt, ss and ff, where the schematic gives 0.74 ps at tt | rc1's DAC tracks lay in the order their units first appear, so bit 7's dp track ran beside dp6's (11.3 fF, switched in the opposite direction by the bench) and its dn track beside the resonator's yp (12.5 fF, quiet); read from the coupling capacitors of the extraction. With the driver's pull-up and pull-down unequal, unequal loads on dp and dn turn into an up/down difference | each bit's dp and dn tracks side by side over the same span, a vss shield track between bits, and the port spines in pairs (layout/int1.py). The retime bench on the extraction then gave 1.03, 1.77 and 0.61 ps at tt, ss and ff (signoff sim signoff/tumctsd.toml retime, 2026-12-21 05:20 to 05:35). The bits' mean delays still rise by 12 to 17 ps from bit 1 to bit 7 with the track length; that offset is the same up and down, so its error is the first difference of each element's pattern, first-order shaped, and was not measured on its own. The top bench at tt then gave 89.4 dB, against 82.0 dB before (CI runs started 2026-12-21 05:35 and 02:28) |
 | The cal bench printed skew_ns = 46.9 at the crossing ff with high passives, every other run under 0.06 ns | the bench took charge_n's fifth falling edge, which there came one trial (93.8 ns) before charge's fifth rising edge, so charge_n had one falling edge more before the search; which edge that was was not looked into | the bench takes charge_n's first falling edge from 5 ns before charge's fifth rising edge. The same crossing then gave 0.025 ns, code 0, 0.086% (signoff sim of the crossings configuration, cal, 2026-12-21 05:40) |
 | LVS of rc1 refused the schematic | the bank's estimated wire loads were ideal capacitors inside the bank, so inside rc1 | the estimates moved out of the bank into the undrawn users (rc2, replica); rc1's schematic calls the bank as it is, and its wiring comes from the extraction |
 | DRC: metal-3 pads under the minimum area, metal 3 within 1.34 um of a MIM, diffusion more than 15 um from a tap in long rows, implant spacing between 2.85 um resistor strips, ring contacts off grid, and one row overlapping C1 | slips in the first script | pads enlarged, MIM clearance kept, tap strips across long rows, merged implants over the resistor array, contacts snapped to 10 nm, row heights taken from the tallest device |

@@ -49,67 +49,69 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-21 02:28 on the eight-core machine, with the crossings run beside it on one more core. int1
-is the extraction in every bench that holds it.
+2026-12-21 05:35 on the eight-core machine, with the top bench at ss and then the crossings run
+beside it (below). int1 is the extraction in every bench that holds it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| top, sndr_db | 81.97 | | |
+| top, sndr_db | 89.45 | | |
 | top, power_mw | 2.83 | | |
-| top, hd2_dbc and hd3_dbc | -88.6, -85.7 | | |
-| top, peak OTA1 and OTA2 swing (V) | 0.33, 0.46 | | |
-| noise, vn_in_uv | 38.0 | 36.2 | 39.3 |
+| top, hd2_dbc and hd3_dbc | -97.5, -94.1 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.31, 0.43 | | |
+| noise, vn_in_uv | 38.1 | 36.4 | 39.5 |
 | loop1, gain_db | 59.7 | 60.0 | 59.2 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 133.2 | 123.9 | 155.9 |
-| loop1, lowest pm_deg | 72.0 | 74.8 | 69.0 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 133.9 | 124.5 | 156.7 |
+| loop1, lowest pm_deg | 72.2 | 75.0 | 69.2 |
 | loop1, lowest cm_pm_deg | 71.2 | 72.2 | 70.0 |
 | loop2, lowest pm_deg | 60.9 | 58.0 | 63.5 |
 | loop2, lowest cm_pm_deg | 56.4 | 63.6 | 58.0 |
 | comp, slowest delay_ns of 14 | | 0.634 | |
-| retime, edge_skew_ps | 5.90 (missed) | 8.60 (missed) | 4.03 |
+| retime, edge_skew_ps | 1.03 | 1.77 | 0.61 |
 | startup, settle_us | 0 | 0 | 0 |
-| cal, worst rc_error_pct of 5 seeds (codes) | 1.66 (12) | 1.09 (2) | 2.77 (26, 27) |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.54 (12) | 0.94 (2) | 2.72 (26, 27) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
 | cal, worst skew_ns between charge start and strobe | 0.033 | 0.055 | 0.036 |
-| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.09, 1.56, 0.62, 1.13, 1.66 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.297, 0.174 | 0.297, 0.163 | 0.308, 0.174 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.24, 0.35 | 0.27, 0.44 | 0.23, 0.42 |
-| overload, dc_error_pct | 0.297 | 0.308 | 0.308 |
-| overload, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.80, 0.85 | 0.73, 0.94 |
+| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.11, 1.59, 0.65, 1.16, 1.69 (12, 12, 11, 11, 11) | | |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.185 | 0.297, 0.174 | 0.308, 0.185 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.24, 0.36 | 0.27, 0.46 | 0.23, 0.42 |
+| overload, dc_error_pct | 0.297 | 0.297 | 0.308 |
+| overload, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.80, 0.85 | 0.74, 0.94 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 56.1 | 56.4 | 55.6 |
 
-That run ended SIGNOFF FAIL for tumctsd on the dac_edge_skew row alone, because its open items did
-not list that row yet. Every other failing item was an open item, and the planted ota1 fault was
-caught on the extraction. The row is now listed, with the figures above. `signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and Magic, LVS matched for
-ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The cell areas are 1,203,
-20,334 and 133,590 um^2.
+tumctsd ended SIGNOFF OPEN: every failing item is an open item (the model, pulse, RTL and flow rows,
+which have no bench yet), and the planted ota1 fault was caught on the extraction.
+`signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
+Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
+cell areas are 1,203, 20,334 and 135,439 um^2.
 
 On the extraction, OTA1's loop unity-gain frequency is about half the schematic's (283 MHz at tt),
 because of the wiring capacitance on the summing nodes and the outputs (see the design notes). The
-DAC1 edge difference is the one row that the extraction moves past its limit. On the schematic the
-retime bench gives 0.74 ps at tt (`signoff sim signoff/tumctsd.toml retime --corner tt --schematic`,
-2026-12-21 03:00), and on the extraction bit 7 is the worst, with its falling edge 5.9 ps after its
-rising one at tt. It stands in the open items until the DAC1 lines of rc1 are drawn symmetric.
+DAC1 edge difference was 5.9, 8.6 and 4.0 ps on rc1 as first drawn (CI run started 2026-12-21 02:28),
+from unequal coupling on bit 7's tracks; with each bit's tracks paired and shielded it is the figure
+above. The top bench at tt went from 82.0 dB in that run to 89.4 dB in this one, with the third
+harmonic from -85.7 to -94.1 dBc.
 
 ## Runs outside CI
 
-Each make target below calls `signoff sim` on the same configuration. All of these runs but the
-crossings used the schematic of int1, because they were started before the layout was merged, and they ran on
-2026-12-20 and 21 on an eight-core machine with six to nine runs at once.
+Each make target below calls `signoff sim` on the same configuration, and ran on an eight-core
+machine with several runs at once. The top run at ss was made on the final circuit with the
+extracted int1. The ff, mismatch and power-up runs were made on 2026-12-21 before the layout was
+merged, with the schematic of int1 and OTA2's first common-mode fix only (its output common mode
+then sat 45 mV below VCM at ss), and have not been repeated since.
 
 | Run | Command | Started | Result |
 |---|---|---|---|
-| top at ss | `make top CORNER=ss` | 12-21 00:03 | 77.1 dB SNDR (hd2 -103.3, hd3 -78.0 dBc), 2.16 mW, peak swings OTA1 0.32 V, OTA2 0.49 V, 87 min |
+| top at ss | `make top CORNER=ss` | 12-21 05:25 | 83.9 dB SNDR (hd2 -96.6, hd3 -88.7 dBc), 2.14 mW, peak swings OTA1 0.35 V, OTA2 0.49 V, 76 min, extracted int1 |
+| top at ss, earlier | `make top CORNER=ss` | 12-21 00:03 | 77.1 dB SNDR (hd2 -103.3, hd3 -78.0 dBc), 2.16 mW, peak swings OTA1 0.32 V, OTA2 0.49 V, 87 min, schematic int1, OTA2 before its second fix |
 | top at ff | `make top CORNER=ff` | 12-21 00:03 | 82.5 dB SNDR (hd2 -98.0, hd3 -83.8 dBc), 3.88 mW, peak swings OTA1 0.28 V, OTA2 0.44 V, 80 min |
 | top at tt, mismatch seed 1 | `make top-mismatch` | 12-21 00:03 | 76.0 dB SNDR (hd2 -79.9, hd3 -79.1 dBc), 2.73 mW |
 | top at tt, mismatch seed 2 | `make top-mismatch` | 12-21 00:03 | 79.9 dB SNDR (hd2 -85.6, hd3 -83.0 dBc), 2.48 mW |
 | power-up at ss | `make powerup` | 12-21 01:14 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.31% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.35 V, 40 min |
-| crossings | `make crossings JOBS=1` | 12-21 02:28 | table below |
+| crossings | `make crossings JOBS=5` | 12-21 06:29 | table below, extracted int1 |
 
-The ss and ff top runs, the mismatch runs and the power-up run were made with OTA2's first common-mode
-fix only, which left its output common mode 45 mV below VCM at ss. The second fix (a wider CMFB pair)
-brings that to 18 mV below in the loop2 bench's operating point, but the top bench at ss has not been
-run since, so its 0.49 V swing and -78 dBc third harmonic are the figures before that fix.
+The third harmonic at ss went from -78.0 to -88.7 dBc between the two ss runs. Two things changed
+between them, OTA2's second common-mode fix and the extracted int1 in place of its schematic, and no
+run separates the two.
 
 With mismatch, the harmonics rise to -80 dBc and the SNDR falls by 1 to 5 dB against the nominal run.
 The two seeds differ by 4 dB. The mismatch covers every device, so the DAC1
@@ -117,25 +119,22 @@ units, the comparator offsets and the bank units all carry their own draw.
 
 ### Crossings
 
-`make crossings JOBS=1`, started 2026-12-21 02:28 on the final circuit with the extracted int1,
-each bench once on the nominal models. Every row is met at every crossing except the DAC1 edge
-difference, which misses as it does at the corners. At ff with high passives the cal bench printed a
-charge-to-strobe skew of 46.9 ns, where every other run gives under 0.06 ns, while its calibration
-time and code are normal. That points at a wrong edge in the bench's skew measure rather than at
-the circuit, but it has not been looked into yet.
+`make crossings JOBS=5`, started 2026-12-21 06:29 on the final circuit with the extracted int1,
+each bench once on the nominal models. Every row is met at every crossing.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
 |---|---|---|---|---|
 | comp, slowest delay_ns of 14 | 0.825 | 0.646 | 0.665 | 0.449 |
-| retime, edge_skew_ps | 7.70 | 4.46 | 9.23 | 3.90 |
+| retime, edge_skew_ps | 1.12 | 0.82 | 1.82 | 0.61 |
 | loop1, gain_db | 59.5 | 58.7 | 60.2 | 58.9 |
-| loop1, lowest ugf_mhz | 114.0 | 152.8 | 180.6 | 101.8 |
-| loop1, lowest pm_deg and cm_pm_deg | 73.7, 73.8 | 69.3, 70.3 | 69.2, 69.8 | 75.2, 69.8 |
-| loop2, lowest pm_deg and cm_pm_deg | 60.2, 66.5 | 63.6, 60.8 | 59.6, 67.2 | 61.9, 54.4 |
-| noise, vn_in_uv | 46.3 | 39.2 | 29.5 | 47.9 |
+| loop1, lowest ugf_mhz | 114.6 | 153.7 | 181.6 | 102.3 |
+| loop1, lowest pm_deg and cm_pm_deg | 74.0, 73.8 | 69.5, 70.3 | 69.4, 69.8 | 75.4, 70.2 |
+| loop2, lowest pm_deg and cm_pm_deg | 60.2, 66.5 | 63.7, 60.8 | 59.6, 67.3 | 61.9, 54.4 |
+| noise, vn_in_uv | 46.5 | 39.4 | 29.5 | 48.3 |
 | startup, settle_us | 0 | 0 | 0 | 0 |
-| cal, code and rc_error_pct | 0, 0.39 | 27, 2.49 | 31, 0.89 | 0, 0.13 |
+| cal, code and rc_error_pct | 0, 0.35 | 27, 2.50 | 31, 0.88 | 0, 0.09 |
 | cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
+| cal, skew_ns between charge start and strobe | 0.037 | 0.028 | 0.048 | 0.025 |
 
 ### Calibration range
 
@@ -152,20 +151,20 @@ this case stays as it is and is recorded here.
 ## CPU time
 
 Each ngspice run takes one core. The minutes below are wall-clock times of each run in the CI run
-above, from its files, with up to eight runs at once and one more run beside them.
+above, from its files, with up to eight runs at once and one to five more runs beside them (the top bench at ss, then the crossings).
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
 | noise | 3 | 0.2 to 0.3 |
-| startup | 3 | 0.4 to 0.5 |
-| loop1 | 3 | 2.3 to 3.1 |
-| loop2 | 3 | 2.3 to 3.2 |
-| comp | 1 | 2.6 |
-| retime | 3 | 5.4 to 6.2 |
-| cal (rc_cal, cal_time, rc_sweep) | 20 | 6.0 to 7.1 |
-| steps | 3 | 22.6 to 24.2 |
-| overload | 3 | 20.5 to 23.0 |
-| top | 1 | 64.7 |
+| startup | 3 | 0.3 to 0.4 |
+| loop1 | 3 | 2.1 to 3.4 |
+| loop2 | 3 | 2.1 to 3.0 |
+| comp | 1 | 2.3 |
+| retime | 3 | 6.1 to 6.9 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 6.5 to 7.2 |
+| steps | 3 | 21.8 to 24.3 |
+| overload | 3 | 20.3 to 22.1 |
+| top | 1 | 65.5 |
 
 signoff starts the runs in the order of the locked rows, so the top bench starts after the cal
 samples and the loop benches, about 14 minutes into the run, although it comes first in the
@@ -174,4 +173,4 @@ the first 96 clocks of the top bench where the default sparse solver had not fin
 (the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
 dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
 number of time points). `signoff run signoff/int1.toml` takes about half a minute and runs beside
-the main configuration. The whole `.ci/run` took 82 minutes (4,935 s).
+the main configuration. The whole `.ci/run` took 84 minutes (5,015 s), with one to five more runs beside it.
