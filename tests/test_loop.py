@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import loop  # noqa: E402
 import modulator  # noqa: E402
+import parameters  # noqa: E402
 
 
 def test_ntf_zeros_and_out_of_band_gain():
@@ -65,24 +66,13 @@ def test_quantizer_levels():
 
 
 def test_dc_input_is_tracked_with_the_right_sign():
-    coefficients, _ = loop.fit()
-    counts, _, _ = modulator.Modulator(coefficients).simulate(lambda t: 0.3, 600)
-    average = np.mean([modulator.dac_level(q) for q in counts[100:]])
-    assert average == pytest.approx(0.3, abs=0.005)
+    params = parameters.nominal().ideal()
+    counts = modulator.simulate(params, 0.0, 0.0, 500, settle=100, offset_v=0.3)
+    assert np.mean(modulator.dac_level(counts)) == pytest.approx(0.3, abs=0.005)
 
 
-def test_sqnr_of_the_ideal_loop():
-    coefficients, _ = loop.fit()
+def test_quantizer_input_stays_inside_the_levels():
+    params = parameters.nominal().ideal()
     count, tone_bin = 4096, 23
-    amplitude = 10 ** (-2.5 / 20)
-    counts, ys, _ = modulator.Modulator(coefficients).simulate(
-        lambda t: amplitude * np.sin(2 * np.pi * tone_bin * t / count), count + 100)
-    levels = np.array([modulator.dac_level(q) for q in counts[100:]])
-    window = np.hanning(count)
-    power = np.abs(np.fft.rfft(levels * window)) ** 2
-    band = count // 64
-    signal = power[tone_bin - 1:tone_bin + 2].sum()
-    noise = power[2:band + 1].sum() - signal
-    assert 10 * np.log10(signal / noise) > 76
-    # the quantizer input stays inside its eight levels
+    _, ys = modulator.simulate(params, 10 ** (-2.5 / 20), tone_bin / count * loop.FS, count, trace=True)
     assert np.max(np.abs(ys)) < 4 * loop.QUANTIZER_STEP

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+"""SNDR of the behavioural modulator for one or more parameter files."""
+
+import argparse
+import sys
+
+import numpy as np
+
+import loop
+import modulator
+import parameters
+from modulator import measure
+
+SWEEP_DBFS = [-60, -50, -40, -30, -20, -15, -10, -8, -6, -4, -2.5, -1, 0, 1, 2]
+
+
+def plot_spectrum(params, amplitude_dbfs, clocks, tone_bin, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    amplitude = loop.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    counts = modulator.simulate(params, amplitude, tone_bin / clocks * loop.FS, clocks)
+    power = modulator.spectrum_dbfs(counts)
+    frequency = np.arange(power.size) * loop.FS / clocks
+
+    figure, axes = pyplot.subplots(figsize=(6, 3.5), dpi=100)
+    axes.semilogx(frequency[1:], power[1:], linewidth=0.6)
+    axes.axvline(loop.BW, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("dBFS per bin")
+    axes.set_title(f"{params.name}, {amplitude_dbfs:g} dBFS, {clocks} samples, Hann")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_sweep(sweeps, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6, 3.5), dpi=100)
+    for name, rows in sweeps:
+        axes.plot(rows[:, 0], rows[:, 1], marker=".", label=name)
+    axes.set_xlabel("input (dBFS)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="run.py")
+    parser.add_argument("params", help="parameter file (JSON)")
+    parser.add_argument("--clocks", type=int, default=16384)
+    parser.add_argument("--tone-bin", type=int, default=83)
+    parser.add_argument("--amplitude", type=float, default=-2.5, help="input (dBFS)")
+    parser.add_argument("--plot-spectrum", metavar="PNG")
+    parser.add_argument("--plot-sweep", metavar="PNG")
+    parser.add_argument("--also", action="append", default=[], metavar="PARAMS",
+                        help="another parameter file for the sweep plot")
+    args = parser.parse_args(argv)
+
+    params = parameters.load(args.params)
+    others = [parameters.load(path) for path in args.also]
+
+    value, hd2, hd3 = modulator.record_sndr(params, args.amplitude, args.clocks, args.tone_bin)
+    measure.print_figure("sndr_db", value)
+    measure.print_figure("hd2_dbc", hd2)
+    measure.print_figure("hd3_dbc", hd3)
+
+    if args.plot_spectrum:
+        plot_spectrum(params, args.amplitude, args.clocks, args.tone_bin, args.plot_spectrum)
+    if args.plot_sweep:
+        sweeps = []
+        for item in [params] + others:
+            rows = modulator.sndr_vs_amplitude(item, SWEEP_DBFS, args.clocks, args.tone_bin)
+            sweeps.append((item.name, rows))
+            peak = np.nanargmax(rows[:, 1])
+            print(f"{item.name}: peak sndr {rows[peak, 1]:.1f} dB at {rows[peak, 0]:g} dBFS")
+        plot_sweep(sweeps, args.plot_sweep)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (parameters.ParameterError, measure.MeasurementError) as error:
+        print(f"run: {error}", file=sys.stderr)
+        sys.exit(1)
