@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff top top-mismatch powerup crossings clean
+.PHONY: all build layout unit check signoff rtl flow top top-mismatch powerup crossings clean
 
 all: build
 
@@ -33,6 +33,13 @@ signoff: build layout
 	wait $$int1 || status=$$?; \
 	echo; echo "signoff run signoff/int1.toml:"; cat build/signoff_int1.log; \
 	exit $$status
+
+# cal_sar's testbench and reset test, and its OpenROAD flow (logs under build/rtl and build/flow)
+rtl:
+	sh tests/rtl/run.sh
+
+flow:
+	sh flow/run.sh
 
 # what CI runs
 check: build layout unit signoff

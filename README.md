@@ -49,7 +49,8 @@ loads. The worst value over the corners and samples is given.
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
 | Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
 | Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
-| Calibration logic: RTL bench, reset test, OpenROAD flow | | not built yet | | |
+| Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL, signoff sim 2026-12-21 |
+| Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd, signoff sim 2026-12-21 |
 
 The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
@@ -81,7 +82,7 @@ the specification not built yet.
 ## Tools
 
 The checks need these tools on the path: `signoff` (the project's sign-off command, installed on the
-machine), ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, GNU make, and Python 3.11 with numpy,
+machine), ngspice 45, Icarus Verilog, Magic, Netgen, KLayout, the OpenROAD flow scripts at `$FLOW_HOME` with their Yosys and OpenROAD, GNU make, and Python 3.11 with numpy,
 scipy, matplotlib and pytest, and a Python with the klayout module for the layout script
 (`$PYTHON_EXE`). The SKY130 PDK must be under `$PDK_ROOT`. `.ci/run` installs the Python packages.
 
@@ -100,6 +101,7 @@ Other targets:
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
 | `make powerup` | the whole circuit from a supply ramp at ss to a calibrated output |
+| `make rtl`, `make flow` | cal_sar's testbench and reset test in Icarus, and cal_sar through the OpenROAD flow with its DRC and slack |
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 
 `make top` takes about 65 minutes on one core. `make check` runs every bench at every corner of the
@@ -112,9 +114,10 @@ specification and took 82 minutes on eight cores, most of it the top bench.
 | circuits/ | one SPICE subcircuit a block, and the integrator parents |
 | layout/ | the first integrator's layout script and its gain testbench |
 | rtl/ | calibration logic |
+| flow/ | the calibration logic's OpenROAD flow: configuration, constraints and report scripts |
 | benches/ | ngspice testbenches and the measurement script they share |
 | model/ | loop coefficients and the behavioural modulator (Python) |
 | scripts/ | spectrum plot and the configurations of the runs outside CI |
 | signoff/ | sign-off configurations, locked limits, open items |
-| tests/ | unit tests; tests/cases holds inputs written here, tests/faults the planted faults |
+| tests/ | unit tests and, in tests/rtl, the calibration logic's testbenches; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | design review, design notes, verification record, layout picture |

@@ -57,6 +57,16 @@ named (tt where none is), on 2026-12-20.
 | Two `signoff sim` runs of the cal bench at once stopped one of them | both used the same output folder | each run gets its own `--out` |
 | The half-LSB unit of the plan made the search land 0.5 to 1.5 LSB low | a kept bit means the replica is still short, so the search stops on the largest code at or below target | the replica's fixed part is half an LSB smaller than the scaled C1, so the search rounds |
 
+## Calibration logic
+
+These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itself needed no change.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first reset check saw every output of cal_sar unknown | RST_N was low from time zero, so the flops' asynchronous reset saw no falling edge | the benches start RST_N high or unknown and then drive it low |
+| The reset test counted every output bit as unknown, known ones too | in Icarus 13, `$isunknown` on a bit select inside a task reads every bit as unknown | each bit is compared with 0 and 1 |
+| The chattering comparator gave wrong codes, and vvp printed "%cmp/u operand width mismatch" at every case | Icarus 13 can't compare a string variable in a `case` statement or in an `always` block | the comparator's kind is an enum, set once a case with `==` |
+
 ## Whole circuit
 
 | Failure | Cause | Fix |

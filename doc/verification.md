@@ -8,8 +8,9 @@ are drawn by `layout/int1.py`. `signoff run signoff/int1.toml` checks them for D
 bench that holds int1 simulates their extraction (capacitance only). Every other block is a schematic
 with estimated wire loads. `make check` runs both configurations, and `.ci/run` calls it.
 
-Two planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
-(ota1_pm) and the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1).
+Three planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
+(ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1) and the logic slip
+`tests/faults/cal_sar_comp_inverted.patch` (rtl_bench).
 
 ## Benches
 
@@ -27,6 +28,8 @@ Two planted faults must each turn a met row into a missed one: `tests/faults/ota
 | steps | whole circuit: calibration, then +0.5 V and -0.3 V DC, sinc2-decimated over 100 samples each | tran_dc_error |
 | overload | whole circuit: calibration, +1.3 V then -1.3 V for 50 clocks each, back to +0.5 V, decimated from 64 clocks after the return | overload_recovery |
 | gain (int1.toml) | ota1 in its integrator on the extraction, DC gain | ota1_gain |
+| rtl | cal_sar in Icarus against a behavioural replica and comparator, 31 cases, and the reset test | rtl_bench, rtl_reset |
+| flow | cal_sar through the stock OpenROAD flow on sky130hd, KLayout DRC of the GDS, OpenSTA at the slow and fast corners | flow_routed, flow_setup, flow_hold |
 
 The loop and noise benches share `benches/loopfilter.inc`, so they measure one netlist. Its DAC ends
 come from dac_drv at code 4 on the real references, the input carries +1/7 of full scale through
@@ -147,6 +150,98 @@ and the one with low passives when cold lands on 31 or just below. Every such ca
 the 5% limit, because the needed value lies within half an LSB of the end code. Two codes of margin
 at every crossing would need a bank of about 0.68 C_nom, which the specification does not allow, so
 this case stays as it is and is recorded here.
+
+## Calibration logic
+
+cal_sar is judged by two command benches, `tests/rtl/run.sh` (bench rtl) and `flow/run.sh` (bench
+flow), which run once each because no process corner bears on them. Both are in CI.
+
+### Testbench
+
+`tests/rtl/cal_sar_tb.sv` reads its cases from `tests/cases/cal_sar_cases.txt`. Each case gives the
+needed code (the fractional bank code at which the replica RC is nominal) and the comparator's offset
+as a shift of that code in LSBs. The behavioural replica retimes the controls on the rising edge like
+the real one, starts charging when the retimed rep_charge rises, and crosses after
+4 T (39.27 + code - 0.5) / (39.27 + needed + offset), where 39.27 LSB is the bank's fixed part
+(0.76 C_nom) and the half LSB is the replica's smaller fixed part. The comparator is strobed on the
+edge at which the retimed rep_strobe rises and goes high when the replica has crossed. The expected
+code is then the code nearest to needed + offset, clamped to 0 and 31, which the reference takes by
+comparing all 32 codes rather than by a search.
+
+After every falling edge from the release of RST_N, the bench compares all outputs with a reference
+sequence: two clocks of the release synchronizer, one that loads the first trial, then five trials of
+one replica-reset clock and five charge clocks with the strobe on the fifth. Each trial shows the bits
+decided so far and its own bit. cal_done rises on the 33rd falling edge (the specification allows 64
+clocks), int_reset is its inverse, and every output holds for 35 clocks after it. The replica also
+checks that each strobe comes exactly four clocks after its charge started. Every mismatch counts once
+in `failures`.
+
+| Comparator | Output after the strobe |
+|---|---|
+| prompt | settles 1 ns after the strobing edge and holds |
+| late | holds its last decision until 0.3 ns before the falling edge that samples it |
+| wrong | shows the opposite decision until 0.3 ns before the sampling edge |
+| chatter | toggles at random every 0.7 ns (fixed seed), except from 0.3 ns before to 0.5 ns after the sampling edge |
+
+The cases cover both ends of the bank (needed codes -6, -0.3 and 0.6, and 30.4, 31.45 and 45), the
+typical code 12 with offsets of +0.4 and -0.4 LSB, codes 2 and 27 as at ss and ff, a spread of eight
+more, the late, wrong and chattering comparators, and five cases in which RST_N falls again 4 ns after
+falling edge 1, 3, 14, 30 or 32. There the bench checks that every output is at its reset value 1 ns
+later and after each of three clocks, releases RST_N and checks the whole calibration again.
+
+### Reset test
+
+`tests/rtl/cal_sar_reset_tb.sv` holds four instances, each from power-up with comp unknown. In three
+of them RST_N goes from unknown to low with the clock running, stopped low and stopped high. In the
+fourth the clock stops high during a charge phase of a running calibration and RST_N then falls.
+Every output bit is checked 1 ns after RST_N falls and then every quarter period (ten clocks later
+for the fourth). `reset_unknowns` counts the output bits that were X or Z in any check, summed over
+the four instances, and the test ends with `$fatal` when it is not zero.
+
+Note that RST_N must fall from X or 1 in these benches. Held low from time zero it gives the
+flops' asynchronous reset no edge, and Icarus leaves every output unknown.
+
+### Flow
+
+`flow/config.mk` takes cal_sar through ORFS at `$FLOW_HOME` on sky130hd with the slang front end, a
+70 by 70 um die, CORNERS = slow fast (ss_n40C_1v60 and ff_n40C_1v95), and 0.1 ns of setup and hold
+margin. Timing is repaired after clock tree synthesis in `flow/post_cts.tcl`, which reads the SDC
+again with the tree built, so the port budgets count from the mean clock arrival at the registers.
+`flow/constraint.sdc` sets the 64 MHz clock, a derate of 0.95 early and 1.05 late on cells and nets,
+buf_2 drivers and 5 fF loads.
+
+| Port | Budget against the rising edge | Reason |
+|---|---|---|
+| comp | arrives 0.3 to 4.0 ns after it | the comparator and its latch are given 3.5 ns at ss, and the search samples comp on the falling edge |
+| code, cal_done, rep_reset, rep_charge, rep_strobe, int_reset | 1.5 ns setup and 0.2 ns hold at the next one | the replica's flops and the bank drivers take them on the rising edge after the falling edge that sets them |
+| rst_n | at most 5 ns to every reset pin, no hold check | asynchronous; only the release pair times its rise |
+
+`flow/run.sh` runs `make` and `make drc` of the flow with WORK_HOME in its own output folder, then
+one OpenROAD session for each corner on 6_final.odb and 6_final.spef, with only that corner's
+Liberty and the same SDC. `violations` is the detailed router's last count, plus the antenna nets and
+pins it reports, plus the count of the KLayout deck on 6_final.gds. A missing report or line stops the
+script with an error. The SPEF is the flow's one OpenRCX extraction with the platform's rules, so
+both corners are timed on nominal parasitics and not on max and min RC.
+
+### Results
+
+Run on 2026-12-21 with `signoff sim signoff/tumctsd.toml rtl --corner tt` and
+`signoff sim signoff/tumctsd.toml flow --corner tt` (both started 08:30). The synthesised block
+has 74 cells (16 dfrtn_1 and one dfstp_1 among them), 1,031 um^2 after clock tree synthesis at 29%
+utilization. The flow bench took 2.5 minutes, of which the flow and its DRC took 146 s.
+
+| Figure | Limit | Result |
+|---|---|---|
+| failures, 31 cases | 0 | 0 |
+| reset_unknowns | 0 | 0 |
+| violations (routing, antennas, KLayout DRC) | 0 | 0 (0, 0, 0) |
+| setup_slack_ns | at least 0 | 2.104 (ss, comp to code[3]); 3.311 at ff |
+| hold_slack_ns | at least 0 | 0.179 (ff, release_sync[0] to release_sync[1]); 0.592 at ss |
+
+The planted fault `tests/faults/cal_sar_comp_inverted.patch` clears the trial bit on a high comp.
+Applied with `patch -p1` to a copy of the project, it gave `failures = 1943` with `reset_unknowns = 0`,
+so rtl_bench is missed. `signoff run --only faults` was not run for it, because that group can't be
+narrowed to one fault and would rerun the ota1 fault's loop benches too.
 
 ## CPU time
 
