@@ -1,0 +1,75 @@
+* Both integrators' differential loop gains at the run's bank code, and the input-referred noise
+
+.include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/integrator2.spice
+.include $ROOT/benches/loopfilter.inc
+.options sparse
+.csparam supply={vdd}
+
+iinj1p 0 xint1.ap dc 0 ac 0
+iinj1n 0 xint1.an dc 0 ac 0
+iinj2p 0 xint2.ap dc 0 ac 0
+iinj2n 0 xint2.an dc 0 ac 0
+
+.control
+set num_threads=1
+let high = supply
+let bits = bank
+let weight = 16
+foreach source vb4 vb3 vb2 vb1 vb0
+  if bits >= weight
+    alter $source dc = $&high
+    let bits = bits - weight
+  end
+  let weight = weight/2
+end
+
+op
+let dm1 = v(x1p) - v(x1n)
+let dm2 = v(yp) - v(yn)
+if (abs(dm1) > 0.3) or (abs(dm2) > 0.3)
+  echo "error: operating point off"
+  quit 1
+end
+
+* input-referred noise over the band
+alter @vinp[acmag] = 1
+noise v(yp,yn) vinp dec 20 1k 1Meg
+setplot noise1
+wrdata noise_input.dat inoise_spectrum
+setplot noise2
+let vn_in_v = inoise_total
+echo "vn_in_v = $&vn_in_v"
+
+* first integrator
+set stb_p = v.xint1.vstbp
+set stb_n = v.xint1.vstbn
+set inj_p = iinj1p
+set inj_n = iinj1n
+set amp_p = xint1.ap
+set amp_n = xint1.an
+set ret_p = xint1.sp
+set ret_n = xint1.sn
+set out_p = x1p
+set out_n = x1n
+set result = loop_int1.dat
+.include $ROOT/benches/stb_dm.inc
+echo "int1_gain_db = $gain_db"
+
+* second integrator
+set stb_p = v.xint2.vstbp
+set stb_n = v.xint2.vstbn
+set inj_p = iinj2p
+set inj_n = iinj2n
+set amp_p = xint2.ap
+set amp_n = xint2.an
+set ret_p = xint2.sp
+set ret_n = xint2.sn
+set out_p = yp
+set out_n = yn
+set result = loop_int2.dat
+.include $ROOT/benches/stb_dm.inc
+echo "int2_gain_db = $gain_db"
+
+.endc
+.end
