@@ -105,6 +105,7 @@ class LoopBlock:
     ugf1: float           # Hz, crossing of int1's loop gain
     ugf2: float           # Hz, crossing of int2's loop gain
     noise_density: float  # V/sqrt(Hz), input-referred, white equivalent over the band
+    resonance: float      # Hz, peak of the open filter's gain from the input
 
 
 def loop_block(runner, code):
@@ -124,8 +125,34 @@ def loop_block(runner, code):
     if band < 0.9 * loop.BW:
         raise blocks.SimulationError("noise spectrum does not cover the band")
     total = math.sqrt(np.trapezoid(density**2, frequency))
+
+    gain = read_table(runner.path("resonance.dat"), 1)
+    resonance = peak_frequency(gain[:, 0], gain[:, 1])
     return LoopBlock(10 ** (values["int1_gain_db"] / 20), 10 ** (values["int2_gain_db"] / 20),
-                     crossings[0], crossings[1], total / math.sqrt(band))
+                     crossings[0], crossings[1], total / math.sqrt(band), resonance)
+
+
+def peak_frequency(frequency, magnitude):
+    """Frequency of the largest magnitude, refined by a parabola through it and its neighbours."""
+    k = int(np.argmax(magnitude))
+    if k == 0 or k == len(magnitude) - 1:
+        raise blocks.SimulationError("resonance peak at the end of the sweep")
+    y0, y1, y2 = np.log(magnitude[k - 1:k + 2])
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    return float(frequency[k] + shift * (frequency[k + 1] - frequency[k]))
+
+
+def model_resonance(params):
+    """Peak of the model's open filter gain from the input, on the same grid as the deck."""
+    matrices = modulator.loop_matrices(params)
+    frequency = np.linspace(200e3, 1.4e6, 601)
+    gain = []
+    for f in frequency:
+        s = 2j * np.pi * f * T
+        response = matrices.c @ np.linalg.solve(s * np.eye(len(matrices.states)) - matrices.a,
+                                                matrices.b[:, 0]) + matrices.d[0]
+        gain.append(abs(response))
+    return peak_frequency(frequency, np.array(gain))
 
 
 # retiming: each bit's up and down DAC1 edge after the falling clock edge
@@ -140,6 +167,26 @@ def retime_block(runner):
         rise.append(float(match.group(1)) * 1e-12)
         fall.append(float(match.group(2)) * 1e-12)
     return rise, fall
+
+
+# quantizer: where the comparators sample, and their thresholds
+
+SAMPLING_SLOPE = 1e7      # V/s of the triangle in the sampling deck
+
+
+def sampling_block(runner):
+    """Returns the sampling lag (s) behind the clock pin's rising edge, which adds to the loop
+    delay, and the seven thresholds (V). Each preamp lags its input, so the latch sees y from
+    before the edge that clocks it."""
+    log = runner.run("model/sampling.sp", "sampling")
+    names = [f"preamp{k}_{side}_ps" for k in range(1, ELEMENTS + 1) for side in ("up", "down")]
+    values = blocks.figures(log, "clock_buffer_ps", *names)
+    up = np.array([values[f"preamp{k}_up_ps"] for k in range(1, ELEMENTS + 1)]) * 1e-12
+    down = np.array([values[f"preamp{k}_down_ps"] for k in range(1, ELEMENTS + 1)]) * 1e-12
+    # a preamp that crosses late going up and early going down has its threshold above nominal
+    thresholds = np.array(parameters.ideal_thresholds()) + SAMPLING_SLOPE * (up - down) / 2
+    lag = float(np.mean((up + down) / 2)) - values["clock_buffer_ps"] * 1e-12
+    return lag, list(thresholds)
 
 
 # loop filter responses to one clock's pulse
@@ -187,37 +234,80 @@ def predict(params, response, path):
     return modulator.filter_response(params, response.times, **{keyword: (breaks, levels)})
 
 
-def fit_coefficients(base, responses):
-    """k_b, k_c, k_z and k_fb that fit the DAC2 and input responses, with k1, the OTAs and the
-    DAC1 line as measured. DAC1's own pulse is left out, so it can judge the model."""
-    start = base.coefficients
+def fit_coefficients(base, responses, resonance):
+    """k_b, k_c and k_z that fit the DAC2 and input responses, and k_fb that puts the model's
+    resonance where the transistors have it, with k1, the OTAs and the DAC1 line as measured.
+    Five clocks of pulse hardly see the resonator, so k_fb comes from the AC run. DAC1's own
+    pulse is left out, so it can judge the model."""
+    params = base
 
-    def with_values(values):
-        k_b, k_c, k_z, k_fb = values
-        return replace(base, coefficients=replace(start, k_b=k_b, k_c=k_c, k_z=k_z, k_fb=k_fb))
+    def with_values(params, values):
+        k_b, k_c, k_z = values
+        return replace(params, coefficients=replace(params.coefficients, k_b=k_b, k_c=k_c, k_z=k_z))
 
     def residual(values):
-        params = with_values(values)
+        trial = with_values(params, values)
         parts = []
         for path in ("dac2", "input"):
             response = responses[path]
-            parts.append((predict(params, response, path) - response.y) / np.max(np.abs(response.y)))
+            parts.append((predict(trial, response, path) - response.y) / np.max(np.abs(response.y)))
         return np.concatenate(parts)
 
-    guess = [start.k_b, start.k_c, start.k_z, start.k_fb]
-    solution = optimize.least_squares(residual, guess, x_scale=np.abs(guess) + 1e-3,
-                                      bounds=([0, 0, 0, 0], [10, 10, 10, 1]))
-    if not solution.success:
-        raise blocks.SimulationError(f"coefficient fit failed: {solution.message}")
-    return with_values(solution.x), float(np.max(np.abs(solution.fun)))
+    def with_k_fb(params, k_fb):
+        return replace(params, coefficients=replace(params.coefficients, k_fb=k_fb))
+
+    for _ in range(3):
+        c = params.coefficients
+        guess = [c.k_b, c.k_c, c.k_z]
+        solution = optimize.least_squares(residual, guess, x_scale=np.abs(guess) + 1e-3,
+                                          bounds=([0, 0, 0], [10, 10, 10]))
+        if not solution.success:
+            raise blocks.SimulationError(f"coefficient fit failed: {solution.message}")
+        params = with_values(params, solution.x)
+        # the resonance goes as the square root of k_fb
+        k_fb = params.coefficients.k_fb
+        for _ in range(4):
+            k_fb *= (resonance / model_resonance(with_k_fb(params, k_fb))) ** 2
+        params = with_k_fb(params, k_fb)
+
+    # the largest misfit away from the edges, where a sample can fall on the transition
+    misfit = 0.0
+    for path in ("dac2", "input"):
+        response = responses[path]
+        error = np.abs(predict(params, response, path) - response.y) / np.max(np.abs(response.y))
+        near = np.zeros(response.times.size, dtype=bool)
+        for edge in response.source[0]:
+            near |= (response.times >= edge) & (response.times < edge + 0.25)
+        misfit = max(misfit, float(np.max(error[~near])))
+    return params, misfit
+
+
+def edge_samples(response, edges=4):
+    """Indices of the clock edges 1..edges after the pulse in a response's grid."""
+    index = [int(np.argmin(np.abs(response.times - n))) for n in range(1, edges + 1)]
+    if any(abs(response.times[k] - n) > 1e-9 for k, n in zip(index, range(1, edges + 1))):
+        raise blocks.SimulationError("the response grid misses a clock edge")
+    return index
+
+
+def edge_error(model, measured):
+    """Largest difference as % of the largest measured value."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.shape != measured.shape or model.size == 0 or not np.all(np.isfinite(model + measured)):
+        raise blocks.SimulationError("model and transistor samples do not pair up")
+    peak = np.max(np.abs(measured))
+    if peak <= 0:
+        raise blocks.SimulationError("the transistor response is flat")
+    return float(100 * np.max(np.abs(model - measured)) / peak)
 
 
 def edge_error_pct(params, response, edges=4):
-    """Largest difference at the clock edges after the pulse, as % of the largest response there."""
-    index = [int(np.argmin(np.abs(response.times - n))) for n in range(1, edges + 1)]
+    """Model against transistors at the clock edges after a DAC1 pulse."""
+    index = edge_samples(response, edges)
     model = predict(params, response, "dac1")[index]
     measured = response.y[index]
-    return 100 * np.max(np.abs(model - measured)) / np.max(np.abs(measured)), model, measured
+    return edge_error(model, measured), model, measured
 
 
 # everything together
@@ -228,6 +318,7 @@ def extract(runner, name, seed, with_retime=True, code=None):
         code = dac1.code
     loops = loop_block(runner, code)
     responses = pulse_responses(runner, code)
+    sampling_lag, thresholds = sampling_block(runner)
     rise = fall = [0.0] * ELEMENTS
     edge_delay = dac1.driver_delay
     if with_retime:
@@ -240,17 +331,19 @@ def extract(runner, name, seed, with_retime=True, code=None):
     # The pulse runs drive the DACs directly, so their breakpoints carry the driver's delay and
     # the fit needs no delay of its own; the modulator takes the retimed edge.
     k1 = T / ((dac1.r_in1 + 50) * dac1.c1[code])
-    coefficients = replace(nominal, k1=k1, lag1=dac1.lag1 / T, delay=0.5 + edge_delay / T)
+    coefficients = replace(nominal, k1=k1, lag1=dac1.lag1 / T,
+                           delay=0.5 + (edge_delay + sampling_lag) / T)
     # int2's loop keeps R_z in its feedback path, so its plateau is the OTA's gain over 1 + k_z G2
     base = parameters.ModulatorParameters(
         coefficients, name=name, k1_dac=None,
         ota1_gain=loops.gain1, ota2_gain=loops.gain2 / (1 + nominal.k_z * (nominal.k_b + nominal.k_c)),
         ota1_ugf_hz=loops.ugf1, ota2_ugf_hz=loops.ugf2,
         noise_density=loops.noise_density, jitter_rms=5e-12,
-        dac1_weights=list(dac1.weights), dac1_rise_s=rise, dac1_fall_s=fall, seed=seed)
-    params, fit_error = fit_coefficients(base, responses)
+        dac1_weights=list(dac1.weights), dac1_rise_s=rise, dac1_fall_s=fall,
+        thresholds=thresholds, seed=seed)
+    params, fit_error = fit_coefficients(base, responses, loops.resonance)
     params = replace(params, ota2_gain=loops.gain2 / (1 + params.coefficients.k_z
                                                       * (params.coefficients.k_b + params.coefficients.k_c)))
     params.check(name)
     return {"params": params, "dac1": dac1, "loops": loops, "responses": responses,
-            "fit_error": fit_error, "code": code}
+            "fit_error": fit_error, "code": code, "sampling_lag": sampling_lag}

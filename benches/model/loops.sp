@@ -41,6 +41,12 @@ setplot noise2
 let vn_in_v = inoise_total
 echo "vn_in_v = $&vn_in_v"
 
+* resonator: the open filter's gain from the input peaks where the NTF has its zeros
+ac lin 601 200k 1.4Meg
+let gain = mag(v(yp) - v(yn))
+wrdata resonance.dat gain
+alter @vinp[acmag] = 0
+
 * first integrator
 set stb_p = v.xint1.vstbp
 set stb_n = v.xint1.vstbn
