@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow top top-mismatch powerup crossings clean
+.PHONY: all build layout unit check signoff rtl flow top top-mismatch powerup crossings datasheet clean
 
 all: build
 
@@ -83,6 +83,19 @@ crossings: build layout
 	$(PYTHON) scripts/figure_table.py build/signoff/crossings/spec $(CROSSING_BENCHES) > build/crossings.md || status=1; \
 	cat build/crossings.md; \
 	exit $$status
+
+# Datasheet table and curves from a finished signoff run, for example
+#   make datasheet RUN=".ci/run in a fresh clone, 2026-12-21 11:40" SKIP="model"
+# SPEC is the run's spec folder, and each bench named in SKIP is left out and said so.
+SPEC ?= build/signoff/tumctsd/spec
+RUN ?=
+SKIP ?=
+
+# RUN reaches the script through the environment, so that the shell never reads backquotes in it.
+export RUN
+
+datasheet:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) scripts/datasheet.py $(SPEC) --run "$$RUN" $(SKIP:%=--skip %)
 
 clean:
 	rm -rf build

@@ -17,6 +17,9 @@ alter vb0 dc = $&high
 
 alter @vinp[acmag] = 1
 noise v(yp,yn) vinp dec 20 1k 1Meg
+* density for the datasheet (noise1 holds the spectrum, noise2 the totals)
+setplot noise1
+wrdata noise_spectrum.dat inoise_spectrum
 setplot noise2
 let vn_in_uv = inoise_total*1e6
 echo "vn_in_uv = $&vn_in_uv"

@@ -52,7 +52,7 @@ loads. The worst value over the corners and samples is given.
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL, signoff sim 2026-12-21 |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd, signoff sim 2026-12-21 |
 
-The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
+The tumctsd datasheet in doc/ gives every figure at every corner, with its curves. The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
@@ -103,6 +103,7 @@ Other targets:
 | `make powerup` | the whole circuit from a supply ramp at ss to a calibrated output |
 | `make rtl`, `make flow` | cal_sar's testbench and reset test in Icarus, and cal_sar through the OpenROAD flow with its DRC and slack |
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
+| `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
 
 `make top` takes about 65 minutes on one core. `make check` runs every bench at every corner of the
 specification and took 82 minutes on eight cores, most of it the top bench.
@@ -117,7 +118,7 @@ specification and took 82 minutes on eight cores, most of it the top bench.
 | flow/ | the calibration logic's OpenROAD flow: configuration, constraints and report scripts |
 | benches/ | ngspice testbenches and the measurement script they share |
 | model/ | loop coefficients and the behavioural modulator (Python) |
-| scripts/ | spectrum plot and the configurations of the runs outside CI |
+| scripts/ | spectrum plot, datasheet table and curves, and the configurations of the runs outside CI |
 | signoff/ | sign-off configurations, locked limits, open items |
 | tests/ | unit tests and, in tests/rtl, the calibration logic's testbenches; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | design review, design notes, verification record, layout picture |
+| doc/ | datasheet, design review, design notes, verification record, layout picture |
