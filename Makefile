@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow top top-mismatch powerup crossings datasheet clean
+.PHONY: all build layout unit check signoff rtl flow model top top-mismatch powerup crossings datasheet clean
 
 all: build
 
@@ -43,6 +43,13 @@ flow:
 
 # what CI runs
 check: build layout unit signoff
+
+# The model at typical with its block parameters from transistors: SNDR, the output spectrum and
+# SNDR against input amplitude
+model: build layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt
+	$(PYTHON) model/run.py build/signoff/model_tt/spec/model/tt/model_params.json \
+		--plot-spectrum build/model_spectrum_tt.png --plot-sweep build/model_sweep_tt.png
 
 # The whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot. The plot is
 # drawn even when a row is missed, which signoff sim reports by its exit status.

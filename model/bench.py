@@ -1,17 +1,29 @@
 """Command benches of the model: python3 model/bench.py model|pulse, inside a signoff run."""
 
 import argparse
+import math
 import os
 import sys
+from dataclasses import replace
 
 import blocks
 import extract
+import loop
 import modulator
 import parameters
+from modulator import measure
 
 AMPLITUDE_DBFS = -2.5
 CLOCKS = 16384
 TONE_BIN = 83
+
+# The top bench's record: its sine starts at 0 s, calibration releases the integrators at
+# 556 ns (cal_at at tt), and the 1024-sample record starts at 1.265625 us.
+TOP_AMPLITUDE_V = 2 * 0.37494
+TOP_TONE_HZ = 312.5e3
+TOP_RELEASE_S = 556e-9
+TOP_RECORD_S = 1.265625e-6
+TOP_CLOCKS = 1024
 
 
 def sample_name():
@@ -31,6 +43,18 @@ def model_bench(runner, clocks):
     print(f"sndr_db = {sndr:.2f}")
     print(f"hd2_dbc = {hd2:.2f}")
     print(f"hd3_dbc = {hd3:.2f}")
+    print(f"top_record_sndr_db = {top_record_sndr(params):.2f}")
+
+
+def top_record_sndr(params):
+    """SNDR of the top bench's own record and tone, with no noise or jitter as in its transient."""
+    quiet = replace(params, noise_density=0.0, jitter_rms=0.0)
+    settle = round((TOP_RECORD_S - TOP_RELEASE_S) / loop.T)
+    counts = modulator.simulate(quiet, TOP_AMPLITUDE_V, TOP_TONE_HZ, TOP_CLOCKS, settle=settle,
+                                phase=2 * math.pi * TOP_TONE_HZ * TOP_RELEASE_S)
+    tone_bin = round(TOP_TONE_HZ / loop.FS * TOP_CLOCKS)
+    sndr, _, _ = measure.sndr(modulator.dac_level(counts), tone_bin, TOP_CLOCKS // 64)
+    return sndr
 
 
 def pulse_bench(runner):

@@ -272,9 +272,9 @@ def filter_response(params, times, u=None, d1=None, d2=None, node="y"):
 
 # modulator
 
-def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, trace=False):
+def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, trace=False, phase=0.0):
     """Quantizer counts (0..7) of `clocks` samples after `settle`, for a differential sine input
-    (plus offset_v).
+    (plus offset_v) that starts at phase (rad) when the loop starts from rest.
 
     The sine comes from two oscillator states added to the loop and the offset from a third, so
     every clock is one exact matrix step. Both DACs switch at delay after each sample. Jitter and
@@ -337,7 +337,8 @@ def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, tra
     counts = np.full(total + history, quantize(0.0, thresholds), dtype=int)
     ys = np.zeros(total)
     x = np.zeros(size)
-    x[n + 1] = amplitude_v
+    x[n] = amplitude_v * math.sin(phase)
+    x[n + 1] = amplitude_v * math.cos(phase)
     x[n + 2] = offset_v
     for k in range(total):
         # the level in force at a sample is the one set before it, even for a whole delay

@@ -74,7 +74,7 @@ foreach source vb4 vb3 vb2 vb1 vb0
 end
 
 save v(yp) v(yn) v(x1p) v(x1n) v(dp4) v(dn4) v(ep4) v(en4)
-tran 20p 150n 0 20p
+tran 50p 150n 0 100p
 let y = v(yp) - v(yn)
 let x1 = v(x1p) - v(x1n)
 let d1 = v(dp4) - v(dn4)
