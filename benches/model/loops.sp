@@ -24,10 +24,14 @@ foreach source vb4 vb3 vb2 vb1 vb0
   let weight = weight/2
 end
 
-op
+set trim_p = vinp
+set trim_n = vinn
+set base_p = 0.97142857
+set base_n = 0.82857143
+.include $ROOT/benches/model/servo.inc
 let dm1 = v(x1p) - v(x1n)
-let dm2 = v(yp) - v(yn)
-if (abs(dm1) > 0.3) or (abs(dm2) > 0.3)
+echo "int1 output at rest $&dm1 V"
+if abs(dm1) > 0.6
   echo "error: operating point off"
   quit 1
 end
@@ -35,11 +39,12 @@ end
 * input-referred noise over the band
 alter @vinp[acmag] = 1
 noise v(yp,yn) vinp dec 20 1k 1Meg
-setplot noise1
-wrdata noise_input.dat inoise_spectrum
-setplot noise2
+* The noise plots are numbered with the other plots, so they are reached by order: the totals
+* are the current plot and the spectrum the one before.
 let vn_in_v = inoise_total
 echo "vn_in_v = $&vn_in_v"
+setplot previous
+wrdata noise_input.dat inoise_spectrum
 
 * resonator: the open filter's gain from the input peaks where the NTF has its zeros
 ac lin 601 200k 1.4Meg

@@ -18,8 +18,11 @@ vinp inp_s 0 pwl(0 {0.9 + side_high} {edge} {0.9 + side_high} {edge + ramp} {0.9
 + {edge + width} {0.9 + side_low} {edge + width + ramp} {0.9 + side_high})
 vinn inn_s 0 pwl(0 {0.9 - side_high} {edge} {0.9 - side_high} {edge + ramp} {0.9 - side_low}
 + {edge + width} {0.9 - side_low} {edge + width + ramp} {0.9 - side_high})
-rsp inp_s inp 50
-rsn inn_s inn 50
+* DC trims in series, set by the servo
+vtrimp inp_s inp_t 0
+vtrimn inn_s inn_t 0
+rsp inp_t inp 50
+rsn inn_t inn 50
 
 * DAC inputs: bits 1 to 4 high, bit 4 pulsed low on the chosen DAC
 vhi hi 0 {vdd}
@@ -72,6 +75,12 @@ foreach source vb4 vb3 vb2 vb1 vb0
   end
   let weight = weight/2
 end
+
+set trim_p = vtrimp
+set trim_n = vtrimn
+set base_p = 0
+set base_n = 0
+.include $ROOT/benches/model/servo.inc
 
 save v(yp) v(yn) v(x1p) v(x1n) v(dp4) v(dn4) v(ep4) v(en4)
 tran 50p 150n 0 100p

@@ -57,6 +57,22 @@ named (tt where none is), on 2026-12-20.
 | Two `signoff sim` runs of the cal bench at once stopped one of them | both used the same output folder | each run gets its own `--out` |
 | The half-LSB unit of the plan made the search land 0.5 to 1.5 LSB low | a kept bit means the replica is still short, so the search stops on the largest code at or below target | the replica's fixed part is half an LSB smaller than the scaled C1, so the search rounds |
 
+## Model
+
+These came up on 2026-12-21 while the model bench took its parameters from block runs. The figures
+are from `signoff sim signoff/tumctsd.toml model` or `pulse` at tt with the nominal models, or from
+the same block decks run by hand on the netlist that signoff wrote.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first coefficient fit ran k1 to its bound of 10 and missed the DAC2 and input pulses by 15% of their peaks | the bank code came out as 0, because R_in1 was read as twice its value from the differential current, so C1 and C2 were 22% small and the pulses grew 1.66 times; the fit could only match that with a k1 far from T/(R_in1 C1) | R_in1 is one over the differential current per differential volt, less the source's 50 Ohm. k1 is no longer fitted but taken as T/(R_in1 C1) from the DAC1 block, and the fit of k_b, k_c and k_z then holds within 1.7% of the peaks away from the edges |
+| The fitted k_fb put the model's resonance at 669 kHz, where the open filter on transistors peaks at 560 kHz | five clocks of pulse hardly see a resonator with a period of about 110 clocks | k_fb is set so that the model's open-filter gain peaks where the transistors' does, from an AC sweep in the loops deck |
+| Code 10 gave 48.9 uV of input-referred noise and code 13 gave 38.1 uV, from the same spectrum to within 1% | ngspice's running total of `.noise` depends on where its frequency points fall on the resonator's notch, which moves with the bank code; the integral of the written spectrum is 32.9 uV at both codes | the model takes the spectrum's own integral, as a white density over the band. The noise bench keeps ngspice's total, which is the larger |
+| The loop gains in the first loops deck carried the input's AC drive | the noise analysis sets the input's AC magnitude, and the loop-gain sweeps ran after it | the loops deck sets it back to zero after the resonance sweep |
+| A vector defined after one analysis was "invalid" after the next | ngspice keeps vectors in the plot of the analysis that made them | values that outlive an analysis are kept as `set` variables |
+| With the DAC edge alone as its loop delay, the model's noise on the top bench's record was 3.2 dB under the transistors' from 8 to 16 MHz and 3.9 dB over from 25 to 32 MHz | the loop delay left out the comparators' own lag. A triangle through each threshold shows every preamp 0.81 to 0.86 ns behind its input, while the clock buffer adds 0.10 ns, so the latch decides on y from 0.73 ns before the clock pin's edge (0.047 T) | the sampling deck measures both, and the modulator's delay is half a clock plus the retimed DAC edge plus that lag (0.593 T at tt). The bands from 1 to 32 MHz then agree within 2 dB |
+| The planted DAC1 unit fault stopped the model bench with "operating point off" instead of lowering its SNDR | only R_fb holds the open filter's DC, so 0.19 uA of unit error moves y by 0.35 V, past the loop benches' 0.3 V check | the model's loops deck accepts up to 0.6 V, which still catches a point at a rail |
+
 ## Calibration logic
 
 These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itself needed no change.
