@@ -89,7 +89,8 @@ scipy, matplotlib and pytest, and a Python with the klayout module for the layou
 ## Use
 
 ```
-make top      # the whole circuit at typical: prints SNDR and power, writes doc/psd_top_tt.png
+make model    # the model at typical with its block parameters from transistors: prints SNDR, writes
+              # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 10 minutes)
 make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml and signoff/tumctsd.toml
 ```
 
@@ -97,6 +98,7 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make top` | the whole circuit on transistors at typical: SNDR and power, and doc/psd_top_tt.png |
 | `make layout` | the first integrator's GDS under build/layout and doc/int1_layout.png |
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
