@@ -47,8 +47,8 @@ loads. The worst value over the corners and samples is given.
 | Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.77 ps | tt, ss, ff | extracted int1 |
 | Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
-| Peak SNDR from the model, worst mismatch seed | at least 70 dB | not built yet | | model |
-| Model against transistors, first-DAC pulse | at most 5% | not built yet | | model |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 77.2 dB (ss), 77.4 dB (tt), 77.3 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.39% (ss), 1.86% (tt), 1.00% (ff) | tt, ss, ff | model and extracted int1 |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL, signoff sim 2026-12-21 |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd, signoff sim 2026-12-21 |
 
