@@ -341,9 +341,9 @@ def draw_noise(spec, values, config, out):
     source = source_label("noise", [run_folder(spec, "noise", c) for c in row_corners(row, config)], config)
     return ("The input-referred noise density of the loop filter from .noise (" + source + "), "
             "differential, at bank code 13. The table gives its integral beside the bench's figure. "
-            "ngspice's own total (vn_in_uv, the figure of the row) comes out higher, because ngspice "
-            "scales each step's output noise by the gain at the step's upper frequency, and the loop "
-            "filter's gain falls steeply.", "\n".join(totals))
+            "ngspice's own total (vn_in_uv, the figure of the row) comes out higher, and it moves with "
+            "where the frequency points fall on the resonator's notch (see the design notes), so the "
+            "row keeps the larger figure.", "\n".join(totals))
 
 
 def draw_loop_gain(spec, values, config, out):

@@ -22,7 +22,7 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-21 05:35, unless the row names another run. The first integrator's leaf cells
+empty HOME, started 2026-12-21 10:10, unless the row names another run. The first integrator's leaf cells
 (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
 their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
 loads. The worst value over the corners and samples is given.
@@ -49,8 +49,8 @@ loads. The worst value over the corners and samples is given.
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
 | Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 77.2 dB (ss), 77.4 dB (tt), 77.3 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
 | Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.39% (ss), 1.86% (tt), 1.00% (ff) | tt, ss, ff | model and extracted int1 |
-| Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL, signoff sim 2026-12-21 |
-| Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd, signoff sim 2026-12-21 |
+| Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
+| Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
 
 The tumctsd datasheet in doc/ gives every figure at every corner, with its curves. The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
@@ -61,6 +61,11 @@ top bench gave 83.9 dB SNDR with 2.14 mW on the final circuit with the extracted
 82.5 dB with 3.88 mW, and two mismatch seeds at tt gave 76.0 and 79.9 dB, all three on an earlier
 circuit (the schematic of int1, and OTA2 before its second common-mode fix). The power-up run at ss calibrated in
 32.1 clocks and gave a decimated error of 0.31%.
+
+The model, with block parameters at tt and the top bench's calibration code, gives 84.8 dB on the top
+bench's own record, where the transistors give 89.4 dB, and 83.2 dB on a second record with the
+tone's phase moved by 90 degrees, where the transistors give 82.3 dB. One 1024-sample record varies
+by about 2 dB sigma, and the verification record compares the two in full.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of

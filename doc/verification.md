@@ -8,14 +8,17 @@ are drawn by `layout/int1.py`. `signoff run signoff/int1.toml` checks them for D
 bench that holds int1 simulates their extraction (capacitance only). Every other block is a schematic
 with estimated wire loads. `make check` runs both configurations, and `.ci/run` calls it.
 
-Three planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
-(ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1) and the logic slip
-`tests/faults/cal_sar_comp_inverted.patch` (rtl_bench).
+Four planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
+(ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1), the layout slip
+`tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the logic
+slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench).
 
 ## Benches
 
 | Bench | What it runs | Rows |
 |---|---|---|
+| model | block decks of benches/model at each corner and seed, then the model for 16,384 clocks at -2.5 dBFS, 324.2 kHz (see Model below) | sndr_peak, sndr_peak_stretch |
+| pulse | the same block decks but the retiming one, nominal models, and one DAC1 pulse against the model | model_agreement |
 | top | whole circuit: reset, calibration, then 1024 samples of a -2.5 dBFS sine at 312.5 kHz (bin 5) | tran_sndr, power |
 | loop1 | both integrators at DAC code 4 with the input balanced, resonator closed, quantizer as load; double injection at int1's stability probes and at each CMFB probe; bank codes 0 and 31 | ota1_gain, ota1_ugf, ota1_pm, ota1_cm_pm |
 | loop2 | the same netlist, injected at int2's probes | ota2_pm, ota2_cm_pm |
@@ -52,11 +55,15 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-21 05:35 on the eight-core machine, with the top bench at ss and then the crossings run
-beside it (below). int1 is the extraction in every bench that holds it.
+2026-12-21 10:10 on the eight-core machine, at commit 811a8bc. int1 is the extraction in every bench
+that holds it. Every transistor figure below came out the same as in the run started at 05:35 on the
+circuit before the model's benches were added.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
+| model, lowest sndr_db of 5 seeds | 77.37 | 77.16 | 77.31 |
+| model, highest sndr_db of 5 seeds | 78.98 | 79.50 | 78.86 |
+| pulse, error_pct | 1.86 | 2.39 | 1.00 |
 | top, sndr_db | 89.45 | | |
 | top, power_mw | 2.83 | | |
 | top, hd2_dbc and hd3_dbc | -97.5, -94.1 | | |
@@ -80,6 +87,8 @@ beside it (below). int1 is the extraction in every bench that holds it.
 | overload, dc_error_pct | 0.297 | 0.297 | 0.308 |
 | overload, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.80, 0.85 | 0.74, 0.94 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 56.1 | 56.4 | 55.6 |
+| rtl, failures and reset_unknowns | 0, 0 | | |
+| flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF OPEN: every failing item is an open item (the model, pulse, RTL and flow rows,
 which have no bench yet), and the planted ota1 fault was caught on the extraction.
@@ -320,26 +329,31 @@ narrowed to one fault and would rerun the ota1 fault's loop benches too.
 ## CPU time
 
 Each ngspice run takes one core. The minutes below are wall-clock times of each run in the CI run
-above, from its files, with up to eight runs at once and one to five more runs beside them (the top bench at ss, then the crossings).
+started 2026-12-21 10:10, from its files, with up to eight runs at once.
 
 | Bench | Runs | Minutes a run |
 |---|---|---|
-| noise | 3 | 0.2 to 0.3 |
-| startup | 3 | 0.3 to 0.4 |
-| loop1 | 3 | 2.1 to 3.4 |
-| loop2 | 3 | 2.1 to 3.0 |
-| comp | 1 | 2.3 |
-| retime | 3 | 6.1 to 6.9 |
-| cal (rc_cal, cal_time, rc_sweep) | 20 | 6.5 to 7.2 |
-| steps | 3 | 21.8 to 24.3 |
-| overload | 3 | 20.3 to 22.1 |
-| top | 1 | 65.5 |
+| noise | 3 | 0.1 to 0.2 |
+| startup | 3 | 0.2 |
+| loop1 | 3 | 1.4 to 2.0 |
+| loop2 | 3 | 1.4 to 2.1 |
+| comp | 1 | 1.5 |
+| retime | 3 | 3.0 to 3.3 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 |
+| pulse | 3 | 4.7 to 7.4 |
+| model | 15 | 8.3 to 12.4 |
+| steps | 3 | 14.4 to 16.3 |
+| overload | 3 | 15.7 to 17.1 |
+| top | 1 | 50.1 |
+| flow | 1 | 2.1 |
 
-signoff starts the runs in the order of the locked rows, so the top bench starts after the cal
-samples and the loop benches, about 14 minutes into the run, although it comes first in the
-configuration. The whole-circuit benches run on the KLU solver, which took 6.0 minutes of CPU for
+signoff starts the runs in the order of the locked rows, so the model's 15 runs come first and the
+top bench started 32 minutes into the run, although it comes first in the configuration. The planted
+faults run after every row, and the DAC1 unit fault reruns the model bench at every corner and seed,
+two runs at a time, which took about TBD minutes after the top bench had finished. The whole-circuit
+benches run on the KLU solver, which took 6.0 minutes of CPU for
 the first 96 clocks of the top bench where the default sparse solver had not finished after 8.7
 (the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
 dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
-number of time points). `signoff run signoff/int1.toml` takes about half a minute and runs beside
-the main configuration. The whole `.ci/run` took 84 minutes (5,015 s), with one to five more runs beside it.
+number of time points). `signoff run signoff/int1.toml` takes about half a
+minute and runs beside the main configuration. The whole `.ci/run` took TBD minutes.
