@@ -67,6 +67,10 @@ bench's own record, where the transistors give 89.4 dB, and 83.2 dB on a second 
 tone's phase moved by 90 degrees, where the transistors give 82.3 dB. One 1024-sample record varies
 by about 2 dB sigma, and the verification record compares the two in full.
 
+The run above ended SIGNOFF FAIL on the faults check alone: every row was met, but the run of the
+planted DAC1 unit fault was cut at signoff's 60-minute limit with 11 of its 15 model runs done, each
+far below the row. The configuration now sets patience = 2, and has not been run whole since.
+
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
 the specification not built yet.
@@ -112,8 +116,11 @@ Other targets:
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 | `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
 
-`make top` takes about 65 minutes on one core. `make check` runs every bench at every corner of the
-specification and took 82 minutes on eight cores, most of it the top bench.
+`make top` takes about 50 to 65 minutes on one core. `make check` runs every bench at every corner of
+the specification and the planted faults. On eight cores its last run took 142 minutes, most of it
+the model bench at 15 corners and seeds, the top bench, and the model bench again for the planted DAC1
+unit fault, whose run was cut at signoff's 60-minute limit for a fault before the configuration set
+patience = 2.
 
 ## Layout of the repository
 

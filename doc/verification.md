@@ -90,8 +90,12 @@ circuit before the model's benches were added.
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
-tumctsd ended SIGNOFF OPEN: every failing item is an open item (the model, pulse, RTL and flow rows,
-which have no bench yet), and the planted ota1 fault was caught on the extraction.
+tumctsd ended SIGNOFF FAIL, on the faults check alone. Every one of its 24 spec items passed (every
+locked row, the stretch row too), and the ota1 and cal_sar faults were caught. The DAC1 unit fault's
+own run was cut at signoff's 60-minute limit for a fault: it reruns the model bench at every corner
+and seed two at a time, and 11 of its 15 runs had finished, each at 60.6 to 61.8 dB against the
+70 dB row, so the fault was not yet counted as caught. The configuration now sets patience = 2,
+which doubles that limit. `.ci/run` has not been run again with it.
 `signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
 Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
 cell areas are 1,203, 20,334 and 135,439 um^2.
@@ -350,10 +354,12 @@ started 2026-12-21 10:10, from its files, with up to eight runs at once.
 signoff starts the runs in the order of the locked rows, so the model's 15 runs come first and the
 top bench started 32 minutes into the run, although it comes first in the configuration. The planted
 faults run after every row, and the DAC1 unit fault reruns the model bench at every corner and seed,
-two runs at a time, which took about TBD minutes after the top bench had finished. The whole-circuit
+two runs at a time, and was cut after 60 minutes with 11 of its 15 runs done (about 8.5 minutes for
+each pair), after the top bench had finished. The whole-circuit
 benches run on the KLU solver, which took 6.0 minutes of CPU for
 the first 96 clocks of the top bench where the default sparse solver had not finished after 8.7
 (the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
 dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
 number of time points). `signoff run signoff/int1.toml` takes about half a
-minute and runs beside the main configuration. The whole `.ci/run` took TBD minutes.
+minute and runs beside the main configuration. The whole `.ci/run` took 142 minutes (8,502 s) up to
+that cut, and will take about 10 minutes more with the longer limit.
