@@ -120,25 +120,24 @@ def to_dict(params):
     return data
 
 
+def _check_keys(block, expected, what, source):
+    missing = [name for name in expected if name not in block]
+    unknown = [name for name in block if name not in expected]
+    if missing:
+        raise ParameterError(f"{source}: missing {what}(s) {', '.join(missing)}")
+    if unknown:
+        raise ParameterError(f"{source}: unknown {what}(s) {', '.join(unknown)}")
+
+
 def from_dict(data, source="parameters"):
     if not isinstance(data, dict):
         raise ParameterError(f"{source}: expected a JSON object at the top")
-    missing = [name for name in _TOP_FIELDS if name not in data]
-    unknown = [name for name in data if name not in _TOP_FIELDS]
-    if missing:
-        raise ParameterError(f"{source}: missing field(s) {', '.join(missing)}")
-    if unknown:
-        raise ParameterError(f"{source}: unknown field(s) {', '.join(unknown)}")
+    _check_keys(data, _TOP_FIELDS, "field", source)
 
     block = data["coefficients"]
     if not isinstance(block, dict):
         raise ParameterError(f"{source}: coefficients must be an object")
-    missing = [name for name in _COEFFICIENT_FIELDS if name not in block]
-    unknown = [name for name in block if name not in _COEFFICIENT_FIELDS]
-    if missing:
-        raise ParameterError(f"{source}: missing coefficient(s) {', '.join(missing)}")
-    if unknown:
-        raise ParameterError(f"{source}: unknown coefficient(s) {', '.join(unknown)}")
+    _check_keys(block, _COEFFICIENT_FIELDS, "coefficient", source)
 
     values = dict(data)
     values["coefficients"] = loop.LoopCoefficients(**block)
