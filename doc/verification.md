@@ -11,7 +11,11 @@ with estimated wire loads. `make check` runs both configurations, and `.ci/run` 
 Four planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
 (ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1), the layout slip
 `tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the logic
-slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench).
+slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench). The DAC1 unit fault is a command fault:
+signoff runs `signoff sim` on the model bench at tt with two mismatch samples, on the faulty copy,
+where the sndr_peak row must be missed, and on a clean copy, where it must be met. Aimed at the row
+itself, it would rerun the model at all 15 corners and samples, two runs at a time beside the other
+faults, which takes about 80 minutes.
 
 ## Benches
 
