@@ -22,7 +22,8 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-21 10:10, unless the row names another run. The first integrator's leaf cells
+empty HOME, started 2026-12-21 15:50 at commit 11ea2da, unless the row names another run. The run
+at 10:10 on the same circuit gave every one of these figures too. The first integrator's leaf cells
 (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
 their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
 loads. The worst value over the corners and samples is given.
@@ -67,9 +68,12 @@ bench's own record, where the transistors give 89.4 dB, and 83.2 dB on a second 
 tone's phase moved by 90 degrees, where the transistors give 82.3 dB. One 1024-sample record varies
 by about 2 dB sigma, and the verification record compares the two in full.
 
-The run above ended SIGNOFF FAIL on the faults check alone: every row was met, but the run of the
-planted DAC1 unit fault was cut at signoff's 60-minute limit with 11 of its 15 model runs done, each
-far below the row. The configuration now sets patience = 2, and has not been run whole since.
+The run above ended SIGNOFF FAIL on the faults check alone: every row was met and the ota1 and
+cal_sar faults were caught, but the planted DAC1 unit fault was not counted, because the text that
+its command must print, 'sndr_peak', is printed by the clean run as well (in its line for the met
+row). The fault now names 'row sndr_peak, missed', which only a missed row prints: the faulty
+copy's run of the same command printed it, at 60.9 dB, and exited 1, while the clean copy's printed
+'row sndr_peak, met' at 77.75 dB. `.ci/run` has not been run whole since that change.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -117,10 +121,12 @@ Other targets:
 | `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
 
 `make top` takes about 50 to 65 minutes on one core. `make check` runs every bench at every corner of
-the specification and the planted faults. On eight cores its last run took 142 minutes, most of it
-the model bench at 15 corners and seeds, the top bench, and the model bench again for the planted DAC1
-unit fault, whose run was cut at signoff's 60-minute limit for a fault before the configuration set
-patience = 2.
+the specification and the planted faults. On eight cores its last run took 126 minutes (7,584 s),
+of which the top bench took 66 minutes from 46 minutes in, and the clean copy's run of the DAC1 unit
+fault's command 13 minutes. signoff stopped that fault there, so the faulty copy's run, which takes
+about as long, was not reached. The
+machine was slow that afternoon: every model deck ran about 1.4 times as long as in the 10:10 run
+of the same code, and vmstat showed 16% of the CPU time stolen. The project's CI allows 2 hours.
 
 ## Layout of the repository
 

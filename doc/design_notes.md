@@ -72,7 +72,8 @@ the same block decks run by hand on the netlist that signoff wrote.
 | A vector defined after one analysis was "invalid" after the next | ngspice keeps vectors in the plot of the analysis that made them | values that outlive an analysis are kept as `set` variables |
 | With the DAC edge alone as its loop delay, the model's noise on the top bench's record was 3.2 dB under the transistors' from 8 to 16 MHz and 3.9 dB over from 25 to 32 MHz | the loop delay left out the comparators' own lag. A triangle through each threshold shows every preamp 0.81 to 0.86 ns behind its input, while the clock buffer adds 0.10 ns, so the latch decides on y from 0.73 ns before the clock pin's edge (0.047 T) | the sampling deck measures both, and the modulator's delay is half a clock plus the retimed DAC edge plus that lag (0.593 T at tt). The bands from 1 to 32 MHz then agree within 2 dB |
 | The planted DAC1 unit fault stopped the model bench with "operating point off" instead of lowering its SNDR | only R_fb holds the open filter's DC, so 0.19 uA of unit error moves y by 0.35 V, past the loop benches' 0.3 V check | replaced by the servo below |
-| In the first whole CI run with the model, the faults check failed on the DAC1 unit fault with "signoff had not finished after 60 minutes", and the whole run took 142 minutes, past the 2 hours that the project's CI allows | a fault aimed at a row reruns that row at every corner and seed, with the cores shared among the faults: two jobs here. The model bench takes about 8.5 minutes a run there, so its 15 runs need about 70 minutes, after every row has run. 11 had finished, all at 60.6 to 61.8 dB | a longer time-out (patience = 2) was tried first and dropped, as it only made the run longer. The fault is now a command fault: `signoff sim` runs the model bench on the faulty copy at tt with two mismatch samples and fails on the sndr_peak row, while signoff runs the same command on a clean copy beside it, which must pass. Both take one model run's time |
+| In the first whole CI run with the model, the faults check failed on the DAC1 unit fault with "signoff had not finished after 60 minutes", and the whole run took 142 minutes, past the 2 hours that the project's CI allows | a fault aimed at a row reruns that row at every corner and seed, with the cores shared among the faults: two jobs here. The model bench takes about 8.5 minutes a run there, so its 15 runs need about 70 minutes, after every row has run. 11 had finished, all at 60.6 to 61.8 dB | a longer time-out (patience = 2) was tried first and dropped, as it only made the run longer. The fault is now a command fault: `signoff sim` runs the model bench on the faulty copy at tt with two mismatch samples and fails on the sndr_peak row, and signoff first runs the same command on a clean copy, where it must pass. Each takes one model run's time |
+| In the next whole CI run, signoff did not count the DAC1 unit fault: "the command prints 'sndr_peak' without the fault too" | the fault's text was the row's name, which the clean run prints in its line for the met row ("row sndr_peak, met on the schematic: 77.75 dB") | the fault's text is "row sndr_peak, missed", which only a missed row prints; the patched clone printed "row sndr_peak, missed on the schematic: 60.92 dB" and exited 1 |
 | In the first run with mismatch, 12 of the 15 samples stopped with "operating point off" in the loops deck | each sample's offsets at int1 (OTA1, DAC1 units) come out at y multiplied by R_fb/R_in1, about 180. One tt sample started at 0.94 V. The same deck run by hand gave 0.07 V for another sample, because signoff's runs read its own spiceinit (ngbehavior=hsa), which the hand run did not | both decks that hold the open filter trim the input's DC until y is within 10 mV of zero (two operating points for the slope, then three Newton steps), and check int1's output against 0.6 V. A one-step trim left the 0.94 V sample at -58 mV, because OTA2 is no longer linear there. Hand runs of the decks now set SPICE_USERINIT_DIR to signoff's folder |
 
 ## Calibration logic

@@ -59,8 +59,9 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-21 10:10 on the eight-core machine, at commit 811a8bc. int1 is the extraction in every bench
-that holds it. Every transistor figure below came out the same as in the run started at 05:35 on the
+2026-12-21 15:50 on the eight-core machine, at commit 11ea2da. The run started at 10:10 at commit
+811a8bc gave the same 152 values in its spec folder (values.csv, compared line by line). int1 is the
+extraction in every bench that holds it. Every transistor figure below came out the same as in the run started at 05:35 on the
 circuit before the model's benches were added.
 
 | Bench | tt | ss | ff |
@@ -95,11 +96,14 @@ circuit before the model's benches were added.
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF FAIL, on the faults check alone. Every one of its 24 spec items passed (every
-locked row, the stretch row too), and the ota1 and cal_sar faults were caught. The DAC1 unit fault's
-own run was cut at signoff's 60-minute limit for a fault: it reruns the model bench at every corner
-and seed two at a time, and 11 of its 15 runs had finished, each at 60.6 to 61.8 dB against the
-70 dB row, so the fault was not yet counted as caught. The configuration now sets patience = 2,
-which doubles that limit. `.ci/run` has not been run again with it.
+locked row, the stretch row too), and the ota1 and cal_sar faults were caught. The DAC1 unit fault
+was not counted: signoff first ran its command on a clean copy, and that run printed the fault's
+text 'sndr_peak' too, in its line 'row sndr_peak, met on the schematic: 77.75 dB'. The fault's text
+is now 'row sndr_peak, missed'. The same command on a patched clone (commit 493db3f, by hand) printed
+'row sndr_peak, missed on the schematic: 60.92 dB (at least 70) at tt sample 2' and exited 1.
+`.ci/run` has not been run whole since that change. (In the 10:10 run the fault was still aimed at
+the row itself, whose 15 model runs, two at a time, were cut at signoff's 60-minute limit for a
+fault with 11 done, at 60.6 to 61.8 dB.)
 `signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
 Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
 cell areas are 1,203, 20,334 and 135,439 um^2.
@@ -336,34 +340,42 @@ narrowed to one fault and would rerun the ota1 fault's loop benches too.
 
 ## CPU time
 
-Each ngspice run takes one core. The minutes below are wall-clock times of each run in the CI run
-started 2026-12-21 10:10, from its files, with up to eight runs at once.
+Each ngspice run takes one core. The minutes below are wall-clock times of each run in two CI runs
+of the same circuit, from their files, with up to eight runs at once: started 2026-12-21 10:10 and
+15:50. In the second, every model deck took about 1.4 times as long, and vmstat showed 16% of the
+CPU time stolen from the machine during it.
 
-| Bench | Runs | Minutes a run |
-|---|---|---|
-| noise | 3 | 0.1 to 0.2 |
-| startup | 3 | 0.2 |
-| loop1 | 3 | 1.4 to 2.0 |
-| loop2 | 3 | 1.4 to 2.1 |
-| comp | 1 | 1.5 |
-| retime | 3 | 3.0 to 3.3 |
-| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 |
-| pulse | 3 | 4.7 to 7.4 |
-| model | 15 | 8.3 to 12.4 |
-| steps | 3 | 14.4 to 16.3 |
-| overload | 3 | 15.7 to 17.1 |
-| top | 1 | 50.1 |
-| flow | 1 | 2.1 |
+| Bench | Runs | Minutes a run, 10:10 | Minutes a run, 15:50 |
+|---|---|---|---|
+| noise | 3 | 0.1 to 0.2 | 0.2 to 0.3 |
+| startup | 3 | 0.2 | 0.4 |
+| loop1 | 3 | 1.4 to 2.0 | 2.4 to 3.7 |
+| loop2 | 3 | 1.4 to 2.1 | 2.4 to 3.5 |
+| comp | 1 | 1.5 | 2.6 |
+| retime | 3 | 3.0 to 3.3 | 5.1 to 5.5 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 | 6.0 to 7.1 |
+| pulse | 3 | 4.7 to 7.4 | 7.1 to 10.6 |
+| model | 15 | 8.3 to 12.4 | 12.5 to 17.9 |
+| steps | 3 | 14.4 to 16.3 | 21.9 to 23.7 |
+| overload | 3 | 15.7 to 17.1 | 19.9 to 22.0 |
+| top | 1 | 50.1 | 66.4 |
+| flow | 1 | 2.1 | 3.8 |
 
-signoff starts the runs in the order of the locked rows, so the model's 15 runs come first and the
-top bench started 32 minutes into the run, although it comes first in the configuration. The planted
-faults run after every row, and the DAC1 unit fault reruns the model bench at every corner and seed,
-two runs at a time, and was cut after 60 minutes with 11 of its 15 runs done (about 8.5 minutes for
-each pair), after the top bench had finished. The whole-circuit
+One model run of tt sample 2 at 10:10 spent 11 s in dac1, 107 s in the loops deck, 55 to 64 s in each of
+the three pulse decks, 14 s in sampling and 256 s in the retime deck. In a pulse deck about half the
+time is the DC servo's five operating points, each of which ngspice reaches only by gmin stepping
+(54 of 117 s for the DAC1 pulse at tt sample 1, run by hand beside five other runs).
+
+signoff starts the runs in the order of the locked rows, so the model's 15 runs come first, then the
+pulse, noise, cal and loop runs, and the top bench started 32 minutes into the 10:10 run and 46
+minutes into the 15:50 run. The top bench then sets the end of the spec check. The planted faults
+run after every row. The DAC1 unit fault's command runs two model runs on the clean copy first
+(13 minutes at 15:50) and two on the faulty copy. The whole-circuit
 benches run on the KLU solver, which took 6.0 minutes of CPU for
 the first 96 clocks of the top bench where the default sparse solver had not finished after 8.7
 (the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
 dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
 number of time points). `signoff run signoff/int1.toml` takes about half a
-minute and runs beside the main configuration. The whole `.ci/run` took 142 minutes (8,502 s) up to
-that cut, and will take about 10 minutes more with the longer limit.
+minute and runs beside the main configuration. The whole `.ci/run` took 142 minutes (8,502 s) at
+10:10, up to the fault's cut, and 126 minutes (7,584 s) at 15:50, where signoff stopped the DAC1 unit
+fault after its clean run. With the faulty copy's run it would have taken about 13 minutes more.
