@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow model top top-mismatch powerup crossings datasheet clean
+.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch powerup crossings datasheet clean
 
 all: build
 
@@ -50,6 +50,11 @@ model: build layout
 	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt
 	$(PYTHON) model/run.py build/signoff/model_tt/spec/model/tt/model_params.json \
 		--plot-spectrum build/model_spectrum_tt.png --plot-sweep build/model_sweep_tt.png
+
+# The model bench at typical on two mismatch samples, each sample's retiming deck beside its other
+# block decks (MODEL_JOBS=2); the planted DAC1 unit fault is judged by this run
+model-check: build layout
+	MODEL_JOBS=2 signoff sim $(CONFIG) model --corner tt --samples 2 --out build/signoff/model_check
 
 # The whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot. The plot is
 # drawn even when a row is missed, which signoff sim reports by its exit status.

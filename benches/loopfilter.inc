@@ -1,5 +1,8 @@
 * Loop filter at a balanced DAC code: both integrators, their DAC drivers and the quantizer load
 
+* Every operating point of this filter needs gmin stepping, so the plain Newton attempt is skipped.
+.option noopiter
+
 * supplies and references
 vdd vdd 0 {vdd}
 vrefp vrefp_s 0 1.4

@@ -9,7 +9,7 @@ alter @{$stb_n}[acphase] = 180
 alter @{$inj_n}[acphase] = 180
 alter @{$stb_p}[acmag] = 0.5
 alter @{$stb_n}[acmag] = 0.5
-ac dec 20 10 10g
+ac dec 40 10 10g
 let tv = -(v({$ret_p}) - v({$ret_n}))/(v({$amp_p}) - v({$amp_n}))
 let gain = (v({$out_p}) - v({$out_n}))/(v({$amp_p}) - v({$amp_n}))
 set stb_voltage_plot = $curplot
@@ -17,7 +17,7 @@ alter @{$stb_p}[acmag] = 0
 alter @{$stb_n}[acmag] = 0
 alter @{$inj_p}[acmag] = 0.5
 alter @{$inj_n}[acmag] = 0.5
-ac dec 20 10 10g
+ac dec 40 10 10g
 let iy = i({$stb_p}) - i({$stb_n})
 let ti = iy/(1 - iy)
 let tv = {$stb_voltage_plot}.tv
@@ -25,10 +25,11 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let gain_db = db({$stb_voltage_plot}.gain[0])
 set gain_db = "$&gain_db"
 
-* The integrator's loop gain rises from zero at DC, so the margins are taken
-* on a second sweep that starts at its peak, where it is well above one. The peak
-* is sought above 2 MHz, because the resonator through the other integrator adds
-* a notch near 0.6 MHz that is part of the noise transfer, not of this loop.
+* The integrator's loop gain rises from zero at DC, so the margins are taken from its peak up,
+* where it is well above one. The peak is sought above 2 MHz, because the resonator through the
+* other integrator adds a notch near 0.6 MHz that is part of the noise transfer, not of this loop.
+* Each sweep needs its own operating point, so both are taken once, at 40 points a decade, and
+* the part from the peak up is written through a plot of its own, whose scale starts there.
 let tmag = mag(t)
 let freq = real(frequency)
 let tpeak = 0
@@ -41,24 +42,16 @@ while k < length(tmag)
   end
   let k = k + 1
 end
-let fstart = real(frequency)[kpeak]
-set fstart = "$&fstart"
-alter @{$inj_p}[acmag] = 0
-alter @{$inj_n}[acmag] = 0
-alter @{$stb_p}[acmag] = 0.5
-alter @{$stb_n}[acmag] = 0.5
-ac dec 40 $fstart 10g
-let tv = -(v({$ret_p}) - v({$ret_n}))/(v({$amp_p}) - v({$amp_n}))
-set stb_voltage_plot = $curplot
-alter @{$stb_p}[acmag] = 0
-alter @{$stb_n}[acmag] = 0
-alter @{$inj_p}[acmag] = 0.5
-alter @{$inj_n}[acmag] = 0.5
-ac dec 40 $fstart 10g
-let iy = i({$stb_p}) - i({$stb_n})
-let ti = iy/(1 - iy)
-let tv = {$stb_voltage_plot}.tv
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata $result real(t) imag(t)
+let last = length(tmag) - 1
+let t_above = t[kpeak, last]
+let f_above = freq[kpeak, last]
+set stb_plot = $curplot
+setplot new
+let frequency = {$stb_plot}.f_above
+let t_real = real({$stb_plot}.t_above)
+let t_imag = imag({$stb_plot}.t_above)
+setscale frequency
+wrdata $result t_real t_imag
+setplot $stb_plot
 alter @{$inj_p}[acmag] = 0
 alter @{$inj_n}[acmag] = 0

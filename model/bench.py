@@ -32,9 +32,18 @@ def sample_name():
     return (f"{corner} seed {seed}" if seed else corner), int(seed) if seed.isdigit() else 1
 
 
+def jobs():
+    """MODEL_JOBS=2 runs the retiming deck beside the other block decks; signoff's own runs keep
+    to one."""
+    value = os.environ.get("MODEL_JOBS", "1")
+    if value not in ("1", "2"):
+        raise parameters.ParameterError(f"MODEL_JOBS must be 1 or 2, not {value!r}")
+    return int(value)
+
+
 def model_bench(runner, clocks):
     name, seed = sample_name()
-    result = extract.extract(runner, name, seed, with_retime=True)
+    result = extract.extract(runner, name, seed, with_retime=True, jobs=jobs())
     params = result["params"]
     parameters.save(params, runner.path("model_params.json"))
     report(result)

@@ -33,6 +33,10 @@ class Runner:
 
     def run(self, template, name, csparams=None, params=None):
         """Runs benches/TEMPLATE as NAME.sp and returns its log. Any ngspice error fails it."""
+        return self.start(template, name, csparams, params).wait()
+
+    def start(self, template, name, csparams=None, params=None):
+        """Starts benches/TEMPLATE as NAME.sp in the background; wait() on the result gives its log."""
         body = (DECKS / template).read_text().replace("$ROOT", str(ROOT))
         title, _, rest = body.partition("\n")
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -42,20 +46,38 @@ class Runner:
             lines.append(f".csparam {key}={value}")
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + rest)
-        log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out,
-                                    stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise SimulationError(f"{deck}: ngspice exit {result.returncode}, see {log}")
-        for line in text.splitlines():
-            if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
-                raise SimulationError(f"{deck}: {line.strip()}")
-        return text
+        return Run(deck, self.folder / f"{name}.log")
 
     def path(self, name):
         return self.folder / name
+
+
+class Run:
+    """One ngspice run of a deck in its folder."""
+
+    def __init__(self, deck, log):
+        self.deck = deck
+        self.log = log
+        self.out = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                        stdout=self.out, stderr=subprocess.STDOUT)
+
+    def wait(self):
+        code = self.process.wait()
+        self.out.close()
+        text = self.log.read_text(errors="replace")
+        if code != 0:
+            raise SimulationError(f"{self.deck}: ngspice exit {code}, see {self.log}")
+        for line in text.splitlines():
+            if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
+                raise SimulationError(f"{self.deck}: {line.strip()}")
+        return text
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.out.close()
 
 
 def figures(log, *names):

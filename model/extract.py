@@ -21,9 +21,9 @@ T = loop.T
 ELEMENTS = loop.LEVELS - 1
 TAU_NOMINAL = loop.R_IN1 * loop.C1
 
-# the pulse deck's timing: rest until 40 ns, which we take as sampling edge 0
-PULSE_START = 40e-9
-PULSE_EDGE = 47.8125e-9
+# the pulse deck's timing: rest until 8 ns, which we take as sampling edge 0
+PULSE_START = 8e-9
+PULSE_EDGE = 15.8125e-9
 PULSE_WIDTH = 15.625e-9
 PULSE_RAMP = 100e-12
 PULSE_CLOCKS = 5
@@ -158,7 +158,11 @@ def model_resonance(params):
 # retiming: each bit's up and down DAC1 edge after the falling clock edge
 
 def retime_block(runner):
-    log = runner.run("retime.sp", "retime")
+    return retime_edges(runner.run("retime.sp", "retime"))
+
+
+def retime_edges(log):
+    """Each bit's up and down edge (s) as the retiming deck prints them."""
     rise, fall = [], []
     for bit in range(1, ELEMENTS + 1):
         match = re.search(rf"info: bit {bit} up ([-+0-9.eE]+) ps, down ([-+0-9.eE]+) ps", log)
@@ -312,20 +316,27 @@ def edge_error_pct(params, response, edges=4):
 
 # everything together
 
-def extract(runner, name, seed, with_retime=True, code=None):
-    dac1 = dac1_block(runner)
-    if code is None:
-        code = dac1.code
-    loops = loop_block(runner, code)
-    responses = pulse_responses(runner, code)
-    sampling_lag, thresholds = sampling_block(runner)
-    rise = fall = [0.0] * ELEMENTS
-    edge_delay = dac1.driver_delay
-    if with_retime:
-        rise_abs, fall_abs = retime_block(runner)
-        edge_delay = float(np.mean(rise_abs + fall_abs))
-        rise = [r - edge_delay for r in rise_abs]
-        fall = [f - edge_delay for f in fall_abs]
+def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
+    # The retiming deck is the longest and needs nothing from the others, so with two jobs it runs
+    # beside them.
+    retime = runner.start("retime.sp", "retime") if with_retime and jobs > 1 else None
+    try:
+        dac1 = dac1_block(runner)
+        if code is None:
+            code = dac1.code
+        loops = loop_block(runner, code)
+        responses = pulse_responses(runner, code)
+        sampling_lag, thresholds = sampling_block(runner)
+        rise = fall = [0.0] * ELEMENTS
+        edge_delay = dac1.driver_delay
+        if with_retime:
+            rise_abs, fall_abs = retime_edges(retime.wait()) if retime else retime_block(runner)
+            edge_delay = float(np.mean(rise_abs + fall_abs))
+            rise = [r - edge_delay for r in rise_abs]
+            fall = [f - edge_delay for f in fall_abs]
+    finally:
+        if retime:
+            retime.stop()
 
     nominal, _ = loop.fit()
     # The pulse runs drive the DACs directly, so their breakpoints carry the driver's delay and

@@ -158,3 +158,61 @@ def test_figures_parse_and_refuse():
         blocks.figures(log, "b")
     with pytest.raises(blocks.SimulationError):
         blocks.figures("a = nan\n", "a")
+
+
+class Started:
+    def __init__(self, log):
+        self.log = log
+        self.stopped = False
+
+    def wait(self):
+        return self.log
+
+    def stop(self):
+        self.stopped = True
+
+
+class StartingRunner(CannedRunner):
+    """A canned runner that also starts decks in the background, as blocks.Runner does."""
+
+    def __init__(self, folder, logs):
+        super().__init__(folder, logs)
+        self.started = []
+
+    def start(self, template, name, csparams=None, params=None):
+        self.started.append(Started(self.logs[name]))
+        return self.started[-1]
+
+
+def test_extract_with_two_jobs_starts_retime_first_and_stops_it_on_a_failure():
+    # dac1's log lacks its figures, so extraction fails after retime has started
+    runner = StartingRunner(".", {"retime": "", "dac1": "nothing printed"})
+    with pytest.raises(blocks.SimulationError):
+        extract.extract(runner, "tt", 1, with_retime=True, jobs=2)
+    assert len(runner.started) == 1 and runner.started[0].stopped
+    # one job runs everything in turn, and starts nothing
+    runner = StartingRunner(".", {"retime": "", "dac1": "nothing printed"})
+    with pytest.raises(blocks.SimulationError):
+        extract.extract(runner, "tt", 1, with_retime=True, jobs=1)
+    assert runner.started == []
+
+
+def test_run_reports_a_failed_or_erroring_deck(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* a deck that names a missing model\nm1 d g 0 0 nomodel\n.end\n")
+    run = blocks.Run(deck, tmp_path / "bad.log")
+    with pytest.raises(blocks.SimulationError):
+        run.wait()
+
+
+def test_model_jobs_takes_one_or_two_and_refuses_anything_else(monkeypatch):
+    import bench
+    import parameters
+    monkeypatch.delenv("MODEL_JOBS", raising=False)
+    assert bench.jobs() == 1
+    monkeypatch.setenv("MODEL_JOBS", "2")
+    assert bench.jobs() == 2
+    for value in ("3", "0", "two", ""):
+        monkeypatch.setenv("MODEL_JOBS", value)
+        with pytest.raises(parameters.ParameterError):
+            bench.jobs()

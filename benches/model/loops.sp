@@ -5,6 +5,7 @@
 .include $ROOT/benches/loopfilter.inc
 .options sparse
 .csparam supply={vdd}
+.include $ROOT/benches/model/servo_dc.inc
 
 iinj1p 0 xint1.ap dc 0 ac 0
 iinj1n 0 xint1.an dc 0 ac 0
@@ -24,10 +25,6 @@ foreach source vb4 vb3 vb2 vb1 vb0
   let weight = weight/2
 end
 
-set trim_p = vinp
-set trim_n = vinn
-set base_p = 0.97142857
-set base_n = 0.82857143
 .include $ROOT/benches/model/servo.inc
 let dm1 = v(x1p) - v(x1n)
 echo "int1 output at rest $&dm1 V"

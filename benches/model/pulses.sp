@@ -12,17 +12,14 @@ XLADDER vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
 
 * Everything rests at code 4 (+1/7 of full scale) with the input at the same level, and the chosen
 * source drops to -1/7 for one clock from edge_ns, so each pulse moves its path by 2/7.
-.param edge=47.8125n width=15.625n ramp=100p
+.param edge=15.8125n width=15.625n ramp=100p
 .param side_high={0.5/7} side_low={0.5/7 - pulse_input/7}
 vinp inp_s 0 pwl(0 {0.9 + side_high} {edge} {0.9 + side_high} {edge + ramp} {0.9 + side_low}
 + {edge + width} {0.9 + side_low} {edge + width + ramp} {0.9 + side_high})
 vinn inn_s 0 pwl(0 {0.9 - side_high} {edge} {0.9 - side_high} {edge + ramp} {0.9 - side_low}
 + {edge + width} {0.9 - side_low} {edge + width + ramp} {0.9 - side_high})
-* DC trims in series, set by the servo
-vtrimp inp_s inp_t 0
-vtrimn inn_s inn_t 0
-rsp inp_t inp 50
-rsn inn_t inn 50
+rsp inp_s inp 50
+rsn inn_s inn 50
 
 * DAC inputs: bits 1 to 4 high, bit 4 pulsed low on the chosen DAC
 vhi hi 0 {vdd}
@@ -62,6 +59,10 @@ XCMP6 yp yn t6 t2 ck q6 qb6 vbn vdd 0 comparator
 XCMP7 yp yn t7 t1 ck q7 qb7 vbn vdd 0 comparator
 
 .csparam supply={vdd}
+.include $ROOT/benches/model/servo_dc.inc
+* Every operating point of this filter needs gmin stepping, so the plain Newton attempt is skipped.
+* KLU runs its transient about 1.5 times faster than the default solver, with the same result.
+.option noopiter klu
 
 .control
 set num_threads=1
@@ -76,14 +77,12 @@ foreach source vb4 vb3 vb2 vb1 vb0
   let weight = weight/2
 end
 
-set trim_p = vtrimp
-set trim_n = vtrimn
-set base_p = 0
-set base_n = 0
 .include $ROOT/benches/model/servo.inc
 
 save v(yp) v(yn) v(x1p) v(x1n) v(dp4) v(dn4) v(ep4) v(en4)
-tran 50p 150n 0 100p
+* The filter holds its operating point (y within 0.2 uV), so 8 ns of rest come before sampling
+* edge 0, and the run ends just after the five clocks that the model reads (86 ns).
+tran 50p 90n 0 100p
 let y = v(yp) - v(yn)
 let x1 = v(x1p) - v(x1n)
 let d1 = v(dp4) - v(dn4)

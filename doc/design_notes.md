@@ -74,7 +74,10 @@ the same block decks run by hand on the netlist that signoff wrote.
 | The planted DAC1 unit fault stopped the model bench with "operating point off" instead of lowering its SNDR | only R_fb holds the open filter's DC, so 0.19 uA of unit error moves y by 0.35 V, past the loop benches' 0.3 V check | replaced by the servo below |
 | In the first whole CI run with the model, the faults check failed on the DAC1 unit fault with "signoff had not finished after 60 minutes", and the whole run took 142 minutes, past the 2 hours that the project's CI allows | a fault aimed at a row reruns that row at every corner and seed, with the cores shared among the faults: two jobs here. The model bench takes about 8.5 minutes a run there, so its 15 runs need about 70 minutes, after every row has run. 11 had finished, all at 60.6 to 61.8 dB | a longer time-out (patience = 2) was tried first and dropped, as it only made the run longer. The fault is now a command fault: `signoff sim` runs the model bench on the faulty copy at tt with two mismatch samples and fails on the sndr_peak row, and signoff first runs the same command on a clean copy, where it must pass. Each takes one model run's time |
 | In the next whole CI run, signoff did not count the DAC1 unit fault: "the command prints 'sndr_peak' without the fault too" | the fault's text was the row's name, which the clean run prints in its line for the met row ("row sndr_peak, met on the schematic: 77.75 dB") | the fault's text is "row sndr_peak, missed", which only a missed row prints; the patched clone printed "row sndr_peak, missed on the schematic: 60.92 dB" and exited 1 |
-| In the first run with mismatch, 12 of the 15 samples stopped with "operating point off" in the loops deck | each sample's offsets at int1 (OTA1, DAC1 units) come out at y multiplied by R_fb/R_in1, about 180. One tt sample started at 0.94 V. The same deck run by hand gave 0.07 V for another sample, because signoff's runs read its own spiceinit (ngbehavior=hsa), which the hand run did not | both decks that hold the open filter trim the input's DC until y is within 10 mV of zero (two operating points for the slope, then three Newton steps), and check int1's output against 0.6 V. A one-step trim left the 0.94 V sample at -58 mV, because OTA2 is no longer linear there. Hand runs of the decks now set SPICE_USERINIT_DIR to signoff's folder |
+| In the first run with mismatch, 12 of the 15 samples stopped with "operating point off" in the loops deck | each sample's offsets at int1 (OTA1, DAC1 units) come out at y multiplied by R_fb/R_in1, about 180. One tt sample started at 0.94 V. The same deck run by hand gave 0.07 V for another sample, because signoff's runs read its own spiceinit (ngbehavior=hsa), which the hand run did not | both decks that hold the open filter trim the input's DC until y is within 10 mV of zero (two operating points for the slope, then three Newton steps), and check int1's output against 0.6 V. A one-step trim left the 0.94 V sample at -58 mV, because OTA2 is no longer linear there. Hand runs of the decks now set SPICE_USERINIT_DIR to signoff's folder. The trim by five operating points was later replaced by a servo in the netlist (two rows below) |
+| The next CI landing ran past its 2 hours too: the last local run had taken 126 minutes before the DAC1 unit fault's two model runs | signoff starts the top bench (50 to 66 minutes) only after the 15 model runs and the pulse, cal and loop runs, 32 to 46 minutes in, and a model run took 8 to 12 minutes: 256 s in the retime deck, about 60 s in each pulse deck, 107 s in the loops deck. Measured by hand on tt sample 2 (2026-12-21): an operating point of the open filter takes 6 to 7.5 s, all of it gmin stepping (about 1,600 Newton iterations), and the old servo took five of them in each deck that holds the filter, while every ac or noise sweep takes one more. The DAC1 pulse's transient took 31 s, 74% of it in device evaluation, and 40 of its 150 ns were rest before the pulse. The retime deck ran 90 ns at a 10 ps step, on the default solver | one operating point for the servo (next row); KLU in the retime and pulse decks (1.57 and 1.5 times faster, edges within 1 fs, pulse samples within 34 uV of 0.71 V); the pulse deck's rest cut to 8 ns and its end to 90 ns, the retime deck's clock 12 ns earlier (78 ns; edges within 5 fs); ngspice skips its plain Newton attempt (`noopiter`) where every operating point needs gmin stepping; one double-injection sweep pair at 40 points a decade in place of two pairs (UGF within 0.01%, same phase margins); and the DAC1 unit fault runs `make model-check`, which runs each sample's retime deck beside its other decks (MODEL_JOBS=2). The model's figures at tt samples 1 and 2 came out as before, but for 0.01 ps in one DAC1 skew |
+| The first servo inside the netlist, 0.1 S from y into int1's summing nodes with no limit, settled with the summing nodes at -0.54 and 2.24 V, and with the other sign at y = 1.73 V | an operating point solves a state where the servo has pulled OTA1's inputs out of their range, and OTA1 no longer answers, as readily as the wanted one. The sign was wrong too: a current into the positive summing node raises y (by 2.7 MOhm, from the same runs) | the servo's current flows from the positive summing node into the negative one and stops at 2 uA, 10 mV at a summing node. y then rests at -1.0 uV at tt sample 2, and the control script freezes the current in a DC source before the analyses |
+| With KLU, the sampling deck ran for more than 4 minutes where the default solver takes about 14 s | not looked into | the sampling deck keeps the default solver |
 
 ## Calibration logic
 

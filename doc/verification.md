@@ -139,8 +139,11 @@ third harmonics fall in band and count.
 | sampling lag, flash thresholds | a 10 mV/ns triangle through every threshold, each preamp's zero crossing, and the clock buffer | sampling.sp |
 | clock jitter | 5 ps rms on the DAC edges, seeded by the sample | |
 
-Both block decks that hold the open loop filter first trim the input's DC until y sits within
-10 mV of zero (`servo.inc`), because only R_fb holds that filter's DC.
+Both block decks that hold the open loop filter first hold y at zero, because only R_fb holds that
+filter's DC: one operating point with a current from int1's positive summing node into its negative
+one, 0.1 S times y and at most 2 uA (`servo_dc.inc`), which leaves y within microvolts of zero;
+then the control script freezes that current in a DC source and turns the feedback off
+(`servo.inc`), and the run fails if y is more than 10 mV from zero.
 
 The command bench `pulse` runs the same decks except the retiming one at each corner on the nominal
 models. It fits the coefficients from the DAC2 and input pulses only and then predicts the response
