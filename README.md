@@ -22,8 +22,8 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-21 15:50 at commit 11ea2da, unless the row names another run. The run
-at 10:10 on the same circuit gave every one of these figures too. The first integrator's leaf cells
+empty HOME, started 2026-12-21 21:13 at commit 9e61954, unless the row names another run. It ended
+SIGNOFF PASS for both configurations, with the planted faults caught. The first integrator's leaf cells
 (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
 their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
 loads. The worst value over the corners and samples is given.
@@ -48,7 +48,7 @@ loads. The worst value over the corners and samples is given.
 | Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.77 ps | tt, ss, ff | extracted int1 |
 | Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 77.2 dB (ss), 77.4 dB (tt), 77.3 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 77.2 dB (ss), 77.6 dB (tt), 77.3 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
 | Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.39% (ss), 1.86% (tt), 1.00% (ff) | tt, ss, ff | model and extracted int1 |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
@@ -67,13 +67,6 @@ The model, with block parameters at tt and the top bench's calibration code, giv
 bench's own record, where the transistors give 89.4 dB, and 83.2 dB on a second record with the
 tone's phase moved by 90 degrees, where the transistors give 82.3 dB. One 1024-sample record varies
 by about 2 dB sigma, and the verification record compares the two in full.
-
-The run above ended SIGNOFF FAIL on the faults check alone: every row was met and the ota1 and
-cal_sar faults were caught, but the planted DAC1 unit fault was not counted, because the text that
-its command must print, 'sndr_peak', is printed by the clean run as well (in its line for the met
-row). The fault now names 'row sndr_peak, missed', which only a missed row prints: the faulty
-copy's run of the same command printed it, at 60.9 dB, and exited 1, while the clean copy's printed
-'row sndr_peak, met' at 77.75 dB. `.ci/run` has not been run whole since that change.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -103,7 +96,7 @@ scipy, matplotlib and pytest, and a Python with the klayout module for the layou
 
 ```
 make model    # the model at typical with its block parameters from transistors: prints SNDR, writes
-              # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 10 minutes)
+              # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 7 minutes)
 make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml and signoff/tumctsd.toml
 ```
 
@@ -115,18 +108,18 @@ Other targets:
 | `make layout` | the first integrator's GDS under build/layout and doc/int1_layout.png |
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
+| `make model-check` | the model bench at tt on mismatch samples 1 and 2, each sample's retiming deck beside its other decks; the planted DAC1 unit fault is judged by it |
 | `make powerup` | the whole circuit from a supply ramp at ss to a calibrated output |
 | `make rtl`, `make flow` | cal_sar's testbench and reset test in Icarus, and cal_sar through the OpenROAD flow with its DRC and slack |
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 | `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
 
-`make top` takes about 50 to 65 minutes on one core. `make check` runs every bench at every corner of
-the specification and the planted faults. On eight cores its last run took 126 minutes (7,584 s),
-of which the top bench took 66 minutes from 46 minutes in, and the clean copy's run of the DAC1 unit
-fault's command 13 minutes. signoff stopped that fault there, so the faulty copy's run, which takes
-about as long, was not reached. The
-machine was slow that afternoon: every model deck ran about 1.4 times as long as in the 10:10 run
-of the same code, and vmstat showed 16% of the CPU time stolen. The project's CI allows 2 hours.
+`make top` takes about 50 to 70 minutes on one core. `make check` runs every bench at every corner of
+the specification and the planted faults. On eight cores its last run took 107 minutes (6,400 s):
+the top bench ran 70 minutes from 30 minutes in, and the faults took 7 minutes after every row. The
+machine lent part of its CPU elsewhere during that run (4.5% stolen on average, up to 25%); in the
+fastest run on file the top bench took 50 minutes. The verification record gives the time of every
+bench. The project's CI allows 2 hours.
 
 ## Layout of the repository
 

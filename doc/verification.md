@@ -12,10 +12,10 @@ Four planted faults must each turn a met row into a missed one: `tests/faults/ot
 (ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1), the layout slip
 `tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the logic
 slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench). The DAC1 unit fault is a command fault:
-signoff runs `signoff sim` on the model bench at tt with two mismatch samples, on the faulty copy,
-where the sndr_peak row must be missed, and on a clean copy, where it must be met. Aimed at the row
-itself, it would rerun the model at all 15 corners and samples, two runs at a time beside the other
-faults, which takes about 80 minutes.
+signoff runs `make model-check`, which is `signoff sim` of the model bench at tt with two mismatch
+samples, on the faulty copy, where it must print 'row sndr_peak, missed', and on a clean copy, where
+it must pass. Aimed at the row itself, it would rerun the model at all 15 corners and samples, two
+runs at a time beside the other faults.
 
 ## Benches
 
@@ -59,15 +59,18 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-21 15:50 on the eight-core machine, at commit 11ea2da. The run started at 10:10 at commit
-811a8bc gave the same 152 values in its spec folder (values.csv, compared line by line). int1 is the
-extraction in every bench that holds it. Every transistor figure below came out the same as in the run started at 05:35 on the
-circuit before the model's benches were added.
+2026-12-21 21:13 on the eight-core machine, at commit 9e61954. The runs started at 10:10 (commit
+811a8bc) and 15:50 (commit 11ea2da), before the model bench's decks were made faster, gave the same
+transistor figures: of the 152 values in the spec folder (values.csv, compared line by line with the
+15:50 run), 17 changed: 12 of the model's 30 SNDR values (6 seeds, the same in both SNDR rows, by
+0.59 dB at most), one pulse figure (ff, 1.002 to 1.001%), two of OTA1's UGFs (by 0.013 MHz) and two
+of its phase margins, three of OTA2's phase margins (by 0.0025 deg at most; these from the new sweep
+grid) and the three DAC1 edge skews (by 2.4 fs at most, from the retime deck's earlier clock). int1 is the extraction in every bench that holds it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 77.37 | 77.16 | 77.31 |
-| model, highest sndr_db of 5 seeds | 78.98 | 79.50 | 78.86 |
+| model, lowest sndr_db of 5 seeds | 77.62 | 77.16 | 77.31 |
+| model, highest sndr_db of 5 seeds | 79.04 | 79.50 | 78.86 |
 | pulse, error_pct | 1.86 | 2.39 | 1.00 |
 | top, sndr_db | 89.45 | | |
 | top, power_mw | 2.83 | | |
@@ -95,15 +98,12 @@ circuit before the model's benches were added.
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
-tumctsd ended SIGNOFF FAIL, on the faults check alone. Every one of its 24 spec items passed (every
-locked row, the stretch row too), and the ota1 and cal_sar faults were caught. The DAC1 unit fault
-was not counted: signoff first ran its command on a clean copy, and that run printed the fault's
-text 'sndr_peak' too, in its line 'row sndr_peak, met on the schematic: 77.75 dB'. The fault's text
-is now 'row sndr_peak, missed'. The same command on a patched clone (commit 493db3f, by hand) printed
-'row sndr_peak, missed on the schematic: 60.92 dB (at least 70) at tt sample 2' and exited 1.
-`.ci/run` has not been run whole since that change. (In the 10:10 run the fault was still aimed at
-the row itself, whose 15 model runs, two at a time, were cut at signoff's 60-minute limit for a
-fault with 11 done, at 60.6 to 61.8 dB.)
+tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
+row too), and all three planted faults were caught. The DAC1 unit fault's command passed on the
+clean copy ('row sndr_peak, met on the schematic: 77.75 dB') and failed on the faulty copy with
+'row sndr_peak, missed on the schematic: 60.92 dB (at least 70) at tt sample 2'. In the 15:50 run
+that fault had been refused, because its text was then 'sndr_peak', which the clean run's line for
+the met row prints as well.
 `signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
 Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
 cell areas are 1,203, 20,334 and 135,439 um^2.
@@ -343,42 +343,56 @@ narrowed to one fault and would rerun the ota1 fault's loop benches too.
 
 ## CPU time
 
-Each ngspice run takes one core. The minutes below are wall-clock times of each run in two CI runs
-of the same circuit, from their files, with up to eight runs at once: started 2026-12-21 10:10 and
-15:50. In the second, every model deck took about 1.4 times as long, and vmstat showed 16% of the
-CPU time stolen from the machine during it.
+Each ngspice run takes one core. The minutes below are wall-clock times of each run in three CI runs,
+from their files, with up to eight runs at once: started 2026-12-21 10:10 and 15:50 on the same
+circuit and benches, and at 21:13 after the model bench's decks were made faster (below). During the
+15:50 run vmstat showed 16% of the CPU time stolen from the machine, and during the 21:13 run 4.5% on
+average and up to 25% in some minutes; the 10:10 run was the fastest.
 
-| Bench | Runs | Minutes a run, 10:10 | Minutes a run, 15:50 |
-|---|---|---|---|
-| noise | 3 | 0.1 to 0.2 | 0.2 to 0.3 |
-| startup | 3 | 0.2 | 0.4 |
-| loop1 | 3 | 1.4 to 2.0 | 2.4 to 3.7 |
-| loop2 | 3 | 1.4 to 2.1 | 2.4 to 3.5 |
-| comp | 1 | 1.5 | 2.6 |
-| retime | 3 | 3.0 to 3.3 | 5.1 to 5.5 |
-| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 | 6.0 to 7.1 |
-| pulse | 3 | 4.7 to 7.4 | 7.1 to 10.6 |
-| model | 15 | 8.3 to 12.4 | 12.5 to 17.9 |
-| steps | 3 | 14.4 to 16.3 | 21.9 to 23.7 |
-| overload | 3 | 15.7 to 17.1 | 19.9 to 22.0 |
-| top | 1 | 50.1 | 66.4 |
-| flow | 1 | 2.1 | 3.8 |
+| Bench | Runs | Minutes a run, 10:10 | Minutes a run, 15:50 | Minutes a run, 21:13 |
+|---|---|---|---|---|
+| noise | 3 | 0.1 to 0.2 | 0.2 to 0.3 | 0.2 |
+| startup | 3 | 0.2 | 0.4 | 0.4 |
+| loop1 | 3 | 1.4 to 2.0 | 2.4 to 3.7 | 1.5 to 2.3 |
+| loop2 | 3 | 1.4 to 2.1 | 2.4 to 3.5 | 1.5 to 2.6 |
+| comp | 1 | 1.5 | 2.6 | 2.6 |
+| retime | 3 | 3.0 to 3.3 | 5.1 to 5.5 | 3.0 to 3.4 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 | 6.0 to 7.1 | 5.4 to 7.8 |
+| pulse | 3 | 4.7 to 7.4 | 7.1 to 10.6 | 3.5 to 4.4 |
+| model | 15 | 8.3 to 12.4 | 12.5 to 17.9 | 6.9 to 8.4 |
+| steps | 3 | 14.4 to 16.3 | 21.9 to 23.7 | 23.4 to 26.3 |
+| overload | 3 | 15.7 to 17.1 | 19.9 to 22.0 | 23.8 to 25.7 |
+| top | 1 | 50.1 | 66.4 | 70.3 |
+| flow | 1 | 2.1 | 3.8 | 3.8 |
 
-One model run of tt sample 2 at 10:10 spent 11 s in dac1, 107 s in the loops deck, 55 to 64 s in each of
-the three pulse decks, 14 s in sampling and 256 s in the retime deck. In a pulse deck about half the
-time is the DC servo's five operating points, each of which ngspice reaches only by gmin stepping
-(54 of 117 s for the DAC1 pulse at tt sample 1, run by hand beside five other runs).
+One model run of tt sample 2 at 10:10 spent 11 s in dac1, 107 s in the loops deck, 55 to 64 s in
+each of the three pulse decks, 14 s in sampling and 256 s in the retime deck. By hand on the same
+sample (2026-12-21), an operating point of the open loop filter took 6 to 7.5 s, all of it gmin
+stepping, and the DC servo then took five of them in each deck that holds the filter, while every ac
+or noise sweep takes one more; the DAC1 pulse's transient took 31 s, three quarters of it in device
+evaluation. The decks were then changed without changing what they measure: the servo is one
+operating point of a current loop in the netlist, frozen before the analyses; the retime and pulse
+decks run on KLU (1.57 and 1.5 times faster by hand, with edges within 1 fs and pulse samples
+within 34 uV); the pulse decks rest 8 ns instead of 40 before the pulse and stop at 90 ns instead of
+150, and the retime deck's clock starts 12 ns earlier; the loop-gain sweeps take one double-injection
+pair at 40 points a decade in place of a coarse pair and a fine pair; and ngspice skips its plain
+Newton attempt in the decks whose operating points all need gmin stepping. At 21:13 the same model
+run spent 15 s in dac1, 79 s in the loops deck, 40 to 45 s in each pulse deck, 22 s in sampling
+and 195 s in the retime deck. KLU made the sampling deck slower (over 4 minutes against 14 s, by
+hand), so that deck keeps the default solver.
 
 signoff starts the runs in the order of the locked rows, so the model's 15 runs come first, then the
-pulse, noise, cal and loop runs, and the top bench started 32 minutes into the 10:10 run and 46
-minutes into the 15:50 run. The top bench then sets the end of the spec check. The planted faults
-run after every row. The DAC1 unit fault's command runs two model runs on the clean copy first
-(13 minutes at 15:50) and two on the faulty copy. The whole-circuit
-benches run on the KLU solver, which took 6.0 minutes of CPU for
-the first 96 clocks of the top bench where the default sparse solver had not finished after 8.7
-(the same deck, run side by side on 2026-12-21). The sense-amplifier flops made a clock about 27%
-dearer to simulate than the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same
-number of time points). `signoff run signoff/int1.toml` takes about half a
-minute and runs beside the main configuration. The whole `.ci/run` took 142 minutes (8,502 s) at
-10:10, up to the fault's cut, and 126 minutes (7,584 s) at 15:50, where signoff stopped the DAC1 unit
-fault after its clean run. With the faulty copy's run it would have taken about 13 minutes more.
+pulse, noise, cal and loop runs, and the top bench started 32 minutes into the 10:10 run, 46 minutes
+into the 15:50 run and 30 minutes into the 21:13 run. The top bench then sets the end of the spec
+check (99 minutes at 21:13). The planted faults run after every row, and took 6.8 minutes at 21:13.
+The DAC1 unit fault's command, `make model-check`, runs each sample's retime deck beside its other
+decks (MODEL_JOBS=2), and took 3.5 minutes on the clean copy and 3.2 on the faulty one. The
+whole-circuit benches run on the KLU solver, which took 6.0 minutes of CPU for the first 96 clocks
+of the top bench where the default sparse solver had not finished after 8.7 (the same deck, run
+side by side on 2026-12-21). The sense-amplifier flops made a clock about 27% dearer to simulate than
+the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points).
+`signoff run signoff/int1.toml` takes about half a minute and runs beside the main configuration.
+The whole `.ci/run` took 142 minutes (8,502 s) at 10:10, up to the DAC1 unit fault's cut, 126
+minutes (7,584 s) at 15:50, where signoff refused that fault after its clean run, and 107 minutes
+(6,400 s) at 21:13, every check run. On a machine as fast as at 10:10, with the top bench at 50
+minutes, the 21:13 version would take about 85 minutes; the project's CI allows 2 hours.
