@@ -14,7 +14,7 @@ L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
 L_LICON, L_LI, L_MCON = (66, 44), (67, 20), (67, 44)
 L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
-L_NSDM, L_PSDM, L_NPC = (93, 44), (94, 20), (95, 20)
+L_NSDM, L_PSDM, L_NPC, L_LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
 LABEL = {L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5), L_M4: (71, 5)}
 
 TRACK = 0.8
@@ -78,27 +78,46 @@ def merged(cell, layer):
     return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
 
 
-def device(kind, **p):
+def gate_only(cell):
+    """a transistor's gate and gate contact without its channel"""
+    cell.flatten(True)
+    diff = merged(cell, L_DIFF)
+    for layer in (L_DIFF, L_NSDM, L_PSDM, L_LVTN):
+        cell.shapes(layout.layer(*layer)).clear()
+    for layer in (L_LICON, L_LI, L_MCON, L_M1):
+        shapes = cell.shapes(layout.layer(*layer))
+        kept = db.Region(shapes).not_interacting(diff)
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def device(kind, dummy=False, **p):
     # MIM top plates are contacted by a via3 strip over a fifth of their width, not a full m4 plate,
     # because Magic counts m4 over the m3 bottom plate as 4 to 5% more plate-to-plate capacitance.
     if kind == "mim":
         p = dict(p, ccov=20)
     name = device_name(kind, **p)
-    if name not in devices:
+    key = name + "_dummy" if dummy else name
+    if key not in devices:
         path = os.path.join(DEV, name + ".gds")
         if not os.path.exists(path):
             generate(name, kind, p)
         source = db.Layout()
         source.read(path)
-        cell = layout.create_cell("int1_" + name)
+        cell = layout.create_cell("int1_" + key)
         cell.copy_tree(source.top_cell())
+        outline = cell.bbox()
+        # A row's end dummies are drawn as gate poly over field, where the transistor's gate would
+        # be. Magic extracts no device from them, and the end units still see the row's poly pitch.
+        if dummy:
+            gate_only(cell)
         m1 = merged(cell, L_M1)
         diff = merged(cell, L_DIFF)
         strips = sorted((q.bbox() for q in m1.interacting(diff).each()), key=lambda b: b.left)
         pads = sorted((q.bbox() for q in m1.not_interacting(diff).each()), key=lambda b: (b.left, b.bottom))
         m4 = sorted((q.bbox() for q in merged(cell, L_M4).each()), key=lambda b: b.left)
-        devices[name] = (cell, strips, pads, m4, cell.bbox())
-    return devices[name]
+        devices[key] = (cell, strips, pads, m4, outline)
+    return devices[key]
 
 
 # routing: m2 tracks along rows, m3 spines between rows
@@ -110,8 +129,8 @@ class Block:
         self.tracks = []
         self.rings = []
 
-    def place(self, kind, p, x, y):
-        cell, strips, pads, m4, bbox = device(kind, **p)
+    def place(self, kind, p, x, y, dummy=False):
+        cell, strips, pads, m4, bbox = device(kind, dummy, **p)
         dx, dy = um(x) - bbox.left, um(y) - bbox.bottom
         self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
         shift = lambda boxes: [b.moved(db.Vector(dx, dy)) for b in boxes]
@@ -162,14 +181,16 @@ def row_width(kind, units, gap=0.5):
 
 
 def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
-    """units are (size, gate, drain, source), and the row's top and right end are returned"""
-    sd_nets = [n for _, g, d, s in units for n in (d, s)]
+    """units are (size, gate, drain, source), and the row's top and right end are returned
+
+    a unit without drain and source is a dummy gate, tied to its gate net"""
+    sd_nets = [n for _, g, d, s in units if d for n in (d, s)]
     sd_y, y = tracks_for(sd_nets, y0)
     y += 0.6
     x = x0
     placed = []
     for p, g, d, s in units:
-        strips, pads, _, bbox = blk.place(kind, p, x, y)
+        strips, pads, _, bbox = blk.place(kind, p, x, y, dummy=d is None)
         placed.append((strips, pads, bbox, g, d, s))
         x = bbox.right * 0.001 + gap
     top = max(b.top for _, _, b, *_ in placed) * 0.001
@@ -323,10 +344,10 @@ def write(cell, path):
 def ota1_cmfb():
     blk = Block("ota1_cmfb", ["vss", "vdd", "vbn", "sense", "vcm", "ctl", "dump", "tail"])
     pair = dict(w=2, l=0.5, nf=1)
-    tail = dict(w=4, l=1, nf=2)
-    load = dict(w=4, l=1, nf=2)
-    dn = ("vss", "vss", "vss")
-    dp = ("vdd", "vdd", "vdd")
+    tail = dict(w=8, l=1, nf=1)
+    load = dict(w=8, l=1, nf=1)
+    dn = ("vss", None, None)
+    dp = ("vdd", None, None)
     a = ("sense", "dump", "tail")
     b = ("vcm", "ctl", "tail")
     y, right = mos_row(blk, "nfet", 0.4, [(tail, *dn), (tail, "vbn", "tail", "vss"), (tail, *dn)], x0=1.0)
@@ -344,15 +365,15 @@ def ota1_cmfb():
 # ota1_core
 
 def cc(a, b):
-    """four units a side in one row, common centroid"""
-    return [a, b, b, a, b, a, a, b]
+    """two units a side in one row, common centroid"""
+    return [a, b, b, a]
 
 
 def ota1_core():
     blk = Block("ota1_core", ["vss", "vdd", "vbn", "vbp", "inp", "inn", "x1p", "x1n", "outp", "outn",
                               "sense1", "ctl1", "sense2", "ctl2", "tail1", "tail2", "tailf"])
-    dn = ("vss", "vss", "vss")
-    dp = ("vdd", "vdd", "vdd")
+    dn = ("vss", None, None)
+    dp = ("vdd", None, None)
 
     # passives
     y = 0.4
@@ -379,15 +400,19 @@ def ota1_core():
                                 ("rpo35", r2, "r2n", "sense2", 2), ("rpo35", r2, "r2p", "sense2", 2), dummy2], x0=1.0)
 
     # nfets
+    # Magic extracts every finger as a device of its own, which every simulation of the layout then
+    # evaluates, so the fingers are few and wide. From 7 um up they also share the model bin of the
+    # schematic's single devices.
     start = y + 1.0
-    tail1, tail2, tailf = dict(w=5, l=1, nf=4), dict(w=8, l=1, nf=4), dict(w=10, l=1, nf=4)
-    y, right = mos_row(blk, "nfet", start + 0.4, [(dict(w=5, l=1, nf=1), *dn), (tail1, "vbn", "tail1", "vss"),
+    tail1, tail2, tailf = dict(w=20, l=1, nf=1), dict(w=16, l=1, nf=2), dict(w=20, l=1, nf=2)
+    y, right = mos_row(blk, "nfet", start + 0.4, [(dict(w=20, l=1, nf=1), *dn), (tail1, "vbn", "tail1", "vss"),
                                                   (tail2, "vbn", "tail2", "vss"), (tailf, "vbn", "tailf", "vss"),
-                                                  (dict(w=10, l=1, nf=1), *dn)], x0=1.0)
+                                                  (dict(w=20, l=1, nf=1), *dn)], x0=1.0)
     rights = [right]
-    for size, a, b in ((dict(w=5, l=0.5, nf=2), ("inp", "x1p", "tail1"), ("inn", "x1n", "tail1")),
-                       (dict(w=3, l=0.35, nf=2), ("x1p", "outp", "tail2"), ("x1n", "outn", "tail2")),
-                       (dict(w=3.75, l=0.35, nf=2), ("inn", "outp", "tailf"), ("inp", "outn", "tailf"))):
+    # input pair in 10 um fingers, which keeps its gate resistance well below the input resistors
+    for size, a, b in ((dict(w=10, l=0.5, nf=2), ("inp", "x1p", "tail1"), ("inn", "x1n", "tail1")),
+                       (dict(w=12, l=0.35, nf=1), ("x1p", "outp", "tail2"), ("x1n", "outn", "tail2")),
+                       (dict(w=15, l=0.35, nf=1), ("inn", "outp", "tailf"), ("inp", "outn", "tailf"))):
         dummy = (dict(size, nf=1), *dn)
         y, right = mos_row(blk, "nlvt", y, [dummy] + [(size, *u) for u in cc(a, b)] + [dummy], x0=1.0)
         rights.append(right)
@@ -396,10 +421,10 @@ def ota1_core():
 
     # pfets
     rows = []
-    for size, a, b in ((dict(w=3, l=1, nf=2), ("vbp", "x1p", "vdd"), ("vbp", "x1n", "vdd")),
-                       (dict(w=2, l=1, nf=2), ("ctl1", "x1p", "vdd"), ("ctl1", "x1n", "vdd")),
-                       (dict(w=6, l=1, nf=2), ("vbp", "outp", "vdd"), ("vbp", "outn", "vdd")),
-                       (dict(w=6, l=1, nf=4), ("ctl2", "outp", "vdd"), ("ctl2", "outn", "vdd"))):
+    for size, a, b in ((dict(w=12, l=1, nf=1), ("vbp", "x1p", "vdd"), ("vbp", "x1n", "vdd")),
+                       (dict(w=8, l=1, nf=1), ("ctl1", "x1p", "vdd"), ("ctl1", "x1n", "vdd")),
+                       (dict(w=24, l=1, nf=1), ("vbp", "outp", "vdd"), ("vbp", "outn", "vdd")),
+                       (dict(w=24, l=1, nf=2), ("ctl2", "outp", "vdd"), ("ctl2", "outn", "vdd"))):
         dummy = (dict(size, nf=1), *dp)
         rows.append([dummy] + [(size, *u) for u in cc(a, b)] + [dummy])
     x2 = max(row_width("pfet", units) for units in rows) + 1.6
@@ -492,23 +517,22 @@ def rc1():
     for side, virtual, out in (("p", "sp", "outn"), ("n", "sn", "outp")):
         for k in range(5):
             w = 0.5 * 2 ** k
-            nsize = dict(w=w, l=0.35, nf=1) if w < 5 else dict(w=w / 2, l=0.35, nf=2)
-            psize = dict(w=2 * w, l=0.35, nf=1) if w < 3 else dict(w=w / 2, l=0.35, nf=4)
+            nsize, psize = dict(w=w, l=0.35, nf=1), dict(w=2 * w, l=0.35, nf=1)
             t, nk = f"t{side}{k}", f"n{side}{k}"
             nlvt += [(nsize, f"b{k}", virtual, t), (nsize, nk, out, t)]
             plvt += [(psize, nk, virtual, t), (psize, f"b{k}", out, t)]
             inverter.append((f"b{k}", nk))
     reset = dict(w=2, l=0.35, nf=1)
     nlvt += [(reset, "rst", "sp", "outn"), (reset, "rst", "sn", "outp")]
-    ndummy = (dict(w=0.5, l=0.35, nf=1), "vss", "vss", "vss")
-    pdummy = (dict(w=1, l=0.35, nf=1), "vdd", "vdd", "vdd")
+    ndummy = (dict(w=0.5, l=0.35, nf=1), "vss", None, None)
+    pdummy = (dict(w=1, l=0.35, nf=1), "vdd", None, None)
     small_n, small_p = dict(w=0.42, l=0.15, nf=1), dict(w=0.84, l=0.15, nf=1)
     nrows = [("nlvt", [ndummy] + nlvt + [ndummy]),
-             ("nfet", [(small_n, "vss", "vss", "vss")] + [(small_n, b, nk, "vss") for b, nk in inverter]
-              + [(small_n, "vss", "vss", "vss")])]
+             ("nfet", [(small_n, "vss", None, None)] + [(small_n, b, nk, "vss") for b, nk in inverter]
+              + [(small_n, "vss", None, None)])]
     prows = [("plvt", [pdummy] + plvt + [pdummy]),
-             ("pfet", [(small_p, "vdd", "vdd", "vdd")] + [(small_p, b, nk, "vdd") for b, nk in inverter]
-              + [(small_p, "vdd", "vdd", "vdd")])]
+             ("pfet", [(small_p, "vdd", None, None)] + [(small_p, b, nk, "vdd") for b, nk in inverter]
+              + [(small_p, "vdd", None, None)])]
     for rows, net, gap in ((nrows, "vss", 1.0), (prows, "vdd", 3.0)):
         x2 = max(row_width(kind, units) for kind, units in rows) + 1.6
         start = y + gap
