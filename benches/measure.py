@@ -165,6 +165,7 @@ def main(argv):
     levels_command.add_argument("--window", action="append", nargs=3, metavar=("START", "LENGTH", "LEVEL"),
                                 required=True, help="samples from START, LENGTH long, against LEVEL (V)")
     levels_command.add_argument("--full-scale", type=float, default=1.0)
+    levels_command.add_argument("--prefix", default="", help="put before every figure name")
 
     args = parser.parse_args(argv)
 
@@ -192,10 +193,10 @@ def main(argv):
         path = bench_file(args.file)
         counts, bubbles = sample_record(path, 7, args.first, args.period, args.count, half_supply())
         levels = (2 * counts - 7) / 7 * args.full_scale
-        print_figure("bubbles", bubbles)
+        print_figure(args.prefix + "bubbles", bubbles)
         for start, length, level in args.window:
             average = decimate(levels, int(start), int(length))
-            print_figure("dc_error_pct", 100 * abs(average - float(level)) / args.full_scale)
+            print_figure(args.prefix + "dc_error_pct", 100 * abs(average - float(level)) / args.full_scale)
 
 
 if __name__ == "__main__":

@@ -187,6 +187,37 @@ def test_dc_command_prints_error_of_each_level(tmp_path, monkeypatch, capsys):
     assert errors == pytest.approx([100 * (3 / 7 - 0.4), 100 * (0.45 - 3 / 7)], abs=1e-4)
 
 
+def test_dc_command_with_prefix_reads_a_later_part(tmp_path, monkeypatch, capsys):
+    # one record: 121 samples at count 2, then 121 at count 6 (+5/7), where sample 200 loses its
+    # lowest bit and reads 5 with a bubble
+    path = tmp_path / "s.dat"
+    time = write_record(path, [2] * 121 + [6] * 121)
+    data = np.loadtxt(path)
+    data[np.abs(time - 200 / 64e6) < 0.3 / 64e6, 1] = 0
+    np.savetxt(path, data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    measure.main(["dc", "s.dat", "--prefix", "overload_", "--first", str(121 / 64e6), "--count", "120",
+                  "--window", "10", "100", "0.8"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert sorted(figures) == ["overload_bubbles", "overload_dc_error_pct"]
+    assert float(figures["overload_bubbles"]) == 1
+
+    # sample 200 is the 70th of the window, under a triangle over 100 samples
+    weights = 1 - np.abs(2 * np.arange(1, 101) / 101 - 1)
+    expected = 0.8 - 5 / 7 + weights[69] / weights.sum() * 2 / 7
+    assert float(figures["overload_dc_error_pct"]) == pytest.approx(100 * expected, abs=1e-3)
+
+
+def test_dc_command_fails_on_a_window_beyond_the_record(tmp_path, monkeypatch):
+    write_record(tmp_path / "s.dat", [4] * 101)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["dc", "s.dat", "--prefix", "overload_", "--first", str(1 / 64e6), "--count", "100",
+                      "--window", "50", "100", "0.5"])
+
+
 def test_sndr_command_needs_supply(tmp_path, monkeypatch):
     write_record(tmp_path / "s.dat", [4] * 1100)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
