@@ -60,7 +60,10 @@ xload3 vcm 0 b4 b3 b2 b1 b0 vdd 0 bank w=2.96 sw=0.5
 .control
 set num_threads=1
 save vdd clk rst_n cal_done b4 b3 b2 b1 b0 inp inn outp outn xint.sp xint.sn xrep.charge xrep.charge_n xrep.strobe xrep.a xrep.b comp
-tran 50p 670n
+* TMAX 250p is for int1's output in the first 10 ns after the input step, which bends while
+* OTA1 settles. At 1 ns steps its value at 625 ns was 50 uV off, which put rc_ns 0.05% low.
+* The calibration's edges take shorter steps of their own.
+tran 1n 670n 0 250p
 
 let half = 0.5*v(vdd)[0]
 meas tran t_release when v(rst_n)=$&half rise=1
