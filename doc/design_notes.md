@@ -56,6 +56,7 @@ named (tt where none is), on 2026-12-20.
 | The search landed 1.7 LSB low at ff (code 25, 3.5%) | an on unit's switch junctions sit on the moving replica node and add to its LSB, so a replica unit scaled from bank1's has too steep a slope | replica unit side 4.899 um with the fixed plates at 22.861 um, which lands ff on code 27 (0.60%), tt on 12 (0.67%) and ss on 2 (1.11%) in one nominal run each |
 | Two `signoff sim` runs of the cal bench at once stopped one of them | both used the same output folder | each run gets its own `--out` |
 | The half-LSB unit of the plan made the search land 0.5 to 1.5 LSB low | a kept bit means the replica is still short, so the search stops on the largest code at or below target | the replica's fixed part is half an LSB smaller than the scaled C1, so the search rounds |
+| The cal bench took 14,694 time points for 670 ns, 5 to 8 minutes a run, 20 runs in CI | `tran 50p 670n` gives no maximum step, so ngspice caps every step at 50 ps. Runs with a coarser cap show that only int1's output needs it, for about 10 ns after the input step while OTA1 settles: at a 1 ns cap its value at 625 ns was 53 uV off and rc_ns came out 0.049% low (0.11% at 5 ns) | `tran 1n 670n 0 250p`, which takes 4,788 points. Code, cal_clocks, rc_ns and skew_ns at tt, ss and ff moved by at most 0.08% of the 5% margin, at about half the CPU (signoff sim of the cal bench and hand runs of its deck, 2026-12-22). The replica comparator's regeneration is not held to a fixed step any more, but ngspice's error control cuts the step there on its own, and the codes came out the same |
 
 ## Model
 
@@ -112,6 +113,9 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | The cal bench printed skew_ns = 46.9 at the crossing ff with high passives, every other run under 0.06 ns | the bench took charge_n's fifth falling edge, which there came one trial (93.8 ns) before charge's fifth rising edge, so charge_n had one falling edge more before the search; which edge that was was not looked into | the bench takes charge_n's first falling edge from 5 ns before charge's fifth rising edge. The same crossing then gave 0.025 ns, code 0, 0.086% (signoff sim of the crossings configuration, cal, 2026-12-21 05:40) |
 | LVS of rc1 refused the schematic | the bank's estimated wire loads were ideal capacitors inside the bank, so inside rc1 | the estimates moved out of the bank into the undrawn users (rc2, replica); rc1's schematic calls the bank as it is, and its wiring comes from the extraction |
 | DRC: metal-3 pads under the minimum area, metal 3 within 1.34 um of a MIM, diffusion more than 15 um from a tap in long rows, implant spacing between 2.85 um resistor strips, ring contacts off grid, and one row overlapping C1 | slips in the first script | pads enlarged, MIM clearance kept, tap strips across long rows, merged implants over the resistor array, contacts snapped to 10 nm, row heights taken from the tallest device |
+| A whole-circuit clock on the extraction cost 1.34 times the schematic's (first 128 clocks of the top bench at tt) | Magic keeps every finger as its own device, and the 5 um fingers of the first layout fall in another BSIM4 bin than the schematic's single devices, so ota1_core extracted as 156 MOSFETs against 17 and the bins did not match | fewer, wider fingers with every finger of ota1_core at 7 um or more, in the schematic's bin, matched pairs still common-centroid with two units a side, and the row-end dummies drawn as gate poly only, which Magic does not extract as devices. ota1_core, ota1_cmfb and rc1 now extract as 41, 9 and 62 MOSFETs (156, 24 and 98 before) with every W/L total unchanged, and the clock costs 1.105 times the schematic's, 17% less than before (pairs of runs side by side, 2026-12-22). OTA1's DC gain on the extraction now agrees with the schematic's within 0.06 dB (int1 gain bench, 55.2 dB at tt) |
+| With the new core and the old 4 um CMFB fingers, the loop1 bench's operating-point check failed (x1 common mode 55 mV below VCM) | the CMFB diode loads mirror into the core's MC1 loads, and 4 um and 8 um fingers sit in different model bins | every CMFB finger at 8 um, which leaves -20 mV (schematic -18 mV, first layout -32 mV) |
+| The output CMFB loop's phase margin fell from 72.1 to 68.7 deg at tt | the CMFB's new model bin, not drain junctions: two-finger units with shared drains on M2, MF and ML2 gave 68.6 deg, and the old core with the new CMFB gave 65.8 deg | none, it is 24 deg above the 45 deg limit |
 
 ## Benches and targets
 
@@ -121,3 +125,4 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | `signoff sim --samples 1` was refused, and `--samples 0` left the cal rows unjudged | `--samples 0` runs the nominal models and leaves out the rows that take samples | the crossings configuration judges the nominal cal run with rows of its own |
 | `signoff sim --at res=low` was refused | the passives are a corner's setting, not a parameter | the crossings are extra corners of a configuration written under build/ |
 | A `signoff sim` of the cal bench at ss ran at five temperatures and no run at -40 C | the rc_sweep row's temperatures apply to every corner that `signoff sim` is given | `--at temp=-40` with `--corner ss`, and the crossings configuration leaves the swept row out |
+| The start-up bench's new 100 ns supply ramp read as never settled (29.9 us at every corner) | the trapezoidal rule rings after the ramp's corner: the ammeter currents alternated by about 1 uA from one 20 ns step to the next for 100 us, while their mean and every bias node had settled within 1 us | Gear integration in the start-up bench. The bias then settles 0.49, 0.62 and 0.45 us after the fast ramp's end at tt, ss and ff, and before the slow ramp's end |
