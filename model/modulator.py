@@ -272,7 +272,8 @@ def filter_response(params, times, u=None, d1=None, d2=None, node="y"):
 
 # modulator
 
-def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, trace=False, phase=0.0):
+def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, trace=False, phase=0.0,
+             clips=None):
     """Quantizer counts (0..7) of `clocks` samples after `settle`, for a differential sine input
     (plus offset_v) that starts at phase (rad) when the loop starts from rest.
 
@@ -280,6 +281,9 @@ def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, tra
     every clock is one exact matrix step. Both DACs switch at delay after each sample. Jitter and
     the DAC1 units' edge delays are charge errors at the nominal edge. With trace, the quantizer
     input is returned too.
+
+    Each OTA output with a swing in params is held within it at every sample. A dict passed as
+    clips gets the number of recorded clocks at which each OTA ("ota1", "ota2") was held.
     """
     c = params.coefficients
     matrices = loop_matrices(params)
@@ -332,6 +336,13 @@ def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, tra
     use_noise = np.any(noise != 0)
     use_jitter = np.any(shift != 0)
 
+    # output limits as (state index, low, high, name)
+    limits = []
+    for name, state, swing in (("ota1", "x1", params.ota1_swing), ("ota2", "y", params.ota2_swing)):
+        if swing is not None:
+            limits.append((matrices.states.index(state), swing[0], swing[1], name))
+    clipped = {"ota1": 0, "ota2": 0}
+
     thresholds = params.flash_thresholds
     history = whole + 1
     counts = np.full(total + history, quantize(0.0, thresholds), dtype=int)
@@ -354,31 +365,39 @@ def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, tra
             x += shift[k] * jitter_step[old, applied]
         if use_noise:
             x += noise[k] * gamma_noise
+        for index, low, high, name in limits:
+            if x[index] > high or x[index] < low:
+                x[index] = min(max(x[index], low), high)
+                if k + 1 >= settle and k + 1 < total:
+                    clipped[name] += 1
 
+    if clips is not None:
+        clips.update(clipped)
     record = counts[history + settle:]
     if trace:
         return record, ys[settle:]
     return record
 
 
-def record_sndr(params, amplitude_dbfs, clocks=16384, tone_bin=83, settle=512):
+def record_sndr(params, amplitude_dbfs, clocks=16384, tone_bin=83, settle=512, clips=None):
     """(sndr_db, hd2_dbc, hd3_dbc) of one coherent tone, band up to clocks // 64."""
     tone_hz = tone_bin / clocks * loop.FS
     amplitude = loop.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
-    counts = simulate(params, amplitude, tone_hz, clocks, settle)
+    counts = simulate(params, amplitude, tone_hz, clocks, settle, clips=clips)
     value, _, harmonics = measure.sndr(dac_level(counts), tone_bin, clocks // 64)
     return value, harmonics[0], harmonics[1]
 
 
 def sndr_vs_amplitude(params, amplitudes_dbfs, clocks=16384, tone_bin=83, settle=512):
-    """Rows of (amplitude_dbfs, sndr_db, hd2_dbc, hd3_dbc)."""
+    """Rows of (amplitude_dbfs, sndr_db, hd2_dbc, hd3_dbc, OTA1 clipped clocks, OTA2 clipped clocks)."""
     rows = []
     for amplitude in amplitudes_dbfs:
+        clips = {}
         try:
-            figures = record_sndr(params, amplitude, clocks, tone_bin, settle)
+            figures = record_sndr(params, amplitude, clocks, tone_bin, settle, clips=clips)
         except measure.MeasurementError:
             figures = (np.nan, np.nan, np.nan)
-        rows.append((amplitude, *figures))
+        rows.append((amplitude, *figures, clips.get("ota1", np.nan), clips.get("ota2", np.nan)))
     return np.array(rows)
 
 

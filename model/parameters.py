@@ -34,6 +34,8 @@ class ModulatorParameters:
     dac1_rise_s: list = field(default_factory=lambda: [0.0] * ELEMENTS)    # extra delay when a unit goes up (s)
     dac1_fall_s: list = field(default_factory=lambda: [0.0] * ELEMENTS)    # extra delay when a unit goes down (s)
     thresholds: list | None = None            # 7 rising flash thresholds (V differential), None: ideal
+    ota1_swing: list | None = None            # int1 output (V differential), [low, high], None: unclipped
+    ota2_swing: list | None = None            # int2 output, the quantizer input, likewise
     seed: int = 1                             # noise and jitter draws
 
     @property
@@ -89,6 +91,17 @@ class ModulatorParameters:
                 fail(f"thresholds must be null or a list of {ELEMENTS} numbers: {values!r}")
             if any(b <= a for a, b in zip(values[:-1], values[1:])):
                 fail(f"thresholds must rise: {values!r}")
+        for name in ("ota1_swing", "ota2_swing"):
+            values = getattr(self, name)
+            if values is None:
+                continue
+            if (not isinstance(values, (list, tuple)) or len(values) != 2
+                    or not all(_is_number(v) and math.isfinite(v) for v in values)):
+                fail(f"{name} must be null or a list of two numbers: {values!r}")
+            if not values[0] < 0 < values[1]:
+                fail(f"{name} must run from below zero to above it: {values!r}")
+        if self.ota2_swing is not None and math.isinf(self.ota2_ugf_hz):
+            fail("ota2_swing needs a finite ota2_ugf_hz, because y is then a state of the loop")
         if not isinstance(self.seed, int) or isinstance(self.seed, bool) or self.seed < 0:
             fail(f"seed must be a whole number of at least 0: {self.seed!r}")
         if not isinstance(self.name, str):

@@ -11,7 +11,7 @@ import modulator
 import parameters
 from modulator import measure
 
-SWEEP_DBFS = [-60, -50, -40, -30, -20, -15, -10, -8, -6, -4, -2.5, -1, 0, 1, 2]
+SWEEP_DBFS = [-60, -50, -40, -30, -20, -15, -10, -8, -6, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0, 0.5, 1]
 
 
 def plot_spectrum(params, amplitude_dbfs, clocks, tone_bin, path):
@@ -68,10 +68,12 @@ def main(argv):
     params = parameters.load(args.params)
     others = [parameters.load(path) for path in args.also]
 
-    value, hd2, hd3 = modulator.record_sndr(params, args.amplitude, args.clocks, args.tone_bin)
+    clips = {}
+    value, hd2, hd3 = modulator.record_sndr(params, args.amplitude, args.clocks, args.tone_bin, clips=clips)
     measure.print_figure("sndr_db", value)
     measure.print_figure("hd2_dbc", hd2)
     measure.print_figure("hd3_dbc", hd3)
+    print(f"info: clipped clocks, OTA1 {clips['ota1']}, OTA2 {clips['ota2']}")
 
     if args.plot_spectrum:
         plot_spectrum(params, args.amplitude, args.clocks, args.tone_bin, args.plot_spectrum)
@@ -80,6 +82,8 @@ def main(argv):
         for item in [params] + others:
             rows = modulator.sndr_vs_amplitude(item, SWEEP_DBFS, args.clocks, args.tone_bin)
             sweeps.append((item.name, rows))
+            for amplitude, sndr, _, _, ota1, ota2 in rows:
+                print(f"{item.name}: {amplitude:g} dBFS, sndr {sndr:.1f} dB, clipped clocks OTA1 {ota1:.0f}, OTA2 {ota2:.0f}")
             peak = np.nanargmax(rows[:, 1])
             print(f"{item.name}: peak sndr {rows[peak, 1]:.1f} dB at {rows[peak, 0]:g} dBFS")
         plot_sweep(sweeps, args.plot_sweep)

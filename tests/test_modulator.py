@@ -277,7 +277,9 @@ def test_record_sndr_of_the_nominal_file():
 
 def test_sweep_rises_with_the_input_until_overload(ideal):
     rows = modulator.sndr_vs_amplitude(ideal, [-40, -20, -2.5, 3], clocks=4096, tone_bin=23)
-    assert rows.shape == (4, 4)
+    assert rows.shape == (4, 6)
+    # the ideal loop has no swing, so nothing clips
+    assert np.all(rows[:, 4:] == 0)
     assert rows[1, 1] - rows[0, 1] == pytest.approx(20, abs=3)
     assert rows[3, 1] < rows[2, 1] - 20
 
@@ -288,9 +290,55 @@ def test_run_prints_the_figures(tmp_path):
                              "--clocks", "4096", "--tone-bin", "23", "--plot-spectrum", str(plot)],
                             capture_output=True, text=True, check=True)
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["sndr_db", "hd2_dbc", "hd3_dbc"]
+    assert names == ["sndr_db", "hd2_dbc", "hd3_dbc", "info: clipped clocks, OTA1 0, OTA2 0"]
     assert float(result.stdout.splitlines()[0].split(" = ")[1]) > 70
     assert plot.stat().st_size > 1000
+
+
+# output swing
+
+def _clipped(params, amplitude_dbfs, **swings):
+    clipped = replace(params, **swings)
+    clips = {}
+    tone_hz = 23 / 4096 * loop.FS
+    amplitude = loop.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
+    counts, ys = modulator.simulate(clipped, amplitude, tone_hz, 4096, trace=True, clips=clips)
+    return counts, ys, clips
+
+
+def test_clipping_holds_y_at_its_swing_and_counts_each_held_clock():
+    params = parameters.load(CASES / "nominal_params.json")
+    _, free, _ = _clipped(params, 0)
+    low, high = -0.25, 0.3
+    assert free.min() < low and free.max() > high
+    _, ys, clips = _clipped(params, 0, ota2_swing=[low, high])
+    assert ys.min() == low and ys.max() == high
+    # a sample sits exactly on a limit only when it was held there
+    assert clips["ota2"] == np.count_nonzero((ys == low) | (ys == high)) > 0
+    assert clips["ota1"] == 0
+
+
+def test_clipping_counts_the_first_integrator_on_its_own():
+    params = parameters.load(CASES / "nominal_params.json")
+    _, _, clips = _clipped(params, -2.5, ota1_swing=[-0.05, 0.05])
+    assert clips["ota1"] > 100 and clips["ota2"] == 0
+
+
+def test_a_swing_that_is_never_reached_changes_nothing():
+    params = parameters.load(CASES / "nominal_params.json")
+    counts, ys, _ = _clipped(params, -2.5)
+    wide_counts, wide_ys, clips = _clipped(params, -2.5, ota1_swing=[-10.0, 10.0], ota2_swing=[-10.0, 10.0])
+    assert clips == {"ota1": 0, "ota2": 0}
+    assert np.array_equal(counts, wide_counts) and np.array_equal(ys, wide_ys)
+
+
+def test_bad_swings_fail(ideal):
+    params = parameters.load(CASES / "nominal_params.json")
+    for swing in ([0.1, 0.5], [-0.5], [-0.5, float("nan")]):
+        with pytest.raises(parameters.ParameterError):
+            replace(params, ota1_swing=swing).check()
+    with pytest.raises(parameters.ParameterError):
+        replace(ideal, ota2_swing=[-0.5, 0.5]).check()
 
 
 # parameter files
