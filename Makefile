@@ -52,9 +52,12 @@ model: build layout
 		--plot-spectrum build/model_spectrum_tt.png --plot-sweep build/model_sweep_tt.png
 
 # The model bench at typical on two mismatch samples, each sample's retiming deck beside its other
-# block decks (MODEL_JOBS=2); the planted DAC1 unit fault is judged by this run
+# block decks (MODEL_JOBS=2, or 1 to run one deck a sample); the planted DAC1 unit fault is judged
+# by this run
+MODEL_JOBS ?= 2
+
 model-check: build layout
-	MODEL_JOBS=2 signoff sim $(CONFIG) model --corner tt --samples 2 --out build/signoff/model_check
+	MODEL_JOBS=$(MODEL_JOBS) signoff sim $(CONFIG) model --corner tt --samples 2 --out build/signoff/model_check
 
 # The whole circuit at one corner (make top CORNER=ss): SNDR, power and a PSD plot. The plot is
 # drawn even when a row is missed, which signoff sim reports by its exit status.

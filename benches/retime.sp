@@ -1,7 +1,6 @@
 * retime: up/down skew of the differential DAC1 edge, comparators to rc1 and rc2
 
-.include $ROOT/circuits/integrator1.spice
-.include $ROOT/circuits/integrator2.spice
+.include $ROOT/benches/model/cells.inc
 
 * KLU runs this deck about 1.5 times faster than the default solver; the edges agree within 1 fs.
 .option klu
@@ -17,10 +16,6 @@ rrefn vrefn_s vrefn 10
 * clock, 64 MHz, 100 ps edges through 50 Ohm
 vclk clk_s 0 pulse(0 {vdd} 8.0n 100p 100p 7.7125n 15.625n)
 rclk clk_s clk 50
-
-* bias and ladder
-xbias vbn vbp vdd 0 bias
-xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
 
 * comparator inputs
 * Each comparator gets its own pair, 10 mV a side around its thresholds, whose sign flips 0.5 ns
@@ -55,23 +50,6 @@ rinp7 sp7 inp7 500
 vinn7 sn7 0 pulse(0.6650 0.6850 16.3125n 200p 200p 15.425n 31.25n)
 rinn7 sn7 inn7 500
 
-* comparators
-xcomp1 inp1 inn1 t1 t7 ckc c1 cb1 vbn vdd 0 comparator
-xcomp2 inp2 inn2 t2 t6 ckc c2 cb2 vbn vdd 0 comparator
-xcomp3 inp3 inn3 t3 t5 ckc c3 cb3 vbn vdd 0 comparator
-xcomp4 inp4 inn4 t4 t4 ckc c4 cb4 vbn vdd 0 comparator
-xcomp5 inp5 inn5 t5 t3 ckc c5 cb5 vbn vdd 0 comparator
-xcomp6 inp6 inn6 t6 t2 ckc c6 cb6 vbn vdd 0 comparator
-xcomp7 inp7 inn7 t7 t1 ckc c7 cb7 vbn vdd 0 comparator
-
-* retiming and DAC drivers
-xretime clk c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7 q1 q2 q3 q4 q5 q6 q7
-+ qb1 qb2 qb3 qb4 qb5 qb6 qb7 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ckc vdd 0 retime
-xdac1 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
-+ dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vrefp vrefn vdd 0 dac_drv
-xdac2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
-+ ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7 vrefp vrefn vdd 0 dac_drv
-
 * integrators as in the whole circuit, input held at 0.9 V through 50 Ohm, bank at mid code
 * Reset holds both integrators for the first 24 ns, so they start from zero whatever state the
 * flops took at the operating point.
@@ -84,16 +62,22 @@ vlow low_s 0 0
 rlow low_s low 1k
 vrst rst_s 0 pwl(0 {vdd} 24n {vdd} 24.2n 0)
 rrst rst_s rst 1k
-xint1 inp inn x1p x1n yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
-+ high low low low low rst vcm vbn vbp vdd 0 integrator1
-xint2 x1p x1n yp yn ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
-+ high low low low low rst vcm vbn vbp vdd 0 integrator2
+* every cell of the loop, then the retiming block, which clocks the comparators and drives both DACs
+xcells vdd vrefp vrefn vcm
++ inp1 inp2 inp3 inp4 inp5 inp6 inp7 inn1 inn2 inn3 inn4 inn5 inn6 inn7 ckc
++ c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++ q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
++ inp inn x1p x1n yp yn high low low low low rst model_cells
+xretime clk c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7 q1 q2 q3 q4 q5 q6 q7
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 dout1 dout2 dout3 dout4 dout5 dout6 dout7 ckc vdd 0 retime
 
 .control
 set num_threads=1
 save v(clk) v(vdd) v(dp1) v(dn1) v(dp2) v(dn2) v(dp3) v(dn3) v(dp4) v(dn4) v(dp5) v(dn5) v(dp6) v(dn6) v(dp7) v(dn7)
-* The step limit keeps the charge integrals to a fraction of a ps.
-tran 10p 78n 0 10p
+* The 20 ps step limit sets the time points (3,996). At tt it puts every edge 1.3 ps later than a
+* 10 ps limit does, at half the cost, and moves each bit's skew by less than 0.01 ps.
+tran 10p 78n 0 20p
 
 let half = 0.5*v(vdd)[0]
 let failed = 0

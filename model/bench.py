@@ -48,7 +48,9 @@ def model_bench(runner, clocks):
     parameters.save(params, runner.path("model_params.json"))
     report(result)
 
-    sndr, hd2, hd3 = modulator.record_sndr(params, AMPLITUDE_DBFS, clocks=clocks, tone_bin=TONE_BIN)
+    clips = {}
+    sndr, hd2, hd3 = modulator.record_sndr(params, AMPLITUDE_DBFS, clocks=clocks, tone_bin=TONE_BIN, clips=clips)
+    print(f"info: clipped clocks at {AMPLITUDE_DBFS} dBFS, OTA1 {clips['ota1']}, OTA2 {clips['ota2']}")
     print(f"sndr_db = {sndr:.2f}")
     print(f"hd2_dbc = {hd2:.2f}")
     print(f"hd3_dbc = {hd3:.2f}")
@@ -88,6 +90,10 @@ def report(result):
     print(f"info: OTA1 {params.ota1_gain:.0f} V/V {params.ota1_ugf_hz / 1e6:.1f} MHz, "
           f"OTA2 {params.ota2_gain:.0f} V/V {params.ota2_ugf_hz / 1e6:.1f} MHz, "
           f"noise {params.noise_density * 1e9:.2f} nV/rtHz")
+    print(f"info: output swing (V differential), OTA1 {params.ota1_swing[0]:.3f} to {params.ota1_swing[1]:.3f}, "
+          f"OTA2 {params.ota2_swing[0]:.3f} to {params.ota2_swing[1]:.3f}")
+    for name, value in result["die"].items():
+        print(f"info: die in every deck: {name} {value:.12g}")
     weights = " ".join(f"{w:.5f}" for w in params.dac1_weights)
     print(f"info: DAC1 weights {weights}")
     skew = " ".join(f"{(r - f) * 1e12:.2f}" for r, f in zip(params.dac1_rise_s, params.dac1_fall_s))

@@ -15,6 +15,91 @@ class SimulationError(RuntimeError):
     pass
 
 
+# one die in every deck of a sample
+
+DIE_PARTS = ("dac1_unit", "comparator")
+
+
+def _subcircuits(netlist):
+    """Body lines of each subcircuit, continuation lines joined, names in lower case."""
+    bodies = {}
+    current = None
+    joined = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = bodies.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and not words[0].startswith("*"):
+            current.append(words)
+    return bodies
+
+
+def _instance(words):
+    """(name, nodes, subcircuit) of an X line."""
+    plain = [word for word in words if "=" not in word]
+    return plain[0], plain[1:-1], plain[-1]
+
+
+def die_devices(netlist):
+    """Device parameters, as ngspice names them, that show which die a seed drew: the first
+    res_high_po segment of DAC1 unit 4 (on dp4 in rc1) and the device of comparator 4 whose gate
+    is its input. Both are read in model_cells and dac1_cells, instantiated as xcells."""
+    bodies = _subcircuits(netlist)
+    devices = {}
+    for words in bodies.get("rc1", []):
+        if words[0].startswith("x"):
+            name, nodes, model = _instance(words)
+            if "dp4" in nodes and model.startswith("sky130_fd_pr__res_high_po"):
+                # the kit's fixed-width resistors wrap the plain one as x0
+                inner = "" if model == "sky130_fd_pr__res_high_po" else ".x0"
+                devices["dac1_unit"] = f"@r.xcells.xint1.xrc.{name}{inner}.rbody[resistance]"
+                break
+    for words in bodies.get("comparator", []):
+        if words[0].startswith("x"):
+            name, nodes, model = _instance(words)
+            if len(nodes) == 4 and nodes[1] == "inp" and "fet" in model:
+                devices["comparator"] = f"@m.xcells.xcmp4.{name}.m{model}[delvto]"
+                break
+    missing = [part for part in DIE_PARTS if part not in devices]
+    if missing:
+        raise SimulationError(f"netlist: no device found for {', '.join(missing)}")
+    return devices
+
+
+def die_values(log):
+    """Device parameters that a deck printed as '@device[parameter] = value'."""
+    return {match.group(1): float(match.group(2))
+            for match in re.finditer(r"^(@\S+\[\w+\])\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)}
+
+
+def same_die(decks):
+    """Checks that every deck printed its die parameters and that each parameter has one value
+    in every deck that printed it. decks maps a deck's name to its die_values. Returns the
+    parameters with their values."""
+    if not decks:
+        raise SimulationError("no deck printed its die")
+    seen = {}
+    for deck, values in decks.items():
+        if not values:
+            raise SimulationError(f"{deck}: printed no die parameter")
+        for name, value in values.items():
+            seen.setdefault(name, {})[deck] = value
+    for name, values in seen.items():
+        if len(set(values.values())) > 1:
+            listed = ", ".join(f"{deck} {value!r}" for deck, value in values.items())
+            raise SimulationError(f"the decks drew different dies: {name} is {listed}")
+    return {name: next(iter(values.values())) for name, values in seen.items()}
+
+
 class Runner:
     """Writes each block deck into the run folder around signoff's header and netlist, and runs it."""
 
@@ -30,13 +115,16 @@ class Runner:
         self.header = str(Path(self.header).resolve())
         self.netlist = str(Path(self.netlist).resolve())
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.die = die_devices(Path(self.netlist).read_text())
+        self.dies = {}
 
-    def run(self, template, name, csparams=None, params=None):
+    def run(self, template, name, csparams=None, params=None, die=DIE_PARTS):
         """Runs benches/TEMPLATE as NAME.sp and returns its log. Any ngspice error fails it."""
-        return self.start(template, name, csparams, params).wait()
+        return self.start(template, name, csparams, params, die).wait()
 
-    def start(self, template, name, csparams=None, params=None):
-        """Starts benches/TEMPLATE as NAME.sp in the background; wait() on the result gives its log."""
+    def start(self, template, name, csparams=None, params=None, die=DIE_PARTS):
+        """Starts benches/TEMPLATE as NAME.sp in the background; wait() on the result gives its log.
+        The deck first prints the die parts that it holds (see die_devices)."""
         body = (DECKS / template).read_text().replace("$ROOT", str(ROOT))
         title, _, rest = body.partition("\n")
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
@@ -44,9 +132,15 @@ class Runner:
             lines.append(f".param {key}={value}")
         for key, value in (csparams or {}).items():
             lines.append(f".csparam {key}={value}")
+        if ".control\n" not in rest:
+            raise SimulationError(f"{template}: no control section")
+        probes = " ".join(self.die[part] for part in die)
+        rest = rest.replace(".control\n", f".control\nset numdgt=12\nprint {probes}\nunset numdgt\n", 1)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + rest)
-        return Run(deck, self.folder / f"{name}.log")
+        run = Run(deck, self.folder / f"{name}.log")
+        run.on_log = lambda log: self.dies.__setitem__(name, die_values(log))
+        return run
 
     def path(self, name):
         return self.folder / name
@@ -58,19 +152,27 @@ class Run:
     def __init__(self, deck, log):
         self.deck = deck
         self.log = log
+        self.on_log = None
         self.out = open(log, "w")
+        # ngspice reads $ROOT in the includes of an included file from the environment
         self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                        env=dict(os.environ, ROOT=str(ROOT)),
                                         stdout=self.out, stderr=subprocess.STDOUT)
 
     def wait(self):
-        code = self.process.wait()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = code = os.waitstatus_to_exitcode(status)
         self.out.close()
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        print(f"info: {self.deck.stem} {self.cpu_s:.1f} s of CPU")
         text = self.log.read_text(errors="replace")
         if code != 0:
             raise SimulationError(f"{self.deck}: ngspice exit {code}, see {self.log}")
         for line in text.splitlines():
             if re.match(r"\s*(error|Error|ERROR)\b", line) or "simulation(s) aborted" in line:
                 raise SimulationError(f"{self.deck}: {line.strip()}")
+        if self.on_log:
+            self.on_log(text)
         return text
 
     def stop(self):

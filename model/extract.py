@@ -72,7 +72,7 @@ class Dac1Block:
 
 
 def dac1_block(runner):
-    log = runner.run("model/dac1.sp", "dac1")
+    log = runner.run("model/dac1.sp", "dac1", die=("dac1_unit",))
     names = [f"dac_unit{k}_a" for k in range(1, ELEMENTS + 1)]
     values = blocks.figures(log, "input_a_per_100mv", *names, *[f"c1_code{k}" for k in range(32)])
     per_volt = abs(values["input_a_per_100mv"]) / 0.1
@@ -176,12 +176,50 @@ def retime_edges(log):
 # quantizer: where the comparators sample, and their thresholds
 
 SAMPLING_SLOPE = 1e7      # V/s of the triangle in the sampling deck
+SWING_GAIN_DROP = 0.5     # an OTA's output swing ends where its gain has fallen by 6 dB
+
+
+def swing_limits(vin, vout, drop=SWING_GAIN_DROP):
+    """Lowest and highest output (V) of an open-loop DC sweep between which the small-signal
+    gain stays above drop times its peak, each interpolated between sweep points."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or vin.size < 5 or not np.all(np.isfinite(vin + vout)):
+        raise blocks.SimulationError("swing sweep: no usable input and output columns")
+    if np.any(np.diff(vin) <= 0):
+        raise blocks.SimulationError("swing sweep: the input does not rise")
+    gain = np.gradient(vout, vin)
+    peak = int(np.argmax(gain))
+    if gain[peak] <= 0:
+        raise blocks.SimulationError("swing sweep: no gain")
+    level = drop * gain[peak]
+
+    def crossing(k, j):
+        # output where the gain passes the level between points k (above) and j (below)
+        share = (gain[k] - level) / (gain[k] - gain[j])
+        return float(vout[k] + share * (vout[j] - vout[k]))
+
+    below = np.nonzero(gain[:peak] < level)[0]
+    above = np.nonzero(gain[peak:] < level)[0]
+    if below.size == 0 or above.size == 0:
+        raise blocks.SimulationError("swing sweep: the gain does not fall far enough on both sides")
+    low = crossing(below[-1] + 1, below[-1])
+    high = crossing(peak + above[0] - 1, peak + above[0])
+    return [low, high]
+
+
+def read_swing(path):
+    try:
+        data = read_table(path, 2)
+    except measure.MeasurementError as error:
+        raise blocks.SimulationError(str(error)) from error
+    return swing_limits(data[:, 1], data[:, 2])
 
 
 def sampling_block(runner):
     """Returns the sampling lag (s) behind the clock pin's rising edge, which adds to the loop
-    delay, and the seven thresholds (V). Each preamp lags its input, so the latch sees y from
-    before the edge that clocks it."""
+    delay, the seven thresholds (V), and both OTAs' output swings (V differential, low and high).
+    Each preamp lags its input, so the latch sees y from before the edge that clocks it."""
     log = runner.run("model/sampling.sp", "sampling")
     names = [f"preamp{k}_{side}_ps" for k in range(1, ELEMENTS + 1) for side in ("up", "down")]
     values = blocks.figures(log, "clock_buffer_ps", *names)
@@ -190,7 +228,8 @@ def sampling_block(runner):
     # a preamp that crosses late going up and early going down has its threshold above nominal
     thresholds = np.array(parameters.ideal_thresholds()) + SAMPLING_SLOPE * (up - down) / 2
     lag = float(np.mean((up + down) / 2)) - values["clock_buffer_ps"] * 1e-12
-    return lag, list(thresholds)
+    swings = [read_swing(runner.path(f"swing_int{k}.dat")) for k in (1, 2)]
+    return lag, list(thresholds), swings
 
 
 # loop filter responses to one clock's pulse
@@ -203,13 +242,8 @@ class Response:
 
 
 def pulse_responses(runner, code):
-    responses = {}
-    for name, flags in (("dac1", (1, 0, 0)), ("dac2", (0, 1, 0)), ("input", (0, 0, 1))):
-        runner.run("model/pulses.sp", f"pulse_{name}", csparams={"bank": code},
-                   params=dict(zip(("pulse_dac1", "pulse_dac2", "pulse_input"), flags)))
-        runner.path("pulse.dat").rename(runner.path(f"pulse_{name}.dat"))
-        responses[name] = read_pulse(runner.path(f"pulse_{name}.dat"), name)
-    return responses
+    runner.run("model/pulses.sp", "pulses", csparams={"bank": code})
+    return {name: read_pulse(runner.path(f"pulse_{name}.dat"), name) for name in ("dac1", "dac2", "input")}
 
 
 def read_pulse(path, name):
@@ -326,7 +360,7 @@ def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
             code = dac1.code
         loops = loop_block(runner, code)
         responses = pulse_responses(runner, code)
-        sampling_lag, thresholds = sampling_block(runner)
+        sampling_lag, thresholds, swings = sampling_block(runner)
         rise = fall = [0.0] * ELEMENTS
         edge_delay = dac1.driver_delay
         if with_retime:
@@ -351,10 +385,11 @@ def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
         ota1_ugf_hz=loops.ugf1, ota2_ugf_hz=loops.ugf2,
         noise_density=loops.noise_density, jitter_rms=5e-12,
         dac1_weights=list(dac1.weights), dac1_rise_s=rise, dac1_fall_s=fall,
-        thresholds=thresholds, seed=seed)
+        thresholds=thresholds, ota1_swing=swings[0], ota2_swing=swings[1], seed=seed)
     params, fit_error = fit_coefficients(base, responses, loops.resonance)
     params = replace(params, ota2_gain=loops.gain2 / (1 + params.coefficients.k_z
                                                       * (params.coefficients.k_b + params.coefficients.k_c)))
     params.check(name)
-    return {"params": params, "dac1": dac1, "loops": loops, "responses": responses,
+    die = blocks.same_die(runner.dies)
+    return {"params": params, "die": die, "dac1": dac1, "loops": loops, "responses": responses,
             "fit_error": fit_error, "code": code, "sampling_lag": sampling_lag}

@@ -18,7 +18,7 @@ class CannedRunner:
         self.folder = Path(folder)
         self.logs = logs
 
-    def run(self, template, name, csparams=None, params=None):
+    def run(self, template, name, csparams=None, params=None, die=None):
         return self.logs[name]
 
     def path(self, name):
@@ -128,18 +128,54 @@ def test_dac1_block_fails_on_a_missing_figure(tmp_path):
         extract.dac1_block(CannedRunner(tmp_path, {"dac1": log}))
 
 
-def test_sampling_block_lag_and_threshold_signs():
+def tanh_sweep(swing, gain, offset=0.0, points=301):
+    """An OTA whose output is swing * tanh(gain (vin - offset) / swing)."""
+    vin = offset + np.linspace(-3e-3, 3e-3, points)
+    return vin, swing * np.tanh(gain * (vin - offset) / swing)
+
+
+def test_sampling_block_lag_and_threshold_signs(tmp_path):
     up = [800, 800, 800, 900, 800, 800, 800]
     down = [800, 800, 800, 700, 800, 800, 800]
     lines = ["clock_buffer_ps = 100"]
     for k in range(7):
         lines += [f"preamp{k + 1}_up_ps = {up[k]}", f"preamp{k + 1}_down_ps = {down[k]}"]
-    lag, thresholds = extract.sampling_block(CannedRunner(".", {"sampling": "\n".join(lines)}))
+    for k, swing in ((1, 0.8), (2, 0.9)):
+        vin, vout = tanh_sweep(swing, 600)
+        write_columns(tmp_path / f"swing_int{k}.dat", vin, vin, vout)
+    lag, thresholds, swings = extract.sampling_block(CannedRunner(tmp_path, {"sampling": "\n".join(lines)}))
     assert lag == pytest.approx(0.7e-9)
     # comparator 4 crosses 100 ps late going up and 100 ps early going down: 1 mV high at 10 mV/ns
     assert thresholds[3] == pytest.approx(1e-3)
     assert thresholds[0] == pytest.approx(-0.45)
     assert thresholds[6] == pytest.approx(0.45)
+    # tanh's slope halves where tanh^2 = 1/2
+    assert swings[0] == pytest.approx([-0.8 * 0.5 ** 0.5, 0.8 * 0.5 ** 0.5], abs=2e-3)
+    assert swings[1][1] == pytest.approx(0.9 * 0.5 ** 0.5, abs=2e-3)
+
+
+def test_swing_limits_of_an_offset_and_lopsided_output():
+    vin, vout = tanh_sweep(1.0, 600, offset=-2e-3, points=601)
+    # The negative side scaled by 0.8 starts at 0.8 of the peak gain and reaches half of it
+    # where sech^2 = 0.625, that is tanh^2 = 0.375.
+    vout = np.where(vout < 0, 0.8 * vout, vout)
+    low, high = extract.swing_limits(vin, vout)
+    assert high == pytest.approx(0.5 ** 0.5, abs=3e-3)
+    assert low == pytest.approx(-0.8 * 0.375 ** 0.5, abs=3e-3)
+    low, high = extract.swing_limits(-vin[::-1], -vout[::-1])
+    assert (low, high) == pytest.approx((-0.5 ** 0.5, 0.8 * 0.375 ** 0.5), abs=3e-3)
+
+
+def test_swing_limits_refuse_a_short_or_garbled_sweep():
+    vin, vout = tanh_sweep(1.0, 600)
+    with pytest.raises(blocks.SimulationError):
+        extract.swing_limits(vin[140:160], vout[140:160])
+    with pytest.raises(blocks.SimulationError):
+        extract.swing_limits(vin[::-1], vout)
+    with pytest.raises(blocks.SimulationError):
+        extract.swing_limits(vin, np.where(vin > 0, np.nan, vout))
+    with pytest.raises(blocks.SimulationError):
+        extract.read_swing(ROOT / "tests" / "cases" / "garbled_wrdata.dat")
 
 
 def test_retime_block_needs_every_bit():
@@ -216,3 +252,46 @@ def test_model_jobs_takes_one_or_two_and_refuses_anything_else(monkeypatch):
         monkeypatch.setenv("MODEL_JOBS", value)
         with pytest.raises(parameters.ParameterError):
             bench.jobs()
+
+
+# one die in every deck
+
+NETLIST = """* cells
+.subckt rc1 inp inn sp sn outp outn yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
+X12 dp3 n1 vss sky130_fd_pr__res_high_po_2p85 l=152.15
+X165 net_7 dp4 vss sky130_fd_pr__res_high_po_2p85
++ l=152.15
+.ends rc1
+.subckt comparator inp inn tp tn clk q qb vbn vdd vss
+XMI1 pa inp sa vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.5
+.ends comparator
+"""
+
+
+def test_die_devices_follow_the_netlist():
+    devices = blocks.die_devices(NETLIST)
+    assert devices["dac1_unit"] == "@r.xcells.xint1.xrc.x165.x0.rbody[resistance]"
+    assert devices["comparator"] == "@m.xcells.xcmp4.xmi1.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+    schematic = NETLIST.replace("X165 net_7 dp4 vss sky130_fd_pr__res_high_po_2p85",
+                                "XRUP4a dp4 up4a vss sky130_fd_pr__res_high_po w=2.85")
+    assert blocks.die_devices(schematic)["dac1_unit"] == "@r.xcells.xint1.xrc.xrup4a.rbody[resistance]"
+    with pytest.raises(blocks.SimulationError):
+        blocks.die_devices(NETLIST.replace("dp4", "dp9"))
+
+
+def test_same_die_passes_equal_decks_and_names_a_difference():
+    unit = "@r.xcells.xint1.xrc.x165.x0.rbody[resistance]"
+    device = "@m.xcells.xcmp4.xmi1.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+    log = f"{unit} = 1.739677252845e+04\n{device} = -2.65122948485e-03\n"
+    full = blocks.die_values(log)
+    assert full == {unit: 17396.77252845, device: -2.65122948485e-3}
+    dac1 = blocks.die_values(log.splitlines()[0])
+    assert blocks.same_die({"dac1": dac1, "loops": full, "pulses": full}) == full
+    other = dict(full, **{unit: 17396.77252846})
+    for decks in ({"loops": full, "pulses": other}, {"pulses": other, "loops": full}):
+        with pytest.raises(blocks.SimulationError, match="different dies"):
+            blocks.same_die(decks)
+    with pytest.raises(blocks.SimulationError):
+        blocks.same_die({"loops": full, "sampling": {}})
+    with pytest.raises(blocks.SimulationError):
+        blocks.same_die({})

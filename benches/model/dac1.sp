@@ -1,11 +1,13 @@
 * DAC1 block: unit currents, input conductance, C1 against the bank code, the units' line lag
 
-* rails, summing nodes and every other rc1 port held at VCM
+.include $ROOT/benches/model/cells.inc
+
+* rails, and rc1's summing nodes and every other port held at VCM
 vdd vdd 0 {vdd}
 vrefp vrefp 0 1.4
 vrefn vrefn 0 0.4
-vsp sp 0 0.9
-vsn sn 0 0.9
+vsp xcells.xint1.sp 0 0.9
+vsn xcells.xint1.sn 0 0.9
 * input through the source's 50 Ohm, as in the whole-circuit benches
 vinp inp_s 0 0.9
 vinn inn_s 0 0.9
@@ -38,10 +40,9 @@ vqb5 qb5 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
 vqb6 qb6 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
 vqb7 qb7 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 32n 0 32.1n {vdd})
 
-XRC inp inn sp sn outp outn yp yn dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
-+ b4 b3 b2 b1 b0 rst vdd 0 rc1
-XDAC q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
-+ dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 vrefp vrefn vdd 0 dac_drv
+xcells vdd vrefp vrefn
++ q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ inp inn outp outn yp yn b4 b3 b2 b1 b0 rst dac1_cells
 
 .csparam supply={vdd}
 
@@ -96,6 +97,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
 end
 
 * the units' line lag: all bits up at 2 ns and down at 32 ns
+save dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7 i(vsp) i(vsn)
 tran 5p 62n 0 20p
 let vdac = (v(dp1) + v(dp2) + v(dp3) + v(dp4) + v(dp5) + v(dp6) + v(dp7) - v(dn1) - v(dn2) - v(dn3) - v(dn4) - v(dn5) - v(dn6) - v(dn7))/7
 let idac = i(vsn) - i(vsp)

@@ -1,16 +1,15 @@
 * Both integrators' differential loop gains at the run's bank code, and the input-referred noise
 
-.include $ROOT/circuits/integrator1.spice
-.include $ROOT/circuits/integrator2.spice
-.include $ROOT/benches/loopfilter.inc
+.include $ROOT/benches/model/cells.inc
+.include $ROOT/benches/model/loopfilter.inc
 .options sparse
 .csparam supply={vdd}
 .include $ROOT/benches/model/servo_dc.inc
 
-iinj1p 0 xint1.ap dc 0 ac 0
-iinj1n 0 xint1.an dc 0 ac 0
-iinj2p 0 xint2.ap dc 0 ac 0
-iinj2n 0 xint2.an dc 0 ac 0
+iinj1p 0 xcells.xint1.ap dc 0 ac 0
+iinj1n 0 xcells.xint1.an dc 0 ac 0
+iinj2p 0 xcells.xint2.ap dc 0 ac 0
+iinj2n 0 xcells.xint2.an dc 0 ac 0
 
 .control
 set num_threads=1
@@ -50,14 +49,14 @@ wrdata resonance.dat gain
 alter @vinp[acmag] = 0
 
 * first integrator
-set stb_p = v.xint1.vstbp
-set stb_n = v.xint1.vstbn
+set stb_p = v.xcells.xint1.vstbp
+set stb_n = v.xcells.xint1.vstbn
 set inj_p = iinj1p
 set inj_n = iinj1n
-set amp_p = xint1.ap
-set amp_n = xint1.an
-set ret_p = xint1.sp
-set ret_n = xint1.sn
+set amp_p = xcells.xint1.ap
+set amp_n = xcells.xint1.an
+set ret_p = xcells.xint1.sp
+set ret_n = xcells.xint1.sn
 set out_p = x1p
 set out_n = x1n
 set result = loop_int1.dat
@@ -65,14 +64,14 @@ set result = loop_int1.dat
 echo "int1_gain_db = $gain_db"
 
 * second integrator
-set stb_p = v.xint2.vstbp
-set stb_n = v.xint2.vstbn
+set stb_p = v.xcells.xint2.vstbp
+set stb_n = v.xcells.xint2.vstbn
 set inj_p = iinj2p
 set inj_n = iinj2n
-set amp_p = xint2.ap
-set amp_n = xint2.an
-set ret_p = xint2.sp
-set ret_n = xint2.sn
+set amp_p = xcells.xint2.ap
+set amp_n = xcells.xint2.an
+set ret_p = xcells.xint2.sp
+set ret_n = xcells.xint2.sn
 set out_p = yp
 set out_n = yn
 set result = loop_int2.dat

@@ -1,18 +1,14 @@
-* Quantizer sampling instant: comparator clock buffer delay and each preamp's lag behind its input
+* Quantizer sampling instant (clock buffer delay, each preamp's lag) and both OTAs' output swing
+
+.include $ROOT/benches/model/cells.inc
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 1.4
 vrefn vrefn 0 0.4
-XBIAS vbn vbp vdd 0 bias
-XLADDER vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
 
 * one clock edge through the retiming block's buffer, which clocks the comparators in the loop
 vclk clk_s 0 pwl(0 0 10n 0 10.1n {vdd})
 rclk clk_s clk 50
-vlow low 0 0
-XRETIME clk low low low low low low low low low low low low low low
-+ q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7
-+ out1 out2 out3 out4 out5 out6 out7 ckc vdd 0 retime
 
 * Each comparator gets its own triangle, 10 mV/ns, through its threshold upward at exactly 30 ns
 * and downward at 60 ns. The comparators stay in reset, so each preamp follows its input.
@@ -40,29 +36,92 @@ en6 yn6 vcm s6 0 -0.5
 ep7 yp7 vcm s7 0 0.5
 en7 yn7 vcm s7 0 -0.5
 vck ck 0 0
-XCMP1 yp1 yn1 t1 t7 ck c1 cb1 vbn vdd 0 comparator
-XCMP2 yp2 yn2 t2 t6 ck c2 cb2 vbn vdd 0 comparator
-XCMP3 yp3 yn3 t3 t5 ck c3 cb3 vbn vdd 0 comparator
-XCMP4 yp4 yn4 t4 t4 ck c4 cb4 vbn vdd 0 comparator
-XCMP5 yp5 yn5 t5 t3 ck c5 cb5 vbn vdd 0 comparator
-XCMP6 yp6 yn6 t6 t2 ck c6 cb6 vbn vdd 0 comparator
-XCMP7 yp7 yn7 t7 t1 ck c7 cb7 vbn vdd 0 comparator
+
+* integrators: input at 0.9 V through 50 Ohm, DACs at code 4, bank code 0, reset off
+vin in_s 0 0.9
+rinp in_s inp 50
+rinn in_s inn 50
+vhi hi 0 {vdd}
+vlow low 0 0
+
+* Each OTA's summing nodes are held 0.9 V +/- vd/2 apart, so the DC sweeps of vd1 and vd2 run
+* each OTA open loop with its integrator's own loads on the output. The OTA that is not swept
+* rests at 20 mV, because two open-loop OTAs near balance at once take gmin stepping at nearly
+* every point of a sweep.
+vsum sum 0 0.9
+vd1 d1 0 20m
+vd2 d2 0 20m
+es1p xcells.xint1.sp sum d1 0 0.5
+es1n xcells.xint1.sn sum d1 0 -0.5
+es2p xcells.xint2.sp sum d2 0 0.5
+es2n xcells.xint2.sn sum d2 0 -0.5
+
+xcells vdd vrefp vrefn vcm
++ yp1 yp2 yp3 yp4 yp5 yp6 yp7 yn1 yn2 yn3 yn4 yn5 yn6 yn7 ck
++ c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7
++ hi hi hi hi 0 0 0 0 0 0 0 hi hi hi dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5 dn6 dn7
++ hi hi hi hi 0 0 0 0 0 0 0 hi hi hi ep1 ep2 ep3 ep4 ep5 ep6 ep7 en1 en2 en3 en4 en5 en6 en7
++ inp inn x1p x1n yp yn low low low low low low model_cells
+xretime clk c1 c2 c3 c4 c5 c6 c7 cb1 cb2 cb3 cb4 cb5 cb6 cb7 q1 q2 q3 q4 q5 q6 q7
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 out1 out2 out3 out4 out5 out6 out7 ckc vdd 0 retime
 
 .control
 set num_threads=1
+
+* output swing: a coarse sweep finds where the output crosses zero, a fine one covers the
+* linear range around it
+dc vd1 -20m 20m 0.5m
+let out = v(x1p) - v(x1n)
+let mid = 1e99
+meas dc mid when out=0
+if abs(mid) > 1
+  echo "error: the output does not cross zero in the coarse sweep"
+end
+let from = mid - 3m
+let to = mid + 3m
+dc vd1 $&from $&to 20u
+let vin = v(d1)
+let out = v(x1p) - v(x1n)
+wrdata swing_int1.dat vin out
+dc vd2 -20m 20m 0.5m
+let out = v(yp) - v(yn)
+let mid = 1e99
+meas dc mid when out=0
+if abs(mid) > 1
+  echo "error: the output does not cross zero in the coarse sweep"
+end
+let from = mid - 3m
+let to = mid + 3m
+dc vd2 $&from $&to 20u
+let vin = v(d2)
+let out = v(yp) - v(yn)
+wrdata swing_int2.dat vin out
+
 save v(vdd) v(clk) v(ckc) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
-+ v(xcmp1.pa) v(xcmp1.pb) v(xcmp2.pa) v(xcmp2.pb) v(xcmp3.pa) v(xcmp3.pb) v(xcmp4.pa) v(xcmp4.pb)
-+ v(xcmp5.pa) v(xcmp5.pb) v(xcmp6.pa) v(xcmp6.pb) v(xcmp7.pa) v(xcmp7.pb)
++ v(xcells.xcmp1.pa) v(xcells.xcmp1.pb) v(xcells.xcmp2.pa) v(xcells.xcmp2.pb)
++ v(xcells.xcmp3.pa) v(xcells.xcmp3.pb) v(xcells.xcmp4.pa) v(xcells.xcmp4.pb)
++ v(xcells.xcmp5.pa) v(xcells.xcmp5.pb) v(xcells.xcmp6.pa) v(xcells.xcmp6.pb)
++ v(xcells.xcmp7.pa) v(xcells.xcmp7.pb)
 tran 20p 90n 0 50p
 let half = 0.5*v(vdd)[0]
+let clock_pin = 1e99
+let clock_comparators = 1e99
 meas tran clock_pin when v(clk)=$&half rise=1
 meas tran clock_comparators when v(ckc)=$&half rise=1
+if clock_pin > 1 or clock_comparators > 1
+  echo "error: clock edge not found"
+end
 let buffer_ps = (clock_comparators - clock_pin)*1e12
 echo "clock_buffer_ps = $&buffer_ps"
 foreach k 1 2 3 4 5 6 7
-  let pre = v(xcmp{$k}.pa) - v(xcmp{$k}.pb)
+  let pre = v(xcells.xcmp{$k}.pa) - v(xcells.xcmp{$k}.pb)
+  let pre_up = 1e99
+  let pre_down = 1e99
   meas tran pre_up when pre=0 cross=1
   meas tran pre_down when pre=0 cross=2
+  if pre_up > 1 or pre_down > 1
+    echo "error: preamp $k does not cross zero twice"
+  end
   let lag_up = (pre_up - 30n)*1e12
   let lag_down = (pre_down - 60n)*1e12
   echo "preamp{$k}_up_ps = $&lag_up"

@@ -8,6 +8,6 @@
 * holds the current in iservo and turns bservo off, so every analysis after it sees a plain DC
 * current source, which carries no signal and no noise.
 vservo servo_on 0 1
-bservo xint1.sp servo_i i = v(servo_on)*2u*tanh(5e4*v(yp, yn))
-vservo_i servo_i xint1.sn 0
-iservo xint1.sp xint1.sn dc 0
+bservo xcells.xint1.sp servo_i i = v(servo_on)*2u*tanh(5e4*v(yp, yn))
+vservo_i servo_i xcells.xint1.sn 0
+iservo xcells.xint1.sp xcells.xint1.sn dc 0
