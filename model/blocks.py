@@ -118,45 +118,71 @@ class Runner:
         self.die = die_devices(Path(self.netlist).read_text())
         self.dies = {}
 
-    def run(self, template, name, csparams=None, params=None, die=DIE_PARTS):
+    def run(self, template, name, csparams=None, params=None, die=DIE_PARTS, nominal=False):
         """Runs benches/TEMPLATE as NAME.sp and returns its log. Any ngspice error fails it."""
-        return self.start(template, name, csparams, params, die).wait()
+        return self.start(template, name, csparams, params, die, nominal).wait()
 
-    def start(self, template, name, csparams=None, params=None, die=DIE_PARTS):
+    def start(self, template, name, csparams=None, params=None, die=DIE_PARTS, nominal=False):
         """Starts benches/TEMPLATE as NAME.sp in the background; wait() on the result gives its log.
-        The deck first prints the die parts that it holds (see die_devices)."""
+        The deck first prints the die parts that it holds (see die_devices). A nominal deck runs
+        at the corner without mismatch and without ngspice's compatibility mode, and prints no die.
+
+        The compatibility mode changes the order of the mismatch draws, so a deck without it can't
+        share the others' die."""
         body = (DECKS / template).read_text().replace("$ROOT", str(ROOT))
         title, _, rest = body.partition("\n")
-        lines = [title, f".include {self.header}", f".include {self.netlist}"]
+        header = self.nominal_header() if nominal else self.header
+        lines = [title, f".include {header}", f".include {self.netlist}"]
         for key, value in (params or {}).items():
             lines.append(f".param {key}={value}")
         for key, value in (csparams or {}).items():
             lines.append(f".csparam {key}={value}")
         if ".control\n" not in rest:
             raise SimulationError(f"{template}: no control section")
-        probes = " ".join(self.die[part] for part in die)
-        rest = rest.replace(".control\n", f".control\nset numdgt=12\nprint {probes}\nunset numdgt\n", 1)
+        if die and not nominal:
+            probes = " ".join(self.die[part] for part in die)
+            rest = rest.replace(".control\n", f".control\nset numdgt=12\nprint {probes}\nunset numdgt\n", 1)
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n" + rest)
-        run = Run(deck, self.folder / f"{name}.log")
-        run.on_log = lambda log: self.dies.__setitem__(name, die_values(log))
+        run = Run(deck, self.folder / f"{name}.log", self.plain_settings() if nominal else None)
+        if die and not nominal:
+            run.on_log = lambda log: self.dies.__setitem__(name, die_values(log))
         return run
 
     def path(self, name):
         return self.folder / name
 
+    def nominal_header(self):
+        """The run's header with the mismatch switched off."""
+        text = Path(self.header).read_text()
+        path = self.folder / "header_nominal.spice"
+        path.write_text(re.sub(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text))
+        return path
+
+    def plain_settings(self):
+        """A folder with the run's .spiceinit less its ngbehavior line."""
+        source = Path(os.environ.get("SPICE_USERINIT_DIR") or self.folder) / ".spiceinit"
+        lines = source.read_text().splitlines() if source.is_file() else ["set num_threads=1"]
+        folder = self.folder / "plain_settings"
+        folder.mkdir(exist_ok=True)
+        kept = [line for line in lines if "ngbehavior" not in line]
+        (folder / ".spiceinit").write_text("\n".join(kept) + "\n")
+        return folder
+
 
 class Run:
     """One ngspice run of a deck in its folder."""
 
-    def __init__(self, deck, log):
+    def __init__(self, deck, log, settings=None):
         self.deck = deck
         self.log = log
         self.on_log = None
         self.out = open(log, "w")
         # ngspice reads $ROOT in the includes of an included file from the environment
-        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                        env=dict(os.environ, ROOT=str(ROOT)),
+        environment = dict(os.environ, ROOT=str(ROOT))
+        if settings:
+            environment["SPICE_USERINIT_DIR"] = str(settings)
+        self.process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
                                         stdout=self.out, stderr=subprocess.STDOUT)
 
     def wait(self):

@@ -216,10 +216,19 @@ def read_swing(path):
     return swing_limits(data[:, 1], data[:, 2])
 
 
+def swing_block(runner):
+    """Both OTAs' output swings (V differential), each as [low, high], at the corner without
+    mismatch. Under ngspice's compatibility mode every point of a DC sweep of these cells starts
+    again with gmin stepping, and without it the mismatch draws fall differently, so the swing
+    deck runs on the nominal die."""
+    runner.run("model/swing.sp", "swing", die=(), nominal=True)
+    return [read_swing(runner.path(f"swing_int{k}.dat")) for k in (1, 2)]
+
+
 def sampling_block(runner):
     """Returns the sampling lag (s) behind the clock pin's rising edge, which adds to the loop
-    delay, the seven thresholds (V), and both OTAs' output swings (V differential, low and high).
-    Each preamp lags its input, so the latch sees y from before the edge that clocks it."""
+    delay, and the seven thresholds (V). Each preamp lags its input, so the latch sees y from
+    before the edge that clocks it."""
     log = runner.run("model/sampling.sp", "sampling")
     names = [f"preamp{k}_{side}_ps" for k in range(1, ELEMENTS + 1) for side in ("up", "down")]
     values = blocks.figures(log, "clock_buffer_ps", *names)
@@ -228,8 +237,7 @@ def sampling_block(runner):
     # a preamp that crosses late going up and early going down has its threshold above nominal
     thresholds = np.array(parameters.ideal_thresholds()) + SAMPLING_SLOPE * (up - down) / 2
     lag = float(np.mean((up + down) / 2)) - values["clock_buffer_ps"] * 1e-12
-    swings = [read_swing(runner.path(f"swing_int{k}.dat")) for k in (1, 2)]
-    return lag, list(thresholds), swings
+    return lag, list(thresholds)
 
 
 # loop filter responses to one clock's pulse
@@ -360,7 +368,8 @@ def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
             code = dac1.code
         loops = loop_block(runner, code)
         responses = pulse_responses(runner, code)
-        sampling_lag, thresholds, swings = sampling_block(runner)
+        sampling_lag, thresholds = sampling_block(runner)
+        swings = swing_block(runner)
         rise = fall = [0.0] * ELEMENTS
         edge_delay = dac1.driver_delay
         if with_retime:

@@ -18,7 +18,7 @@ class CannedRunner:
         self.folder = Path(folder)
         self.logs = logs
 
-    def run(self, template, name, csparams=None, params=None, die=None):
+    def run(self, template, name, csparams=None, params=None, die=None, nominal=False):
         return self.logs[name]
 
     def path(self, name):
@@ -140,15 +140,19 @@ def test_sampling_block_lag_and_threshold_signs(tmp_path):
     lines = ["clock_buffer_ps = 100"]
     for k in range(7):
         lines += [f"preamp{k + 1}_up_ps = {up[k]}", f"preamp{k + 1}_down_ps = {down[k]}"]
-    for k, swing in ((1, 0.8), (2, 0.9)):
-        vin, vout = tanh_sweep(swing, 600)
-        write_columns(tmp_path / f"swing_int{k}.dat", vin, vin, vout)
-    lag, thresholds, swings = extract.sampling_block(CannedRunner(tmp_path, {"sampling": "\n".join(lines)}))
+    lag, thresholds = extract.sampling_block(CannedRunner(tmp_path, {"sampling": "\n".join(lines)}))
     assert lag == pytest.approx(0.7e-9)
     # comparator 4 crosses 100 ps late going up and 100 ps early going down: 1 mV high at 10 mV/ns
     assert thresholds[3] == pytest.approx(1e-3)
     assert thresholds[0] == pytest.approx(-0.45)
     assert thresholds[6] == pytest.approx(0.45)
+
+
+def test_swing_block_reads_both_otas(tmp_path):
+    for k, swing in ((1, 0.8), (2, 0.9)):
+        vin, vout = tanh_sweep(swing, 600)
+        write_columns(tmp_path / f"swing_int{k}.dat", vin, vin, vout)
+    swings = extract.swing_block(CannedRunner(tmp_path, {"swing": ""}))
     # tanh's slope halves where tanh^2 = 1/2
     assert swings[0] == pytest.approx([-0.8 * 0.5 ** 0.5, 0.8 * 0.5 ** 0.5], abs=2e-3)
     assert swings[1][1] == pytest.approx(0.9 * 0.5 ** 0.5, abs=2e-3)
