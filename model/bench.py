@@ -70,7 +70,7 @@ def top_record_sndr(params):
 
 def pulse_bench(runner):
     name, seed = sample_name()
-    result = extract.extract(runner, name, seed, with_retime=False)
+    result = extract.extract(runner, name, seed, with_retime=False, with_swing=False)
     parameters.save(result["params"], runner.path("pulse_params.json"))
     report(result)
 
@@ -90,8 +90,9 @@ def report(result):
     print(f"info: OTA1 {params.ota1_gain:.0f} V/V {params.ota1_ugf_hz / 1e6:.1f} MHz, "
           f"OTA2 {params.ota2_gain:.0f} V/V {params.ota2_ugf_hz / 1e6:.1f} MHz, "
           f"noise {params.noise_density * 1e9:.2f} nV/rtHz")
-    print(f"info: output swing (V differential), OTA1 {params.ota1_swing[0]:.3f} to {params.ota1_swing[1]:.3f}, "
-          f"OTA2 {params.ota2_swing[0]:.3f} to {params.ota2_swing[1]:.3f}")
+    if params.ota1_swing and params.ota2_swing:
+        print(f"info: output swing (V differential), OTA1 {params.ota1_swing[0]:.3f} to {params.ota1_swing[1]:.3f}, "
+              f"OTA2 {params.ota2_swing[0]:.3f} to {params.ota2_swing[1]:.3f}")
     for name, value in result["die"].items():
         print(f"info: die in every deck: {name} {value:.12g}")
     weights = " ".join(f"{w:.5f}" for w in params.dac1_weights)

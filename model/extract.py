@@ -358,7 +358,7 @@ def edge_error_pct(params, response, edges=4):
 
 # everything together
 
-def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
+def extract(runner, name, seed, with_retime=True, code=None, jobs=1, with_swing=True):
     # The retiming deck is the longest and needs nothing from the others, so with two jobs it runs
     # beside them.
     retime = runner.start("retime.sp", "retime") if with_retime and jobs > 1 else None
@@ -369,7 +369,7 @@ def extract(runner, name, seed, with_retime=True, code=None, jobs=1):
         loops = loop_block(runner, code)
         responses = pulse_responses(runner, code)
         sampling_lag, thresholds = sampling_block(runner)
-        swings = swing_block(runner)
+        swings = swing_block(runner) if with_swing else [None, None]
         rise = fall = [0.0] * ELEMENTS
         edge_delay = dac1.driver_delay
         if with_retime:
