@@ -130,3 +130,73 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
        comments stand. The fixture's supply comment now gives its 0.1 Ohm.
      - passives bench, which no row judges, so it runs by ``signoff sim``; the pulse bench
        (model_agreement), listed.
+   * - G1
+     - A mismatch sample of the model was a different die in each block deck, because the kit draws
+       mismatch in the order of instantiation and each deck instantiated other cells first (DAC1
+       unit weights 1.00263 to 1.00349 in one deck, 1.00425 to 1.00472 in another, same seed).
+     - medium
+     - Every model deck and the retime bench instantiate the loop's cells in one order
+       (``benches/model/cells.inc``), and the DAC1 deck holds the first two cells of that order,
+       whose draws come out the same. The swing deck runs on the corner's nominal models (see the
+       verification record).
+     - model bench: each deck prints the resistance of one DAC1 unit segment and the threshold
+       shift of comparator 4's input device, and the bench fails when two decks of a sample
+       differ; unit tests of that check in ``tests/test_extract.py``.
+   * - G2
+     - The DAC1 units are drawn in thermometer order, so a linear sheet gradient bows the DAC's
+       transfer (HD2 near -74 dBc at 1 %/mm).
+     - medium
+     - Not built yet: units in centroid order and a gradient term in the model.
+     - Listed.
+   * - G3
+     - The DAC2 units, the bias resistor and the replica comparator's loads use res_high_po widths
+       that the kit does not draw.
+     - medium
+     - Not built yet: kit widths with refitted lengths. (The start-up bench's own divider is gone,
+       see G8.)
+     - Listed.
+   * - G4
+     - The drawn int1 leaves out the wires between rc1, ota1_core and ota1_cmfb (about 300 um of
+       summing-node and output wiring).
+     - medium
+     - Not built yet: the wires drawn by the layout script and their capacitance in the benches.
+     - Listed.
+   * - G5
+     - OTA2 reaches 0.49 V from 0.9 V at ss against its 0.45 V sizing, and MF and M2 touch triode
+       on every peak.
+     - medium
+     - Not built yet.
+     - Listed.
+   * - G6
+     - CI took 107 of its 120 minutes on a slow eight-core machine, with the top bench starting 30
+       minutes in, and machines differ in speed by up to 2.7 times.
+     - high
+     - The locked rows now stand in the order in which signoff starts their runs, so the whole
+       circuit starts first. The cal bench caps its step at 250 ps instead of 50 ps, steps and
+       overload are one deck with one calibration, the model's block decks share one fixture and
+       its pulses one ngspice process, and int1 is drawn with fewer, wider fingers (a whole-circuit
+       clock on the extraction costs 1.1 times the schematic's instead of 1.34).
+     - ``.ci/run`` in a fresh clone with an empty HOME, its wall time and the CPU time of every
+       bench in the verification record.
+   * - G7
+     - The model had no swing limits, so at +1 dBFS its quantizer input reached hundreds of volts,
+       and the amplitude sweep skipped the peak near -2 dBFS.
+     - low
+     - Each OTA output is held within the swing that the swing deck measures at the corner, and
+       the clocks that clip are counted and printed. The sweep runs from -60 to +1 dBFS with -2
+       and -1.5 dBFS in it.
+     - ``make model`` and the datasheet's SNDR curve at three corners; clipping tests in
+       ``tests/test_modulator.py``.
+   * - G8
+     - Start-up was shown only for a 10 us supply ramp, with the settling time clamped at zero and
+       VCM from the bench's own divider.
+     - low
+     - The start-up bench adds a 100 ns ramp, counts the settling time from each ramp's end with
+       its sign, and takes VCM from the ladder cell.
+     - startup at every corner with both ramps (bias_startup).
+   * - G9
+     - Distortion, not noise, sets the SNDR at ff (hd3 -79.0 dBc) and with mismatch (hd2 -77.8
+       dBc), and nothing names the hot corner's mechanism.
+     - medium
+     - Not built yet.
+     - Listed.
