@@ -22,7 +22,7 @@ runs at a time beside the other faults.
 | Bench | What it runs | Rows |
 |---|---|---|
 | model | block decks of benches/model at each corner and seed, then the model for 16,384 clocks at -2.5 dBFS, 324.2 kHz (see Model below) | sndr_peak, sndr_peak_stretch |
-| pulse | the same block decks but the retiming one, nominal models, and one DAC1 pulse against the model | model_agreement |
+| pulse | the same block decks but the retiming and swing ones, nominal models, and one DAC1 pulse against the model | model_agreement |
 | top | whole circuit: reset, calibration, then 1024 samples of a -2.5 dBFS sine at 312.5 kHz (bin 5) | tran_sndr, power |
 | loop1 | both integrators at DAC code 4 with the input balanced, resonator closed, quantizer as load; double injection at int1's stability probes and at each CMFB probe; bank codes 0 and 31 | ota1_gain, ota1_ugf, ota1_pm, ota1_cm_pm |
 | loop2 | the same netlist, injected at int2's probes | ota2_pm, ota2_cm_pm |
@@ -30,10 +30,9 @@ runs at a time beside the other faults.
 | passives | the drawn resistor geometries and one DAC1 unit line with the kit's models | none, so `signoff run` leaves it out and `signoff sim` runs it |
 | comp | ladder, seven comparators and the retiming flops, +5 mV and -5 mV around each threshold | comp_delay |
 | retime | every bit toggled up and down through the comparators, flops and DAC drivers into both integrators; charge-equivalent DAC1 edge of each bit | dac_edge_skew |
-| startup | 10 us supply ramp from zero with the OTAs as load | bias_startup |
-| cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 at the chosen code | rc_cal, cal_time, rc_sweep |
-| steps | whole circuit: calibration, then +0.5 V and -0.3 V DC, sinc2-decimated over 100 samples each | tran_dc_error |
-| overload | whole circuit: calibration, +1.3 V then -1.3 V for 50 clocks each, back to +0.5 V, decimated from 64 clocks after the return | overload_recovery |
+| startup | supply ramps from zero over 10 us and over 100 ns, VCM from the ladder, the OTAs as load; settling counted from each ramp's end | bias_startup |
+| cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 at the chosen code, time step at most 250 ps | rc_cal, cal_time, rc_sweep |
+| steps | whole circuit: calibration, then +0.5 V and -0.3 V DC, sinc2-decimated over 100 samples each; from 5.25 us +1.3 V then -1.3 V for 50 clocks each, back to +0.5 V, decimated from 64 clocks after the return | tran_dc_error, overload_recovery |
 | gain (int1.toml) | ota1 in its integrator on the extraction, DC gain | ota1_gain |
 | rtl | cal_sar in Icarus against a behavioural replica and comparator, 31 cases, and the reset test | rtl_bench, rtl_reset |
 | flow | cal_sar through the stock OpenROAD flow on sky130hd, KLayout DRC of the GDS, OpenSTA at the slow and fast corners | flow_routed, flow_setup, flow_hold |
@@ -44,6 +43,16 @@ come from dac_drv at code 4 on the real references, the input carries +1/7 of fu
 in the integrator and OTA parents, so the benches inject into the same wiring that every other bench
 includes. The differential margins are taken from the loop gain's peak above 2 MHz, because the
 resonator adds a notch near 0.6 MHz to the loop gain seen at either OTA.
+
+The steps deck runs its two DC levels first, up to 5.19 us, and the overload sequence after
+them, so one calibration serves both rows. Up to 5.19 us its DOUT is the same, bit for bit, as
+that of the steps deck before the overload was added, and the overload figure came out the same
+to six digits as that of the overload deck that it replaced (both at tt, 2026-12-22).
+
+The start-up bench runs Gear integration, because after the fast ramp's corner the trapezoidal
+rule rings on the ammeter currents (see the design notes). A negative settle_us means that every
+current had settled before the supply reached its final value, so the bench lists the figure in
+`as_printed`.
 
 rc_sweep runs the cal bench at tt at 27, 36.5, 46, 55.5 and 65 C. res_high_po's temperature
 coefficient moves the RC by 1.95% over those 38 K, which is one bank LSB at the typical code.
@@ -134,10 +143,32 @@ third harmonics fall in band and count.
 | OTA gains and unity-gain frequencies | double injection at each integrator's probes, as in the loop benches | loops.sp |
 | input-referred noise density | .noise from 1 kHz to 1 MHz, the spectrum's own integral as a white density | loops.sp |
 | k_fb | the open filter's gain from the input peaks where the NTF has its zeros | loops.sp |
-| k_b, k_c, k_z | least-squares fit to one clock's pulse of DAC2 and of the input, five clocks, quantizer load in place | pulses.sp |
+| k_b, k_c, k_z | least-squares fit to one clock's pulse of DAC2 and of the input, five clocks, quantizer load in place; the three pulses run in one ngspice process | pulses.sp |
 | loop delay, DAC1 rise and fall per bit | the retime bench's deck itself, each bit's up and down edge after the falling clock | retime.sp |
 | sampling lag, flash thresholds | a 10 mV/ns triangle through every threshold, each preamp's zero crossing, and the clock buffer | sampling.sp |
+| OTA1 and OTA2 output swing | each OTA open loop in its integrator, its summing nodes swept by DC, the differential output where the gain has fallen by 6 dB, on the corner's nominal models | swing.sp |
 | clock jitter | 5 ps rms on the DAC edges, seeded by the sample | |
+
+Every block deck of a sample draws the same die. The kit draws mismatch in the order in which
+devices are instantiated, so every deck instantiates the loop's cells through one subcircuit,
+`model_cells` in `benches/model/cells.inc`, and differs from the others only in what it connects to
+the cells' ports (ideal sources draw nothing). The DAC1 deck instantiates only the first two cells of
+that order (`dac1_cells`), and the decks that clock the comparators add the retiming block after
+them, so every deck's draws for the cells it shares are the same. The retime bench uses the same
+cells. Each deck prints the resistance of one DAC1 unit segment and the threshold shift of
+comparator 4's input device to 12 digits, and the bench fails when two decks of one sample differ. In
+tt sample 1 of a two-sample run (`signoff sim signoff/tumctsd.toml model --corner tt --samples 2`,
+2026-12-22 04:47) every deck printed the segment as 1.735770010903e+04 Ohm, and every deck with
+comparators printed -1.89417858447e-03 V. The swing deck is the one exception. It runs on the
+corner's nominal models and without signoff's HSPICE compatibility mode, because under that mode
+every point of its DC sweeps starts again with gmin stepping (about 3 s a point), so the swing that
+clips the model is the corner's and not the sample's own.
+
+The modulator holds each OTA output within that swing and counts the clocks in which it does, and
+the bench prints the counts. At -2.5 dBFS nothing clips. At tt the swing deck gave -0.815 to
+0.819 V for OTA1 and -0.881 to 0.881 V for OTA2, and the sweep of `make model` peaked at 80.7 dB at
+-1.5 dBFS, with OTA2 held in 4 clocks at -0.5 dBFS, in 1,327 at 0 dBFS and both OTAs held from +0.5 dBFS (79 and 5,280 clocks)
+(`make model` in a clean clone, 2026-12-22 05:03).
 
 Both block decks that hold the open loop filter first hold y at zero, because only R_fb holds that
 filter's DC: one operating point with a current from int1's positive summing node into its negative
@@ -145,8 +176,8 @@ one, 0.1 S times y and at most 2 uA (`servo_dc.inc`), which leaves y within micr
 then the control script freezes that current in a DC source and turns the feedback off
 (`servo.inc`), and the run fails if y is more than 10 mV from zero.
 
-The command bench `pulse` runs the same decks except the retiming one at each corner on the nominal
-models. It fits the coefficients from the DAC2 and input pulses only and then predicts the response
+The command bench `pulse` runs the same decks except the retiming and swing ones at each corner on
+the nominal models. It fits the coefficients from the DAC2 and input pulses only and then predicts the response
 to one pulse of DAC1 bit 4, which the fit has not seen. error_pct is the largest difference at the
 four clock edges after the pulse as a percentage of the largest transistor value there.
 
