@@ -96,7 +96,7 @@ scipy, matplotlib and pytest, and a Python with the klayout module for the layou
 
 ```
 make model    # the model at typical with its block parameters from transistors: prints SNDR, writes
-              # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 7 minutes)
+              # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 5 minutes)
 make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml and signoff/tumctsd.toml
 ```
 
