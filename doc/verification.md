@@ -68,61 +68,74 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-21 21:13 on the eight-core machine, at commit 9e61954. The runs started at 10:10 (commit
-811a8bc) and 15:50 (commit 11ea2da), before the model bench's decks were made faster, gave the same
-transistor figures: of the 152 values in the spec folder (values.csv, compared line by line with the
-15:50 run), 17 changed: 12 of the model's 30 SNDR values (6 seeds, the same in both SNDR rows, by
-0.59 dB at most), one pulse figure (ff, 1.002 to 1.001%), two of OTA1's UGFs (by 0.013 MHz) and two
-of its phase margins, three of OTA2's phase margins (by 0.0025 deg at most; these from the new sweep
-grid) and the three DAC1 edge skews (by 2.4 fs at most, from the retime deck's earlier clock). int1 is the extraction in every bench that holds it.
+2026-12-22 05:30 on the eight-core machine, at commit 0a5fe4d. int1 is the extraction in every bench
+that holds it.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 77.62 | 77.16 | 77.31 |
-| model, highest sndr_db of 5 seeds | 79.04 | 79.50 | 78.86 |
-| pulse, error_pct | 1.86 | 2.39 | 1.00 |
-| top, sndr_db | 89.45 | | |
-| top, power_mw | 2.83 | | |
-| top, hd2_dbc and hd3_dbc | -97.5, -94.1 | | |
-| top, peak OTA1 and OTA2 swing (V) | 0.31, 0.43 | | |
-| noise, vn_in_uv | 38.1 | 36.4 | 39.5 |
-| loop1, gain_db | 59.7 | 60.0 | 59.2 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 133.9 | 124.5 | 156.7 |
-| loop1, lowest pm_deg | 72.2 | 75.0 | 69.2 |
-| loop1, lowest cm_pm_deg | 71.2 | 72.2 | 70.0 |
-| loop2, lowest pm_deg | 60.9 | 58.0 | 63.5 |
-| loop2, lowest cm_pm_deg | 56.4 | 63.6 | 58.0 |
+| model, lowest sndr_db of 5 seeds | 75.36 | 75.04 | 75.07 |
+| model, highest sndr_db of 5 seeds | 77.37 | 77.48 | 77.65 |
+| pulse, error_pct | 1.78 | 2.32 | 0.98 |
+| top, sndr_db | 85.25 | | |
+| top, power_mw | 2.85 | | |
+| top, hd2_dbc and hd3_dbc | -90.2, -95.1 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.31, 0.45 | | |
+| noise, vn_in_uv | 37.7 | 36.0 | 39.1 |
+| loop1, gain_db | 58.8 | 59.4 | 57.9 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 137.7 | 130.2 | 158.8 |
+| loop1, lowest pm_deg | 71.1 | 73.5 | 68.7 |
+| loop1, lowest cm_pm_deg | 68.7 | 71.0 | 69.0 |
+| loop2, lowest pm_deg | 60.9 | 58.1 | 63.6 |
+| loop2, lowest cm_pm_deg | 55.6 | 62.4 | 56.7 |
 | comp, slowest delay_ns of 14 | | 0.634 | |
-| retime, edge_skew_ps | 1.03 | 1.77 | 0.61 |
-| startup, settle_us | 0 | 0 | 0 |
-| cal, worst rc_error_pct of 5 seeds (codes) | 1.54 (12) | 0.94 (2) | 2.72 (26, 27) |
+| retime, edge_skew_ps | 1.03 | 1.78 | 0.62 |
+| startup, settle_us after the 10 us and the 100 ns ramp | -0.20, 0.48 | -0.19, 0.65 | -0.22, 0.44 |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.58 (12) | 0.80 (2) | 2.65 (26, 27) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
-| cal, worst skew_ns between charge start and strobe | 0.033 | 0.055 | 0.036 |
-| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.11, 1.59, 0.65, 1.16, 1.69 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.185 | 0.297, 0.174 | 0.308, 0.185 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.24, 0.36 | 0.27, 0.46 | 0.23, 0.42 |
-| overload, dc_error_pct | 0.297 | 0.297 | 0.308 |
-| overload, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.80, 0.85 | 0.74, 0.94 |
-| int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 56.1 | 56.4 | 55.6 |
+| cal, worst skew_ns between charge start and strobe | 0.033 | 0.043 | 0.034 |
+| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.31, 1.78, 0.77, 1.27, 1.79 (12, 12, 11, 11, 11) | | |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.174 | 0.297, 0.174 | 0.319, 0.196 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.37 | 0.23, 0.33 | 0.22, 0.37 |
+| steps, overload_dc_error_pct | 0.308 | 0.286 | 0.319 |
+| steps, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.81, 0.85 | 0.72, 0.94 |
+| int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 55.2 | 55.8 | 54.3 |
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
 row too), and all three planted faults were caught. The DAC1 unit fault's command passed on the
-clean copy ('row sndr_peak, met on the schematic: 77.75 dB') and failed on the faulty copy with
-'row sndr_peak, missed on the schematic: 60.92 dB (at least 70) at tt sample 2'. In the 15:50 run
-that fault had been refused, because its text was then 'sndr_peak', which the clean run's line for
-the met row prints as well.
+clean copy ('row sndr_peak, met on the schematic: 76.23 dB') and failed on the faulty copy with
+'row sndr_peak, missed on the schematic: 61.7 dB (at least 70) at tt sample 2'.
 `signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
 Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
-cell areas are 1,203, 20,334 and 135,439 um^2.
+cell areas are 1,124, 26,805 and 139,976 um^2.
+
+Against the run of 2026-12-21 21:13 (commit 9e61954), three changes moved figures. The rest moved
+by less than a unit in their last printed digit or not at all.
+
+- int1 is now drawn with fewer, wider fingers, every one of ota1_core's at 7 um or more, which is
+  the BSIM4 bin of the schematic's single devices. The first layout's 5 um fingers fell in another
+  bin with more gain. OTA1's DC gain in its integrator fell by 0.6 to 1.3 dB (59.7, 60.0, 59.2 dB
+  before), and on the int1 gain bench it now agrees with the schematic within 0.06 dB. The output
+  CMFB loop's margin fell by 2.5 deg at tt, OTA1's loop UGF rose by 2 to 6 MHz, and its phase
+  margin fell by up to 1.5 deg.
+- The top bench's record gave 85.25 dB (89.45 dB before) with hd2 at -90.2 dBc (-97.5 dBc before).
+  One 1024-sample record varies by about 2 dB sigma (see Model against transistors below), and the
+  second harmonic's rise with the new layout was not looked into here.
+- The model's worst seed is now sample 5 at every corner (75.04 dB at ss, 77.16 dB before), with
+  hd2 at -77.3 dBc in all three. Every deck of a sample now draws the same die, and the fixture
+  instantiates DAC1's driver before rc1, so the DAC1 units of a seed are a new draw. Sample 5's
+  units bow (weights 1.00518 to 1.00423 and back to 1.00498, a peak INL of 0.00095 of a unit at
+  tt, against 0.00032 to 0.00076 for the other four), which is a second-harmonic error.
+
+The start-up row now also judges the 100 ns ramp, so its worst figure is 0.65 us (it was clamped
+at 0 before).
 
 On the extraction, OTA1's loop unity-gain frequency is about half the schematic's (283 MHz at tt),
 because of the wiring capacitance on the summing nodes and the outputs (see the design notes). The
 DAC1 edge difference was 5.9, 8.6 and 4.0 ps on rc1 as first drawn (CI run started 2026-12-21 02:28),
 from unequal coupling on bit 7's tracks; with each bit's tracks paired and shielded it is the figure
-above. The top bench at tt went from 82.0 dB in that run to 89.4 dB in this one, with the third
-harmonic from -85.7 to -94.1 dBc.
+above.
 
 ## Model
 
@@ -182,6 +195,12 @@ to one pulse of DAC1 bit 4, which the fit has not seen. error_pct is the largest
 four clock edges after the pulse as a percentage of the largest transistor value there.
 
 ### Model against transistors at tt
+
+This comparison was made on the circuit of 2026-12-21, with the first layout of int1, and has not
+been repeated on the present one. There the CI record is that of the run started 2026-12-21 at
+21:13 (89.45 dB). The model bench of the present run prints top_record_sndr_db, the model's figure
+for the top bench's record, at 78.75 to 79.80 dB for the five tt samples, against 85.25 dB on
+transistors.
 
 The top bench's record (1024 samples, -2.5 dBFS at 312.5 kHz, no device noise and no jitter) was run
 through the model with the same timing: integrators released 556 ns into the run, record from
