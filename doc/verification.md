@@ -199,8 +199,8 @@ four clock edges after the pulse as a percentage of the largest transistor value
 This comparison was made on the circuit of 2026-12-21, with the first layout of int1, and has not
 been repeated on the present one. There the CI record is that of the run started 2026-12-21 at
 21:13 (89.45 dB). The model bench of the present run prints top_record_sndr_db, the model's figure
-for the top bench's record, at 78.75 to 79.80 dB for the five tt samples, against 85.25 dB on
-transistors.
+for the top bench's record, at 78.75 to 79.80 dB for the five tt mismatch samples at the model's
+bank code (10), against 85.25 dB on transistors with the nominal models at code 12.
 
 The top bench's record (1024 samples, -2.5 dBFS at 312.5 kHz, no device noise and no jitter) was run
 through the model with the same timing: integrators released 556 ns into the run, record from
