@@ -393,56 +393,86 @@ narrowed to one fault and would rerun the ota1 fault's loop benches too.
 
 ## CPU time
 
-Each ngspice run takes one core. The minutes below are wall-clock times of each run in three CI runs,
-from their files, with up to eight runs at once: started 2026-12-21 10:10 and 15:50 on the same
-circuit and benches, and at 21:13 after the model bench's decks were made faster (below). During the
-15:50 run vmstat showed 16% of the CPU time stolen from the machine, and during the 21:13 run 4.5% on
-average and up to 25% in some minutes; the 10:10 run was the fastest.
+Each ngspice run takes one core, and signoff runs up to eight at once on the eight-core machine, so
+a run's wall-clock time stands for its CPU time. The minutes below come from the files of each run
+folder (from the command file to the last file written). The run started 2026-12-21 21:13 (commit
+9e61954) is the one before the cuts; the run started 2026-12-22 05:30 (commit 0a5fe4d) has them.
 
-| Bench | Runs | Minutes a run, 10:10 | Minutes a run, 15:50 | Minutes a run, 21:13 |
-|---|---|---|---|---|
-| noise | 3 | 0.1 to 0.2 | 0.2 to 0.3 | 0.2 |
-| startup | 3 | 0.2 | 0.4 | 0.4 |
-| loop1 | 3 | 1.4 to 2.0 | 2.4 to 3.7 | 1.5 to 2.3 |
-| loop2 | 3 | 1.4 to 2.1 | 2.4 to 3.5 | 1.5 to 2.6 |
-| comp | 1 | 1.5 | 2.6 | 2.6 |
-| retime | 3 | 3.0 to 3.3 | 5.1 to 5.5 | 3.0 to 3.4 |
-| cal (rc_cal, cal_time, rc_sweep) | 20 | 3.7 to 5.0 | 6.0 to 7.1 | 5.4 to 7.8 |
-| pulse | 3 | 4.7 to 7.4 | 7.1 to 10.6 | 3.5 to 4.4 |
-| model | 15 | 8.3 to 12.4 | 12.5 to 17.9 | 6.9 to 8.4 |
-| steps | 3 | 14.4 to 16.3 | 21.9 to 23.7 | 23.4 to 26.3 |
-| overload | 3 | 15.7 to 17.1 | 19.9 to 22.0 | 23.8 to 25.7 |
-| top | 1 | 50.1 | 66.4 | 70.3 |
-| flow | 1 | 2.1 | 3.8 | 3.8 |
+| Bench | Runs | Minutes a run, 12-21 21:13 | CPU-minutes, 21:13 | Minutes a run, 12-22 05:30 | CPU-minutes, 05:30 |
+|---|---|---|---|---|---|
+| top | 1 | 70.3 | 70 | 40.5 | 40.5 |
+| steps (with overload since 12-22) | 3 | 23.4 to 26.3 | 75 | 23.0 to 26.2 | 73.1 |
+| overload | 3 | 23.8 to 25.7 | 74 | | |
+| model | 15 | 6.9 to 8.4 | 115 | 2.7 to 3.6 | 47.6 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 5.4 to 7.8 | 132 | 1.2 to 1.8 | 30.7 |
+| pulse | 3 | 3.5 to 4.4 | 12 | 2.7 to 3.0 | 8.6 |
+| retime | 3 | 3.0 to 3.4 | 9.6 | 0.7 to 0.9 | 2.6 |
+| loop1 | 3 | 1.5 to 2.3 | 5.7 | 1.1 to 1.3 | 3.6 |
+| loop2 | 3 | 1.5 to 2.6 | 6.2 | 0.9 to 1.3 | 3.3 |
+| comp | 1 | 2.6 | 2.6 | 1.5 | 1.5 |
+| flow | 1 | 3.8 | 3.8 | 2.2 | 2.2 |
+| startup | 3 | 0.4 | 1.2 | 0.2 | 0.7 |
+| noise | 3 | 0.2 | 0.6 | 0.1 | 0.3 |
+| all rows | | | 508 | | 214.6 |
+| planted faults, after every row | | 6.8 (wall) | | 4.2 (wall) | |
 
-One model run of tt sample 2 at 10:10 spent 11 s in dac1, 107 s in the loops deck, 55 to 64 s in
-each of the three pulse decks, 14 s in sampling and 256 s in the retime deck. By hand on the same
-sample (2026-12-21), an operating point of the open loop filter took 6 to 7.5 s, all of it gmin
-stepping, and the DC servo then took five of them in each deck that holds the filter, while every ac
-or noise sweep takes one more; the DAC1 pulse's transient took 31 s, three quarters of it in device
-evaluation. The decks were then changed without changing what they measure: the servo is one
-operating point of a current loop in the netlist, frozen before the analyses; the retime and pulse
-decks run on KLU (1.57 and 1.5 times faster by hand, with edges within 1 fs and pulse samples
-within 34 uV); the pulse decks rest 8 ns instead of 40 before the pulse and stop at 90 ns instead of
-150, and the retime deck's clock starts 12 ns earlier; the loop-gain sweeps take one double-injection
-pair at 40 points a decade in place of a coarse pair and a fine pair; and ngspice skips its plain
-Newton attempt in the decks whose operating points all need gmin stepping. At 21:13 the same model
-run spent 15 s in dac1, 79 s in the loops deck, 40 to 45 s in each pulse deck, 22 s in sampling
-and 195 s in the retime deck. KLU made the sampling deck slower (over 4 minutes against 14 s, by
-hand), so that deck keeps the default solver.
+The two runs were made on machines of different speed. comp and flow did not change, and they took
+1.73 times as long at 21:13 (the machine lent 4.5% of its CPU elsewhere on average then, none at
+05:30 by vmstat), so the 21:13 benches stand for about 294 CPU-minutes on the 05:30 machine, and the
+cuts took 27% off. Taken bench by bench from before-and-after runs on the same machine (below), the
+old benches come to about 280 CPU-minutes, 23% more than now. The aim of a third less is not
+reached.
 
-signoff starts the runs in the order of the locked rows, so the model's 15 runs come first, then the
-pulse, noise, cal and loop runs, and the top bench started 32 minutes into the 10:10 run, 46 minutes
-into the 15:50 run and 30 minutes into the 21:13 run. The top bench then sets the end of the spec
-check (99 minutes at 21:13). The planted faults run after every row, and took 6.8 minutes at 21:13.
-The DAC1 unit fault's command, `make model-check`, runs each sample's retime deck beside its other
-decks (MODEL_JOBS=2), and took 3.5 minutes on the clean copy and 3.2 on the faulty one. The
-whole-circuit benches run on the KLU solver, which took 6.0 minutes of CPU for the first 96 clocks
-of the top bench where the default sparse solver had not finished after 8.7 (the same deck, run
-side by side on 2026-12-21). The sense-amplifier flops made a clock about 27% dearer to simulate than
-the old latches (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points).
-`signoff run signoff/int1.toml` takes about half a minute and runs beside the main configuration.
-The whole `.ci/run` took 142 minutes (8,502 s) at 10:10, up to the DAC1 unit fault's cut, 126
-minutes (7,584 s) at 15:50, where signoff refused that fault after its clean run, and 107 minutes
-(6,400 s) at 21:13, every check run. On a machine as fast as at 10:10, with the top bench at 50
-minutes, the 21:13 version would take about 85 minutes; the project's CI allows 2 hours.
+| Cut | Mechanism, measured | Before | After |
+|---|---|---|---|
+| cal | `tran 50p 670n` capped every step at 50 ps; only int1's output in the 10 ns after the input step needs a fine step (see the design notes), so the cap is 250 ps | 14,694 points, 189.7 s (tt, 2026-12-22 04:34, side by side) | 4,788 points, 98.5 s |
+| steps and overload | one deck, one calibration and one start for both rows | 43,418 points in two decks (tt) | 38,018 points |
+| model, one sample | the three pulses in one ngspice process with one servo operating point; retime deck at a 20 ps step limit (7,890 to 3,996 points); the fixture and the new swing deck cost some of it back | 313.6 s (tt, 04:03) | 234.6 s (tt, 05:03) |
+| top, first 128 clocks | int1 drawn with 112 MOSFETs in place of 278 | 346.2 s, 9,508 points, 42,216 iterations | 302.3 s, 9,589 points, 42,529 iterations |
+
+The top bench's rows are the longest path. At 05:30 it ran from the start to 40.5 minutes, 2.20 s a
+clock over its 1,106 clocks, every other row had finished 26.2 minutes in, and the faults took 4.2
+minutes after the top bench. The whole `.ci/run` took 45.4 minutes (2,724 s), the layout and unit
+tests about one minute of it, and `signoff run signoff/int1.toml` ran beside the main
+configuration in under a minute. On the slowest machine on file, where the top bench took 70.3
+minutes at 21:13, the same benches come to about 70 minutes. The specification aims CI at 30
+minutes, which would need the top bench near 25 minutes on this machine, and that stays open
+(`ci_time` in signoff/pending).
+
+### The top bench's clock
+
+Side by side on the quiet machine (2026-12-22 06:18, three runs at once), the first 128 clocks of the
+top bench at tt took 346.2 s of CPU with the first layout of int1 (2.70 s a clock), 302.3 s with the
+present one (2.36 s) and 259.9 s with int1 as a schematic (2.03 s). The drawn cells' cost fell from
+1.33 to 1.16 times the schematic's, and the clock from 2.70 to 2.36 s, 12.7% less, short of the fifth
+that was aimed at. Runs in pairs under load (2026-12-22 03:24 to 04:37) gave 9% to 17% and 20% a
+Newton iteration. Device evaluation is 72% of the analysis time (209.8 of 291.9 s). The circuit has
+988 MOSFETs, against 956 in the schematic:
+
+| Block | MOSFETs | Note |
+|---|---|---|
+| replica | 338 | 246 in its kit cells (retiming flops, buffers, clock gate), 60 in its two banks, 26 in its comparator; idle after calibration |
+| retime | 181 | seven sense-amplifier flops and the clock buffers |
+| seven comparators | 175 | |
+| rc1 and rc2 | 124 | mostly bank switches, static while converting |
+| OTA1 (drawn) | 59 | |
+| two DAC drivers | 56 | |
+| OTA2 | 27 | |
+
+ngspice evaluates every device at every Newton iteration whether it moves or not. Six static banks
+(180 MOSFETs) added to a copy of the deck made it 18.6% slower, and the seven comparators 35%. So
+most of what is left is the IP's own circuit, and a cut would have to change the circuit. Device
+bypass, which skips devices whose terminals do not move, saved 17% and was not taken, because it
+raised the third harmonic by 13 dB (see the design notes). The step limit of 0.98 ns binds for 9 of
+the 64 steps of a clock, so lifting it would save at most about 10% of the points, and it would
+change the DOUT record that the steps row has kept, so it was not tried in a whole run.
+
+### Where the remaining CPU goes
+
+steps is 34% of the total, the model 22%, the top bench 19%, cal 14% and pulse 4%. The steps deck
+runs 601 clocks a corner at a whole-circuit clock's cost, because its windows need 245 samples of
+the two DC levels and the overload sequence with 163 clocks before its window. A model sample
+spends about 45 s in the loops deck (seven operating points of the open filter, each with gmin
+stepping), 42 s in the sampling deck (which holds every cell so that it draws the same die), 69 s
+in the retime deck, 45 s in the pulses, 25 s in the swing deck and 9 s in the DAC1 deck (tt,
+2026-12-22 05:03). A cal run takes 4,788 time points, most of them on the calibration's edges.
