@@ -435,7 +435,8 @@ clock over its 1,106 clocks, every other row had finished 26.2 minutes in, and t
 minutes after the top bench. The whole `.ci/run` took 45.4 minutes (2,724 s), the layout and unit
 tests about one minute of it, and `signoff run signoff/int1.toml` ran beside the main
 configuration in under a minute. On the slowest machine on file, where the top bench took 70.3
-minutes at 21:13, the same benches come to about 70 minutes. The specification aims CI at 30
+minutes at 21:13, the same benches would come to about 70 minutes by the ratios above (an
+estimate, not a run). The specification aims CI at 30
 minutes, which would need the top bench near 25 minutes on this machine, and that stays open
 (`ci_time` in signoff/pending).
 
@@ -475,4 +476,4 @@ the two DC levels and the overload sequence with 163 clocks before its window. A
 spends about 45 s in the loops deck (seven operating points of the open filter, each with gmin
 stepping), 42 s in the sampling deck (which holds every cell so that it draws the same die), 69 s
 in the retime deck, 45 s in the pulses, 25 s in the swing deck and 9 s in the DAC1 deck (tt,
-2026-12-22 05:03). A cal run takes 4,788 time points, most of them on the calibration's edges.
+2026-12-22 05:03). A cal run takes 4,788 time points.
