@@ -22,34 +22,35 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-21 21:13 at commit 9e61954, unless the row names another run. It ended
-SIGNOFF PASS for both configurations, with the planted faults caught. The first integrator's leaf cells
-(ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every bench that holds int1 simulates
-their extraction ("extracted int1"). Every other block is a transistor schematic with estimated wire
-loads. The worst value over the corners and samples is given.
+empty HOME, started 2026-12-22 05:30 at commit 0a5fe4d, unless the row names another run. It ended
+SIGNOFF PASS for both configurations, with the planted faults caught, in 45 minutes on eight cores.
+The first integrator's leaf cells (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every
+bench that holds int1 simulates their extraction ("extracted int1"). Every other block is a
+transistor schematic with estimated wire loads. The worst value over the corners and samples is
+given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 89.4 dB | tt | extracted int1 |
-| Power, supply and references, while converting | at most 7 mW | 2.83 mW | tt | extracted int1 |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 85.3 dB | tt | extracted int1 |
+| Power, supply and references, while converting | at most 7 mW | 2.85 mW | tt | extracted int1 |
 | Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 |
-| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.31% | tt, ss, ff | extracted int1 |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1 |
-| RC error after calibration | at most 5% | 2.72% (ff), 0.94% (ss), 1.54% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
-| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.69% | tt | extracted int1 |
+| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.32% | tt, ss, ff | extracted int1 |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.1 uV | tt, ss, ff | extracted int1 |
+| RC error after calibration | at most 5% | 2.65% (ff), 0.80% (ss), 1.58% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
+| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.79% | tt | extracted int1 |
 | Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 |
-| OTA1 DC gain in its integrator | at least 50 dB | 59.2 dB | tt, ss, ff | extracted |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 124.5 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
-| OTA1 loop phase margin | at least 55 deg | 69.2 deg | as above | extracted |
-| OTA1 CMFB phase margins | at least 45 deg | 70.0 deg | as above | extracted |
-| OTA2 loop phase margin | at least 45 deg | 58.0 deg | as above | schematic |
-| OTA2 CMFB phase margins | at least 45 deg | 56.4 deg | as above | schematic |
+| OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 130.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
+| OTA1 loop phase margin | at least 55 deg | 68.7 deg | as above | extracted |
+| OTA1 CMFB phase margins | at least 45 deg | 68.7 deg | as above | extracted |
+| OTA2 loop phase margin | at least 45 deg | 58.1 deg | as above | schematic |
+| OTA2 CMFB phase margins | at least 45 deg | 55.6 deg | as above | schematic |
 | Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.634 ns | ss | schematic |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.77 ps | tt, ss, ff | extracted int1 |
-| Bias start-up after a 10 us supply ramp | at most 5 us | settled before the ramp ends | tt, ss, ff | schematic |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.78 ps | tt, ss, ff | extracted int1 |
+| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.65 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | schematic |
 | First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 77.2 dB (ss), 77.6 dB (tt), 77.3 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
-| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.39% (ss), 1.86% (tt), 1.00% (ff) | tt, ss, ff | model and extracted int1 |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 75.0 dB (ss), 75.4 dB (tt), 75.1 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.32% (ss), 1.78% (tt), 0.98% (ff) | tt, ss, ff | model and extracted int1 |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
 
@@ -57,16 +58,21 @@ The tumctsd datasheet in doc/ gives every figure at every corner, with its curve
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-Longer runs are make targets outside CI, and the verification record gives their figures. At ss the
-top bench gave 83.9 dB SNDR with 2.14 mW on the final circuit with the extracted int1. At ff it gave
-82.5 dB with 3.88 mW, and two mismatch seeds at tt gave 76.0 and 79.9 dB, all three on an earlier
-circuit (the schematic of int1, and OTA2 before its second common-mode fix). The power-up run at ss calibrated in
-32.1 clocks and gave a decimated error of 0.31%.
+The verification record says which figures moved against the run before (2026-12-21 21:13) and
+why. The worst model seed is now a die whose DAC1 units bow, which gives a second harmonic near
+-77 dBc at every corner.
 
-The model, with block parameters at tt and the top bench's calibration code, gives 84.8 dB on the top
-bench's own record, where the transistors give 89.4 dB, and 83.2 dB on a second record with the
-tone's phase moved by 90 degrees, where the transistors give 82.3 dB. One 1024-sample record varies
-by about 2 dB sigma, and the verification record compares the two in full.
+Longer runs are make targets outside CI, and the verification record gives their figures. None of
+them was repeated on the present circuit. At ss the top bench gave 83.9 dB SNDR with 2.14 mW on the
+circuit with the first layout of int1. At ff it gave 82.5 dB with 3.88 mW, and two mismatch seeds at
+tt gave 76.0 and 79.9 dB, all three on an earlier circuit (the schematic of int1, and OTA2 before its
+second common-mode fix). The power-up run at ss calibrated in 32.1 clocks and gave a decimated error
+of 0.31%.
+
+The model, with block parameters at tt and the top bench's calibration code, gave 84.8 dB on the top
+bench's own record of 2026-12-21, where the transistors gave 89.4 dB, and 83.2 dB on a second record
+with the tone's phase moved by 90 degrees, where the transistors gave 82.3 dB. One 1024-sample
+record varies by about 2 dB sigma, and the verification record compares the two in full.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of
@@ -114,12 +120,12 @@ Other targets:
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 | `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
 
-`make top` takes about 50 to 70 minutes on one core. `make check` runs every bench at every corner of
-the specification and the planted faults. On eight cores its last run took 107 minutes (6,400 s):
-the top bench ran 70 minutes from 30 minutes in, and the faults took 7 minutes after every row. The
-machine lent part of its CPU elsewhere during that run (4.5% stolen on average, up to 25%); in the
-fastest run on file the top bench took 50 minutes. The verification record gives the time of every
-bench. The project's CI allows 2 hours.
+`make top` takes about 40 to 70 minutes on one core, depending on the machine. `make check` runs every
+bench at every corner of the specification and the planted faults. On eight cores its last run took
+45 minutes (2,724 s, 2026-12-22 05:30): the top bench ran 40.5 minutes from the start, every other
+row had finished 26 minutes in, and the faults took 4 minutes after the top bench. The verification
+record gives the CPU time of every bench. The project's CI allows 2 hours, and the specification
+aims at 30 minutes.
 
 ## Layout of the repository
 

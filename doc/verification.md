@@ -433,7 +433,7 @@ reached.
 The top bench's rows are the longest path. At 05:30 it ran from the start to 40.5 minutes, 2.20 s a
 clock over its 1,106 clocks, every other row had finished 26.2 minutes in, and the faults took 4.2
 minutes after the top bench. The whole `.ci/run` took 45.4 minutes (2,724 s), the layout and unit
-tests about one minute of it, and `signoff run signoff/int1.toml` ran beside the main
+tests under a minute of it, and `signoff run signoff/int1.toml` ran beside the main
 configuration in under a minute. On the slowest machine on file, where the top bench took 70.3
 minutes at 21:13, the same benches would come to about 70 minutes by the ratios above (an
 estimate, not a run). The specification aims CI at 30
