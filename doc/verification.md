@@ -245,8 +245,8 @@ no further mechanism from this gap.
 ## Runs outside CI
 
 Each make target below calls `signoff sim` on the same configuration, and ran on an eight-core
-machine with several runs at once. The top run at ss was made on the final circuit with the
-extracted int1. The ff, mismatch and power-up runs were made on 2026-12-21 before the layout was
+machine with several runs at once. None was repeated after int1 was redrawn with fewer fingers
+(2026-12-22). The top run at ss and the crossings were made with the first layout of int1. The ff, mismatch and power-up runs were made on 2026-12-21 before the layout was
 merged, with the schematic of int1 and OTA2's first common-mode fix only (its output common mode
 then sat 45 mV below VCM at ss), and have not been repeated since.
 
@@ -270,7 +270,7 @@ units, the comparator offsets and the bank units all carry their own draw.
 
 ### Crossings
 
-`make crossings JOBS=5`, started 2026-12-21 06:29 on the final circuit with the extracted int1,
+`make crossings JOBS=5`, started 2026-12-21 06:29 with the first layout of int1 extracted,
 each bench once on the nominal models. Every row is met at every crossing.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
