@@ -87,8 +87,9 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - The 64-clock overload recovery had no bench or row.
      - medium
      - None needed. The loop returns to normal codes about 10 clocks after the input comes back.
-     - overload bench at every corner: +1.3 V and -1.3 V for 50 clocks each, back to +0.5 V, the
-       decimated error from 64 clocks after the return (row overload_recovery, at most 1%).
+     - steps bench at every corner, after its two DC levels: +1.3 V and -1.3 V for 50 clocks each,
+       back to +0.5 V, the decimated error from 64 clocks after the return (row overload_recovery,
+       at most 1%).
    * - F1
      - The retiming latches timed a bit's rise and fall differently. A DAC1 unit switching down landed
        108 ps after one switching up, an unshaped error that set a flat in-band floor (71.3 dB at tt).
@@ -112,7 +113,7 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - The output common mode sat 60 mV below VCM at tt, because the fixed load gave 151 uA instead of
        170 uA and the CMFB pair needed an offset to supply the rest. The fixed load was widened so the
        CMFB sits near its balance point. Every whole-circuit bench prints both OTAs' peak swings.
-     - top at ss and ff (make targets, recorded); steps and overload at every corner.
+     - top at ss and ff (make targets, recorded); the steps bench at every corner.
    * - F4
      - Calibration landed on code 0 at ss with 85 C and 1.7 LSB low at ff.
      - medium
@@ -175,7 +176,9 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
        circuit starts first. The cal bench caps its step at 250 ps instead of 50 ps, steps and
        overload are one deck with one calibration, the model's block decks share one fixture and
        its pulses one ngspice process, and int1 is drawn with fewer, wider fingers (a whole-circuit
-       clock on the extraction costs 1.1 times the schematic's instead of 1.34).
+       clock on the extraction costs 1.16 times the schematic's instead of 1.33). CI took 45 minutes
+       on the eight-core machine, with the whole-circuit clock 12.7% cheaper and all CPU time 23 to
+       27% lower, short of the third that was aimed at (see the verification record).
      - ``.ci/run`` in a fresh clone with an empty HOME, its wall time and the CPU time of every
        bench in the verification record.
    * - G7
