@@ -157,14 +157,10 @@ class Runner:
         text = Path(self.header).read_text()
         path = self.folder / "header_nominal.spice"
         text, count = re.subn(r"(?im)^(\.param\s+mc_mm_switch\s*=\s*)1\b", r"\g<1>0", text)
-        if count == 0 and self.seeded():
+        if count == 0 and os.environ.get("SIGNOFF_SEED"):
             raise SimulationError(f"{self.header}: no mismatch switch to turn off")
         path.write_text(text)
         return path
-
-    @staticmethod
-    def seeded():
-        return bool(os.environ.get("SIGNOFF_SEED"))
 
     def plain_settings(self):
         """A folder with the run's .spiceinit less its ngbehavior line."""
