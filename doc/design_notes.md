@@ -79,10 +79,10 @@ the same block decks run by hand on the netlist that signoff wrote.
 | The next CI landing ran past its 2 hours too: the last local run had taken 126 minutes before the DAC1 unit fault's two model runs | signoff starts the top bench (50 to 66 minutes) only after the 15 model runs and the pulse, cal and loop runs, 32 to 46 minutes in, and a model run took 8 to 12 minutes: 256 s in the retime deck, about 60 s in each pulse deck, 107 s in the loops deck. Measured by hand on tt sample 2 (2026-12-21): an operating point of the open filter takes 6 to 7.5 s, all of it gmin stepping (about 1,600 Newton iterations), and the old servo took five of them in each deck that holds the filter, while every ac or noise sweep takes one more. The DAC1 pulse's transient took 31 s, 74% of it in device evaluation, and 40 of its 150 ns were rest before the pulse. The retime deck ran 90 ns at a 10 ps step, on the default solver | one operating point for the servo (next row); KLU in the retime and pulse decks (1.57 and 1.5 times faster, edges within 1 fs, pulse samples within 34 uV of 0.71 V); the pulse deck's rest cut to 8 ns and its end to 90 ns, the retime deck's clock 12 ns earlier (78 ns; edges within 5 fs); ngspice skips its plain Newton attempt (`noopiter`) where every operating point needs gmin stepping; one double-injection sweep pair at 40 points a decade in place of two pairs (UGF within 0.01%, same phase margins); and the DAC1 unit fault runs `make model-check`, which runs each sample's retime deck beside its other decks (MODEL_JOBS=2). The model's figures at tt samples 1 and 2 came out as before, but for 0.01 ps in one DAC1 skew |
 | The first servo inside the netlist, 0.1 S from y into int1's summing nodes with no limit, settled with the summing nodes at -0.54 and 2.24 V, and with the other sign at y = 1.73 V | an operating point solves a state where the servo has pulled OTA1's inputs out of their range, and OTA1 no longer answers, as readily as the wanted one. The sign was wrong too: a current into the positive summing node raises y (by 2.7 MOhm, from the same runs) | the servo's current flows from the positive summing node into the negative one and stops at 2 uA, 10 mV at a summing node. y then rests at -1.0 uV at tt sample 2, and the control script freezes the current in a DC source before the analyses |
 | With KLU, the sampling deck ran for more than 4 minutes where the default solver takes about 14 s | not looked into | the sampling deck keeps the default solver |
-| The loops deck of a model sample still takes about 45 s, most of it in seven operating points of the open filter, each with gmin stepping (3.5 to 5 s, about 1,350 iterations) | the open filter has no DC feedback but R_fb, so plain Newton does not converge from ngspice's initial guess | none found: `gminfactor=100` made the operating points only about 20% faster and was not taken, and no way was found to carry one operating point across the deck's analyses |
-| With every model deck on one fixture of the loop's cells (one die a sample), the DAC1 deck took 199 s of CPU, mostly 32 AC operating points with gmin stepping | the whole loop filter sat in a deck that needs only DAC1 and rc1 | the fixture puts DAC1's driver and rc1 first, and the DAC1 deck instantiates only those two. Draws of a prefix of the order come out the same (one DAC1 unit segment at 1.739677252845e+04 Ohm in both decks at seed 3) |
-| A DC sweep of each OTA's output swing spent over 7 CPU-minutes before it was stopped | under signoff's HSPICE compatibility mode (ngbehavior=hsa) every point of a DC sweep of these cells starts again with gmin stepping, about 3 s a point, and without the mode the mismatch draws fall differently (17376.37 against 17396.77 Ohm for one segment at seed 3) | the swing deck runs on the corner's nominal models without that mode, and is left out of the one-die check. It holds the OTA that is not swept at 20 mV, because two open-loop OTAs near balance take gmin stepping at nearly every point |
-| Moving the retime deck's step limit from 10 to 20 ps moved the model's SNDR at tt from 79.30 to 79.61 dB and its top-record figure from 83.79 to 82.01 dB | the loop delay moved by 1.7 ps (1.9e-4 T). One 16,384-clock record is that sensitive: a delay 1e-4 T either way gives 79.18 to 79.98 dB | taken, because every other parameter moved by less than 1e-5 and the retime bench's edge_skew_ps by 0.008 ps. A 200 ps step limit in the pulse decks was tried and not taken, because it moved the DAC2 response by 0.15% of its peak for 10 s of CPU |
+| The loops deck of a model sample still takes about 45 s, most of it in seven operating points of the open filter, each with gmin stepping (3.5 to 5 s, about 1,350 iterations, hand runs at tt, 2026-12-22) | the open filter has no DC feedback but R_fb, so plain Newton does not converge from ngspice's initial guess | none found: `gminfactor=100` made the operating points only about 20% faster and was not taken, and no way was found to carry one operating point across the deck's analyses |
+| With every model deck on one fixture of the loop's cells (one die a sample), the DAC1 deck took 199 s of CPU, mostly 32 AC operating points with gmin stepping | the whole loop filter sat in a deck that needs only DAC1 and rc1 | the fixture puts DAC1's driver and rc1 first, and the DAC1 deck instantiates only those two. Draws of a prefix of the order come out the same (one DAC1 unit segment at 1.739677252845e+04 Ohm in both decks at seed 3, hand runs of the decks, 2026-12-22) |
+| A DC sweep of each OTA's output swing spent over 7 CPU-minutes before it was stopped | under signoff's HSPICE compatibility mode (ngbehavior=hsa) every point of a DC sweep of these cells starts again with gmin stepping, about 3 s a point, and without the mode the mismatch draws fall differently (17376.37 against 17396.77 Ohm for one segment at seed 3, hand runs, 2026-12-22) | the swing deck runs on the corner's nominal models without that mode, and is left out of the one-die check. It holds the OTA that is not swept at 20 mV, because two open-loop OTAs near balance take gmin stepping at nearly every point |
+| Moving the retime deck's step limit from 10 to 20 ps moved the model's SNDR at tt from 79.30 to 79.61 dB and its top-record figure from 83.79 to 82.01 dB | the loop delay moved by 1.7 ps (1.9e-4 T). One 16,384-clock record is that sensitive: a delay 1e-4 T either way gives 79.18 to 79.98 dB (model bench at tt and the model run by hand on its parameters, 2026-12-22) | taken, because every other parameter moved by less than 1e-5 and the retime bench's edge_skew_ps by 0.008 ps. A 200 ps step limit in the pulse decks was tried and not taken, because it moved the DAC2 response by 0.15% of its peak for 10 s of CPU |
 
 ## Calibration logic
 
@@ -130,4 +130,4 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | `signoff sim --samples 1` was refused, and `--samples 0` left the cal rows unjudged | `--samples 0` runs the nominal models and leaves out the rows that take samples | the crossings configuration judges the nominal cal run with rows of its own |
 | `signoff sim --at res=low` was refused | the passives are a corner's setting, not a parameter | the crossings are extra corners of a configuration written under build/ |
 | A `signoff sim` of the cal bench at ss ran at five temperatures and no run at -40 C | the rc_sweep row's temperatures apply to every corner that `signoff sim` is given | `--at temp=-40` with `--corner ss`, and the crossings configuration leaves the swept row out |
-| The start-up bench's new 100 ns supply ramp read as never settled (29.9 us at every corner) | the trapezoidal rule rings after the ramp's corner: the ammeter currents alternated by about 1 uA from one 20 ns step to the next for 100 us, while their mean and every bias node had settled within 1 us | Gear integration in the start-up bench. The bias then settles 0.49, 0.62 and 0.45 us after the fast ramp's end at tt, ss and ff, and before the slow ramp's end |
+| The start-up bench's new 100 ns supply ramp read as never settled (29.9 us at every corner) | the trapezoidal rule rings after the ramp's corner: the ammeter currents alternated by about 1 uA from one 20 ns step to the next for 100 us, while their mean and every bias node had settled within 1 us | Gear integration in the start-up bench. The bias then settles 0.49, 0.62 and 0.45 us after the fast ramp's end at tt, ss and ff, and before the slow ramp's end (signoff sim of the startup bench at tt, ss and ff, 2026-12-22) |

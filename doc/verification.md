@@ -181,7 +181,8 @@ The modulator holds each OTA output within that swing and counts the clocks in w
 the bench prints the counts. At -2.5 dBFS nothing clips. At tt the swing deck gave -0.815 to
 0.819 V for OTA1 and -0.881 to 0.881 V for OTA2, and the sweep of `make model` peaked at 80.7 dB at
 -1.5 dBFS, with OTA2 held in 4 clocks at -0.5 dBFS, in 1,327 at 0 dBFS and both OTAs held from +0.5 dBFS (79 and 5,280 clocks)
-(`make model` in a clean clone, 2026-12-22 05:03).
+(`make model` in a clean clone, 2026-12-22 05:03, which took 4 minutes 49 seconds with other
+runs on the machine).
 
 Both block decks that hold the open loop filter first hold y at zero, because only R_fb holds that
 filter's DC: one operating point with a current from int1's positive summing node into its negative
