@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch powerup crossings datasheet clean
+.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch top-duty powerup crossings datasheet clean
 
 all: build
 
@@ -74,6 +74,15 @@ top-mismatch: build layout
 	status=0; \
 	signoff sim $(SCRATCH)/top_mismatch.toml top --corner tt -j 2 --out build/signoff/top_mismatch || status=$$?; \
 	$(PYTHON) scripts/figure_table.py build/signoff/top_mismatch/spec top || status=1; \
+	exit $$status
+
+# the top bench at tt at both ends of the clock's specified duty-cycle range
+DUTY_RANGE := 0.45,0.55
+
+top-duty: build layout
+	status=0; \
+	signoff sim $(CONFIG) top --corner tt --at duty=$(DUTY_RANGE) -j 2 --out build/signoff/top_duty || status=$$?; \
+	$(PYTHON) scripts/figure_table.py build/signoff/top_duty/spec top || status=1; \
 	exit $$status
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output

@@ -9,7 +9,9 @@ rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 
 * 64 MHz clock, 100 ps edges through 50 Ohm
-vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 7.7125n 15.625n)
+* duty is the high time over the period, taken between the edges' midpoints
+.param duty = 0.5
+vclk clk_s 0 pulse(0 {vdd} 0 100p 100p {duty*15.625n-100p} 15.625n)
 rclk clk_s clk 50
 
 * reset released on the fourth clock's falling edge

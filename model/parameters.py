@@ -160,6 +160,21 @@ def from_dict(data, source="parameters"):
     return ModulatorParameters(**values).check(source)
 
 
+def at_duty(params, duty):
+    """The same circuit on a clock with another duty cycle.
+
+    The comparators sample on the rising edge and the DACs switch on the falling one, so the DAC
+    delay moves with the high time. Block parameters are measured on a 50% clock."""
+    if not _is_number(duty) or not 0 < duty < 1:
+        raise ParameterError(f"duty cycle must lie between 0 and 1: {duty!r}")
+    c = params.coefficients
+    shifted = loop.LoopCoefficients(c.k1, c.k_b, c.k_c, c.k_z, c.k_fb, c.delay + duty - 0.5, c.lag1)
+    changed = ModulatorParameters(**{f.name: getattr(params, f.name) for f in fields(ModulatorParameters)})
+    changed.coefficients = shifted
+    changed.name = f"{params.name}, {100 * duty:g}% duty"
+    return changed.check()
+
+
 def load(path):
     try:
         with open(path) as file:

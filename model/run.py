@@ -59,6 +59,7 @@ def main(argv):
     parser.add_argument("--clocks", type=int, default=16384)
     parser.add_argument("--tone-bin", type=int, default=83)
     parser.add_argument("--amplitude", type=float, default=-2.5, help="input (dBFS)")
+    parser.add_argument("--duty", type=float, default=0.5, help="clock high time over its period")
     parser.add_argument("--plot-spectrum", metavar="PNG")
     parser.add_argument("--plot-sweep", metavar="PNG")
     parser.add_argument("--also", action="append", default=[], metavar="PARAMS",
@@ -67,6 +68,9 @@ def main(argv):
 
     params = parameters.load(args.params)
     others = [parameters.load(path) for path in args.also]
+    if args.duty != 0.5:
+        params = parameters.at_duty(params, args.duty)
+        others = [parameters.at_duty(item, args.duty) for item in others]
 
     clips = {}
     value, hd2, hd3 = modulator.record_sndr(params, args.amplitude, args.clocks, args.tone_bin, clips=clips)

@@ -373,3 +373,19 @@ def test_bad_values_fail():
         replace(params, seed=1.5).check()
     with pytest.raises(parameters.ParameterError, match="noise_density"):
         replace(params, noise_density=-1e-9).check()
+
+
+def test_duty_cycle_moves_the_dac_delay_with_the_falling_edge(ideal):
+    base = ideal.coefficients.delay
+    early, late = parameters.at_duty(ideal, 0.45), parameters.at_duty(ideal, 0.6)
+    assert early.coefficients.delay == pytest.approx(base - 0.05, abs=1e-12)
+    assert late.coefficients.delay == pytest.approx(base + 0.1, abs=1e-12)
+    assert early.coefficients.k1 == ideal.coefficients.k1
+    assert ideal.coefficients.delay == base
+    assert parameters.at_duty(ideal, 0.5).coefficients == ideal.coefficients
+
+
+@pytest.mark.parametrize("duty", [0, 1, 1.2, -0.1, "half", None])
+def test_duty_cycle_outside_the_period_fails(ideal, duty):
+    with pytest.raises(parameters.ParameterError, match="duty"):
+        parameters.at_duty(ideal, duty)
