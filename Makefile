@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch top-duty powerup crossings datasheet clean
+.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch top-duty model-duty powerup crossings datasheet clean
 
 all: build
 
@@ -83,6 +83,17 @@ top-duty: build layout
 	status=0; \
 	signoff sim $(CONFIG) top --corner tt --at duty=$(DUTY_RANGE) -j 2 --out build/signoff/top_duty || status=$$?; \
 	$(PYTHON) scripts/figure_table.py build/signoff/top_duty/spec top || status=1; \
+	exit $$status
+
+# the model at both ends of that range and at 50%, on every parameter file of a finished run
+model-duty:
+	status=0; \
+	for params in $(SPEC)/model/*/model_params.json; do \
+		for duty in 0.45 0.5 0.55; do \
+			echo "$$params duty $$duty"; \
+			$(PYTHON) model/run.py $$params --duty $$duty || status=1; \
+		done; \
+	done; \
 	exit $$status
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output

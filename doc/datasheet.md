@@ -40,7 +40,7 @@ The decimation filter is not part of the IP.
 | Supply VDD | 1.71 to 1.89 V (1.8 V typical) |
 | Temperature | -40 to 85 C |
 | VREFP, VREFN | 1.4 V, 0.4 V |
-| Clock | 64 MHz, 5 ps rms jitter |
+| Clock | 64 MHz, 5 ps rms jitter, 45 to 55% duty cycle |
 | Input common mode | 0.9 V |
 | Full scale | 1.0 V peak differential |
 | Signal band | 1 MHz |
@@ -50,6 +50,25 @@ A full-scale output level of +1 or -1 is the thermometer count 7 or 0, and a cou
 level (2 N - 7)/7. After RST_N rises, calibration takes about 33 clocks, and DOUT is valid from a few
 clocks after CAL_DONE. An input beyond full scale saturates the quantizer, and the loop recovers
 without a reset once the input returns.
+
+## Clock
+
+The comparators sample on the rising edge of CLK and the DACs switch on the falling edge, so the
+clock's high time is the loop's excess delay. R_z compensates half a sample, and the loop is
+specified for a high time of 45 to 55% of the period, measured between the edges' midpoints.
+Within that range the model's SNDR stays within 1 dB of its 50% figure for every corner and
+mismatch sample (`make model-duty` on the parameter files of the .ci/run started 2026-12-22 05:30,
+worst 74.8 dB at ss), and at tt it stays stable from 25 to 60%. The whole circuit at both ends of
+the range gave the figures below (`make top-duty`, tt, started 2026-12-22 07:33 at commit 76860ab,
+before the first integrator's wires and centroid DAC1 units were drawn).
+
+| Duty cycle | SNDR (dB) | hd2 (dBc) | hd3 (dBc) | Power (mW) | OTA1 peak swing (V) | OTA2 peak swing (V) |
+|---|---|---|---|---|---|---|
+| 45% | 81.00 | -93.8 | -82.6 | 2.841 | 0.296 | 0.415 |
+| 55% | 81.72 | -91.1 | -84.3 | 2.844 | 0.340 | 0.517 |
+
+Both ends lose about 4 dB against the 85.3 dB of the 50% record, through the third harmonic, which
+the model does not show. At 55% OTA2 swings past the 0.45 V that it is sized for.
 
 ## Results
 
