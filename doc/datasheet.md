@@ -58,7 +58,8 @@ clock's high time is the loop's excess delay. R_z compensates half a sample, and
 specified for a high time of 45 to 55% of the period, measured between the edges' midpoints.
 Within that range the model's SNDR stays within 1 dB of its 50% figure for every corner and
 mismatch sample (`make model-duty` on the parameter files of the .ci/run started 2026-12-22 05:30,
-worst 74.8 dB at ss), and at tt it stays stable from 25 to 60%. The whole circuit at both ends of
+worst 74.8 dB at ss). On tt sample 1 of that run, `model/run.py --duty` gives 76.6 dB at 25% and
+still 76.9 dB at 60%, and 61.8 dB at 70%, where OTA2 clips on 1,820 of the record's clocks. The whole circuit at both ends of
 the range gave the figures below (`make top-duty`, tt, started 2026-12-22 07:33 at commit 76860ab,
 before the first integrator's wires and centroid DAC1 units were drawn).
 
