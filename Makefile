@@ -16,7 +16,7 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# first integrator GDS under build/layout, and its picture
+# first integrator GDS under build/layout, its picture, and the wire loads in circuits/int1_wires.spice
 layout:
 	$(PYTHON_EXE) layout/int1.py build/layout doc/int1_layout.png
 

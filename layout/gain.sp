@@ -47,6 +47,7 @@ xrc1 inp inn sp sn outp outn y y dp1 dp2 dp3 dp4 dp5 dp6 dp7 dn1 dn2 dn3 dn4 dn5
 vbkp ap sp dc 0 ac 0.5
 vbkn an sn dc 0 ac 0.5 180
 xota1 ap an outp outn vcm vbn vbp vdd 0 ota1
+xwires sp sn outp outn 0 integrator1_wires
 
 * next stage: R2 of the second integrator into its virtual ground
 vvg vg 0 0.9

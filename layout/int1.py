@@ -1,6 +1,7 @@
-# First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing them
+# First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing and wiring them
 
 import os
+import re
 import subprocess
 import sys
 
@@ -547,8 +548,173 @@ def rc1():
 
 
 # int1
-# The leaf cells are placed side by side. Their wiring stays in the schematic, which keeps the
-# stability probes between them.
+# rc1 is placed as drawn, and ota1_core and both CMFB amplifiers are mirrored, so that their spines
+# face rc1's across one channel. The CMFB amplifiers sit below ota1_core, near its sense spines.
+# Vertical runs are m3, in a net's own spine column where it has one, and horizontal runs are m4,
+# with a via3 at each end.
+
+CHANNEL = 0.8
+TECH = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech")
+WIRES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "int1_wires.spice")
+
+
+def spines(cell):
+    """a leaf cell's labelled m3 spines, {net: box}"""
+    m3 = db.Region(cell.shapes(layout.layer(*L_M3))).merged()
+    found = {}
+    for shape in cell.shapes(layout.layer(*LABEL[L_M3])).each(db.Shapes.STexts):
+        text = shape.text
+        point = db.Point(text.x, text.y)
+        found[text.string] = next(p.bbox() for p in m3.each() if p.bbox().contains(point) and p.bbox().width() < um(1))
+    return found
+
+
+def coefficients():
+    """area (aF/um^2) and perimeter (aF/um) capacitance to substrate of m3 and m4, nominal"""
+    with open(TECH) as handle:
+        text = handle.read()
+    values = {}
+    for layer, name in ((L_M3, "allm3 metal3"), (L_M4, "allm4 metal4")):
+        area = re.search(rf"^\s*defaultareacap\s+{name}\s+([\d.]+)\s*$", text, re.M)
+        perimeter = re.search(rf"^\s*defaultperimeter\s+{name}\s+([\d.]+)\s*$", text, re.M)
+        if not area or not perimeter:
+            sys.exit(f"no capacitance of {name} in {TECH}")
+        values[layer] = (float(area[1]), float(perimeter[1]))
+    return values
+
+
+class Assembly:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = {}
+        self.drawn = {}
+        self.length = {}
+
+    def place(self, key, leaf, x, y, mirror=False):
+        """left edge (right edge if mirrored) at x, bottom at y"""
+        bbox = leaf.bbox()
+        if mirror:
+            trans = db.Trans(db.Trans.M90, um(x) + bbox.left, um(y) - bbox.bottom)
+        else:
+            trans = db.Trans(um(x) - bbox.left, um(y) - bbox.bottom)
+        self.cell.insert(db.CellInstArray(leaf.cell_index(), trans))
+        for net, b in spines(leaf).items():
+            self.pins[(key, net)] = b.transformed(trans)
+
+    def x(self, key, net):
+        return self.pins[(key, net)].center().x * 0.001
+
+    def bottom(self, key, net):
+        return self.pins[(key, net)].bottom * 0.001
+
+    def top(self, key, net):
+        return self.pins[(key, net)].top * 0.001
+
+    def draw(self, net, layer, x1, y1, x2, y2):
+        box(self.cell, layer, x1, y1, x2, y2)
+        self.drawn.setdefault(net, []).append((layer, db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))))
+
+    def route(self, net, points):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.length[net] = self.length.get(net, 0.0) + abs(x2 - x1) + abs(y2 - y1)
+            if x1 == x2:
+                self.draw(net, L_M3, x1 - 0.2, min(y1, y2) - 0.2, x1 + 0.2, max(y1, y2) + 0.2)
+            else:
+                self.draw(net, L_M4, min(x1, x2) - 0.2, y1 - 0.2, max(x1, x2) + 0.2, y1 + 0.2)
+                for x in (x1, x2):
+                    self.draw(net, L_M3, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)
+                    self.draw(net, L_M4, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)
+                    box(self.cell, L_VIA3, x - 0.1, y1 - 0.1, x + 0.1, y1 + 0.1)
+
+    def label(self, key, net):
+        b = self.pins[(key, net)]
+        label(self.cell, L_M3, net, b.center().x * 0.001, b.center().y * 0.001)
+
+    def loads(self, coefficient):
+        """each net's wire length and the capacitance of its metal beyond the leaf cells': {net: (um, fF)}"""
+        leaf = {layer: db.Region() for layer in coefficient}
+        for instance in self.cell.each_inst():
+            for layer in coefficient:
+                leaf[layer] += db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(instance.trans)
+        result = {}
+        for net, shapes in self.drawn.items():
+            farad = 0.0
+            for layer, (area_cap, perimeter_cap) in coefficient.items():
+                region = db.Region([b for kind, b in shapes if kind == layer]).merged() - leaf[layer]
+                farad += (region.area() * 1e-6 * area_cap + region.perimeter() * 1e-3 * perimeter_cap) * 1e-3
+            result[net] = (self.length[net], farad)
+        return result
+
+
+def int1(cells):
+    top = Assembly("int1")
+    rc, core, cmfb = cells["rc1"], cells["ota1_core"], cells["ota1_cmfb"]
+    width = cmfb.bbox().width() * 0.001
+
+    # placement
+    top.place("rc1", rc, 0.0, 0.0)
+    top.place("cmfb1", cmfb, -CHANNEL, 0.0, mirror=True)
+    top.place("cmfb2", cmfb, -CHANNEL - width - 1.2, 0.0, mirror=True)
+    gap = cmfb.bbox().height() * 0.001
+    rows = [round(gap + 1.3 + k, 1) for k in range(8)]
+    top.place("core", core, -CHANNEL, rows[-1] + 1.5, mirror=True)
+    x, low, high = top.x, top.bottom, top.top
+
+    # summing nodes and outputs, straight across the channel
+    middle = round((low("core", "inp") + high("core", "inp")) / 2, 1)
+    out = round((max(low("core", "outp"), low("rc1", "outp")) + min(high("core", "outp"), high("rc1", "outp"))) / 2, 1)
+    for net, pin, y in (("sp", "inp", middle), ("sn", "inn", middle + 1.0), ("outp", "outp", out), ("outn", "outn", out + 1.0)):
+        top.route(net, [(x("core", pin), y), (x("rc1", net), y)])
+
+    # supplies
+    y = round((low("core", "vss") + high("core", "vss")) / 2, 1)
+    top.route("vss", [(x("core", "vss"), y), (x("rc1", "vss"), y)])
+    top.route("vss", [(x("cmfb1", "vss"), high("cmfb1", "vss")), (x("core", "vss"), low("core", "vss"))])
+    vdd_y = round(low("rc1", "vdd") + 7.0, 1)
+    top.route("vdd", [(x("core", "vdd"), high("core", "vdd")), (x("core", "vdd"), vdd_y), (x("rc1", "vdd"), vdd_y)])
+    top.route("vdd", [(x("cmfb1", "vdd"), high("cmfb1", "vdd")), (x("core", "vdd"), low("core", "vdd"))])
+    top.route("vbn", [(x("cmfb1", "vbn"), high("cmfb1", "vbn")), (x("core", "vbn"), low("core", "vbn"))])
+
+    # CMFB amplifiers, one m4 row each below the core
+    # cmfb1 shares the supply and vbn columns of the core, and cmfb2 reaches them over cmfb1.
+    far = [("ctl", "ctl2", "core"), ("vcm", "vcm", "cmfb1"), ("sense", "sense2", "core"),
+           ("vbn", "vbn", "cmfb1"), ("vdd", "vdd", "cmfb1"), ("vss", "vss", "cmfb1")]
+    for y, (port, net, other) in zip(rows, far):
+        points = [(x("cmfb2", port), high("cmfb2", port)), (x("cmfb2", port), y), (x(other, net), y)]
+        if other == "core":
+            points.append((x("core", net), low("core", net)))
+        elif net == "vcm":
+            points.append((x("cmfb1", net), high("cmfb1", net)))
+        top.route("cmfb2" if port == "ctl" else net, points)
+    for y, (port, net) in zip(rows[6:], (("sense", "sense1"), ("ctl", "ctl1"))):
+        top.route("cmfb1" if port == "ctl" else net, [(x("cmfb1", port), high("cmfb1", port)), (x("cmfb1", port), y),
+                                                       (x("core", net), y), (x("core", net), low("core", net))])
+
+    # ports
+    for key, net in top.pins:
+        if key == "rc1" and net not in ("sp", "sn"):
+            top.label(key, net)
+    top.label("cmfb1", "vcm")
+    top.label("core", "vbn")
+    top.label("core", "vbp")
+    return top
+
+
+def write_loads(loads, path):
+    groups = (("integrator1", "rc1 to ota1_core, on rc1's side of the stability probes", ["sp", "sn", "outp", "outn"]),
+              ("ota1", "ota1_core to its CMFB amplifiers, on their side of the stability probes",
+               ["sense1", "cmfb1", "sense2", "cmfb2", "vcm", "vbn", "vdd"]))
+    lines = ["* Generated by layout/int1.py from the drawn lengths of int1's wires; make layout rewrites it, so never edit it by hand",
+             "* Capacitance to substrate from the area and perimeter coefficients of Magic's SKY130 tech file", ""]
+    for parent, about, nets in groups:
+        lines += [f"* {about}", f".subckt {parent}_wires {' '.join(nets)} vss"]
+        for net in nets:
+            length, farad = loads[net]
+            lines.append(f"C{net} {net} vss {farad:.2f}f $ {length:.1f} um")
+        lines += [f".ends {parent}_wires", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
 
 def render(path, png):
     import klayout.lay as lay
@@ -566,12 +732,8 @@ for build in (ota1_cmfb, ota1_core, rc1):
     write(cell, os.path.join(OUT, cell.name + ".gds"))
     cells[cell.name] = cell
 
-top = layout.create_cell("int1")
-x = 0
-for name in ("rc1", "ota1_core", "ota1_cmfb", "ota1_cmfb"):
-    bbox = cells[name].bbox()
-    top.insert(db.CellInstArray(cells[name].cell_index(), db.Trans(x - bbox.left, -bbox.bottom)))
-    x += bbox.width() + um(20)
-write(top, os.path.join(OUT, "int1.gds"))
+top = int1(cells)
+write(top.cell, os.path.join(OUT, "int1.gds"))
+write_loads(top.loads(coefficients()), WIRES)
 if len(sys.argv) > 2:
     render(os.path.join(OUT, "int1.gds"), sys.argv[2])
