@@ -8,8 +8,9 @@ XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=
 XMN2 vbp vbn src vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP1 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* RS sets 10 uA at tt
-XRS src vss vss sky130_fd_pr__res_high_po w=1 l=29
+* RS sets 10 uA at tt. Every gm follows it, so it is drawn 1.41 um wide for a smaller random
+* spread (0.27% sigma).
+XRS src vss vss sky130_fd_pr__res_high_po w=1.41 l=41.34
 
 * start-up
 * MS1A and MS1B make a weak pull-up (well under 1 uA) that stays on; MS2 overrides it once vbn is up

@@ -10,35 +10,36 @@ XR2N1 xn rn1 vss sky130_fd_pr__res_high_po w=2.85 l=60.50
 XR2N2 rn1 sn vss sky130_fd_pr__res_high_po w=2.85 l=60.50
 
 * DAC2 units, 181 kOhm each, crossed like DAC1
-* narrow units are enough, because int1 shapes DAC2's mismatch
-XRUP1a dp1 up1 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP1b up1 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP2a dp2 up2 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP2b up2 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP3a dp3 up3 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP3b up3 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP4a dp4 up4 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP4b up4 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP5a dp5 up5 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP5b up5 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP6a dp6 up6 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP6b up6 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP7a dp7 up7 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUP7b up7 sn vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN1a dn1 un1 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN1b un1 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN2a dn2 un2 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN2b un2 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN3a dn3 un3 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN3b un3 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN4a dn4 un4 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN4b un4 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN5a dn5 un5 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN5b un5 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN6a dn6 un6 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN6b un6 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN7a dn7 un7 vss sky130_fd_pr__res_high_po w=0.5 l=134.2
-XRUN7b un7 sp vss sky130_fd_pr__res_high_po w=0.5 l=134.2
+* The narrowest kit width is enough, because int1 shapes DAC2's mismatch. It halves the units'
+* capacitance to substrate, and so their delay, against a 0.5 um unit.
+XRUP1a dp1 up1 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP1b up1 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP2a dp2 up2 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP2b up2 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP3a dp3 up3 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP3b up3 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP4a dp4 up4 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP4b up4 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP5a dp5 up5 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP5b up5 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP6a dp6 up6 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP6b up6 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP7a dp7 up7 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUP7b up7 sn vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN1a dn1 un1 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN1b un1 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN2a dn2 un2 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN2b un2 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN3a dn3 un3 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN3b un3 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN4a dn4 un4 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN4b un4 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN5a dn5 un5 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN5b un5 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN6a dn6 un6 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN6b un6 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN7a dn7 un7 vss sky130_fd_pr__res_high_po w=0.35 l=89.76
+XRUN7b un7 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
 
 * R_z, 13.1 kOhm in series with C2: the DAC2 current through it is the direct path
 * that compensates the half-sample loop delay

@@ -9,8 +9,9 @@ XMP2 op inn ps vss sky130_fd_pr__nfet_01v8 W=12 L=1 ad=3.48 as=3.48 pd=24.58 ps=
 * about 35 uA at tt, mirrored from vbn
 XMT ps vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 26 kOhm loads: gain near 7 against the latch offset, output lag under 1 ns
-XRL1 vdd on vss sky130_fd_pr__res_high_po w=1 l=80
-XRL2 vdd op vss sky130_fd_pr__res_high_po w=1 l=80
+* 0.69 um wide, as in the flash comparators, for little capacitance on the preamp outputs
+XRL1 vdd on vss sky130_fd_pr__res_high_po w=0.69 l=54.87
+XRL2 vdd op vss sky130_fd_pr__res_high_po w=0.69 l=54.87
 
 * StrongARM latch
 XML0 tail clk vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
