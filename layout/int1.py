@@ -1,5 +1,6 @@
 # First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing them
 
+import json
 import os
 import subprocess
 import sys
@@ -128,6 +129,7 @@ class Block:
         self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
         self.tracks = []
         self.rings = []
+        self.resistors = []
 
     def place(self, kind, p, x, y, dummy=False):
         cell, strips, pads, m4, bbox = device(kind, dummy, **p)
@@ -252,6 +254,9 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
             x = bbox.right * 0.001
             top = max(top, bbox.top * 0.001)
             ends.append(sorted(pads, key=lambda b: b.bottom))
+            if i == 0:
+                left = bbox.left * 0.001
+        blk.resistors.append((start, end, left, x))
         for i, net in ((0, start), (count - 1, end)):
             low = ends[i][0]
             cx = low.center().x * 0.001
@@ -439,6 +444,17 @@ def ota1_core():
 
 # rc1
 
+def write_units(blk, path, nets):
+    """centre x (um) of each DAC1 and R_in1 unit, for the model's gradient term"""
+    units = [dict(net=start, to=end, x_um=round((left + right) / 2, 4), width_um=round(right - left, 4))
+             for start, end, left, right in blk.resistors if start in nets]
+    if sorted(u["net"] for u in units) != sorted(nets):
+        raise RuntimeError(f"{blk.cell.name}: resistor row does not hold each of {', '.join(nets)} once")
+    with open(path, "w") as handle:
+        json.dump({"cell": blk.cell.name, "units": units}, handle, indent=1)
+        handle.write("\n")
+
+
 def rc1():
     dac = [f"d{s}{k}" for k in range(1, 8) for s in "pn"]
     switched = [f"{kind}{s}{k}" for kind in "nt" for s in "pn" for k in range(5)]
@@ -475,6 +491,7 @@ def rc1():
     order = ["vss"] + [net for k in range(1, 8) for net in (f"dp{k}", f"dn{k}", "vss")]
     pairs = [(f"dp{k}", f"dn{k}") for k in range(1, 8)]
     y, right = res_row(blk, 0.4, units, x0=1.0, order=order, pairs=pairs)
+    write_units(blk, os.path.join(OUT, "dac1_units.json"), dac + ["inp", "inn"])
 
     # C1 and both banks, common centroid, in a ring of dummies
     # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
