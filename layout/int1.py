@@ -467,16 +467,16 @@ def rc1():
     rin = dict(w=2.85, l=42.58)
     fb = dict(l=111.05)
     dummy = ("rpo285", unit, "vss", "vss", 2)
+    # DAC1 units in common centroid
+    # Each bit's p and n unit sit at the same distance either side of the row's centre, and R_in1
+    # in the middle, so a linear gradient of the sheet resistance leaves every bit's weight and the
+    # input resistance unchanged to first order.
     units = [dummy]
-    count = {"p": 0, "n": 0}
-    for slot, side in enumerate("pnnppnnpnppnnppn"):
-        if slot == 7:
-            units.append(("rpo285", rin, "inp", "sp", 2))
-        elif slot == 8:
-            units.append(("rpo285", rin, "inn", "sn", 2))
+    for name in "p7 n6 p5 n4 p3 n2 p1 inp inn n1 p2 n3 p4 n5 p6 n7".split():
+        if name.startswith("in"):
+            units.append(("rpo285", rin, name, "sp" if name == "inp" else "sn", 2))
         else:
-            count[side] += 1
-            units.append(("rpo285", unit, f"d{side}{count[side]}", "sn" if side == "p" else "sp", 4))
+            units.append(("rpo285", unit, f"d{name}", "sn" if name[0] == "p" else "sp", 4))
     units.append(dummy)
     fb_chain = {"p": ["yp", "fp1", "fp2", "fp3", "sn"], "n": ["yn", "fn1", "fn2", "fn3", "sp"]}
     count = {"p": 0, "n": 0}
