@@ -6,6 +6,7 @@ import sys
 
 import numpy as np
 
+import gradient
 import loop
 import modulator
 import parameters
@@ -63,10 +64,21 @@ def main(argv):
     parser.add_argument("--plot-sweep", metavar="PNG")
     parser.add_argument("--also", action="append", default=[], metavar="PARAMS",
                         help="another parameter file for the sweep plot")
+    parser.add_argument("--gradient", type=float, metavar="PCT_PER_MM",
+                        help="linear sheet-resistance gradient along DAC1's row (%%/mm), on every file")
+    parser.add_argument("--positions", default=str(gradient.POSITIONS), metavar="JSON",
+                        help="drawn unit positions for --gradient (default: %(default)s)")
     args = parser.parse_args(argv)
 
     params = parameters.load(args.params)
     others = [parameters.load(path) for path in args.also]
+    if args.gradient is not None:
+        positions = gradient.load_positions(args.positions)
+        bits, input_path = gradient.conductance_factors(positions, args.gradient)
+        print(f"info: {args.gradient:g} %/mm on {args.positions}, DAC1 bit conductances "
+              + " ".join(f"{f:.6f}" for f in bits) + f", R_in1 {input_path:.6f}")
+        params = gradient.apply(params, positions, args.gradient)
+        others = [gradient.apply(item, positions, args.gradient) for item in others]
 
     clips = {}
     value, hd2, hd3 = modulator.record_sndr(params, args.amplitude, args.clocks, args.tone_bin, clips=clips)
