@@ -1,5 +1,6 @@
 # First integrator layout: ota1_core, ota1_cmfb and rc1 as leaf cells, and int1 placing and wiring them
 
+import json
 import os
 import re
 import subprocess
@@ -129,6 +130,7 @@ class Block:
         self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
         self.tracks = []
         self.rings = []
+        self.resistors = []
 
     def place(self, kind, p, x, y, dummy=False):
         cell, strips, pads, m4, bbox = device(kind, dummy, **p)
@@ -253,6 +255,9 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
             x = bbox.right * 0.001
             top = max(top, bbox.top * 0.001)
             ends.append(sorted(pads, key=lambda b: b.bottom))
+            if i == 0:
+                left = bbox.left * 0.001
+        blk.resistors.append((start, end, left, x))
         for i, net in ((0, start), (count - 1, end)):
             low = ends[i][0]
             cx = low.center().x * 0.001
@@ -440,6 +445,17 @@ def ota1_core():
 
 # rc1
 
+def write_units(blk, path, nets):
+    """centre x (um) of each DAC1 and R_in1 unit, for the model's gradient term"""
+    units = [dict(net=start, to=end, x_um=round((left + right) / 2, 4), width_um=round(right - left, 4))
+             for start, end, left, right in blk.resistors if start in nets]
+    if sorted(u["net"] for u in units) != sorted(nets):
+        raise RuntimeError(f"{blk.cell.name}: resistor row does not hold each of {', '.join(nets)} once")
+    with open(path, "w") as handle:
+        json.dump({"cell": blk.cell.name, "units": units}, handle, indent=1)
+        handle.write("\n")
+
+
 def rc1():
     dac = [f"d{s}{k}" for k in range(1, 8) for s in "pn"]
     switched = [f"{kind}{s}{k}" for kind in "nt" for s in "pn" for k in range(5)]
@@ -452,16 +468,16 @@ def rc1():
     rin = dict(w=2.85, l=42.58)
     fb = dict(l=111.05)
     dummy = ("rpo285", unit, "vss", "vss", 2)
+    # DAC1 units in common centroid
+    # Each bit's p and n unit sit at the same distance either side of the row's centre, and R_in1
+    # in the middle, so a linear gradient of the sheet resistance leaves every bit's weight and the
+    # input resistance unchanged to first order.
     units = [dummy]
-    count = {"p": 0, "n": 0}
-    for slot, side in enumerate("pnnppnnpnppnnppn"):
-        if slot == 7:
-            units.append(("rpo285", rin, "inp", "sp", 2))
-        elif slot == 8:
-            units.append(("rpo285", rin, "inn", "sn", 2))
+    for name in "p7 n6 p5 n4 p3 n2 p1 inp inn n1 p2 n3 p4 n5 p6 n7".split():
+        if name.startswith("in"):
+            units.append(("rpo285", rin, name, "sp" if name == "inp" else "sn", 2))
         else:
-            count[side] += 1
-            units.append(("rpo285", unit, f"d{side}{count[side]}", "sn" if side == "p" else "sp", 4))
+            units.append(("rpo285", unit, f"d{name}", "sn" if name[0] == "p" else "sp", 4))
     units.append(dummy)
     fb_chain = {"p": ["yp", "fp1", "fp2", "fp3", "sn"], "n": ["yn", "fn1", "fn2", "fn3", "sp"]}
     count = {"p": 0, "n": 0}
@@ -476,6 +492,7 @@ def rc1():
     order = ["vss"] + [net for k in range(1, 8) for net in (f"dp{k}", f"dn{k}", "vss")]
     pairs = [(f"dp{k}", f"dn{k}") for k in range(1, 8)]
     y, right = res_row(blk, 0.4, units, x0=1.0, order=order, pairs=pairs)
+    write_units(blk, os.path.join(OUT, "dac1_units.json"), dac + ["inp", "inn"])
 
     # C1 and both banks, common centroid, in a ring of dummies
     # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
