@@ -9,7 +9,7 @@ import klayout.db as db
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
 DEV = os.path.join(OUT, "dev")
-RC = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+RC = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.magicrc")
 
 L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
 L_LICON, L_LI, L_MCON = (66, 44), (67, 20), (67, 44)
@@ -554,7 +554,7 @@ def rc1():
 # with a via3 at each end.
 
 CHANNEL = 0.8
-TECH = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.tech")
+TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.tech")
 WIRES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "int1_wires.spice")
 
 
@@ -569,18 +569,63 @@ def spines(cell):
     return found
 
 
-def coefficients():
-    """area (aF/um^2) and perimeter (aF/um) capacitance to substrate of m3 and m4, nominal"""
-    with open(TECH) as handle:
-        text = handle.read()
+METALS = {L_M1: "allm1 metal1", L_M2: "allm2 metal2", L_M3: "allm3 metal3", L_M4: "allm4 metal4"}
+HALO = 2.0
+
+
+def coefficients(text):
+    """nominal m3 and m4 coefficients of Magic's tech file: to substrate, to the metals below, and sidewall"""
+    def value(keyword, *names, count=1):
+        pattern = rf"^\s*{keyword}\s+" + r"\s+".join(names) + r"\s+([\d.]+)" * count + r"\s*$"
+        found = re.search(pattern, text, re.M)
+        if not found:
+            raise ValueError(f"no {keyword} of {' '.join(names)} in the tech file")
+        return tuple(float(v) for v in found.groups()) if count > 1 else float(found[1])
+
     values = {}
-    for layer, name in ((L_M3, "allm3 metal3"), (L_M4, "allm4 metal4")):
-        area = re.search(rf"^\s*defaultareacap\s+{name}\s+([\d.]+)\s*$", text, re.M)
-        perimeter = re.search(rf"^\s*defaultperimeter\s+{name}\s+([\d.]+)\s*$", text, re.M)
-        if not area or not perimeter:
-            sys.exit(f"no capacitance of {name} in {TECH}")
-        values[layer] = (float(area[1]), float(perimeter[1]))
+    for layer in (L_M3, L_M4):
+        name = METALS[layer]
+        values[layer] = {
+            "area": value("defaultareacap", name),
+            "perimeter": value("defaultperimeter", name),
+            "sidewall": value("defaultsidewall", name, count=2),
+            "overlap": {lower: value("defaultoverlap", name, METALS[lower]) for lower in METALS if lower < layer},
+        }
     return values
+
+
+def capacitance(wire, others, coefficient):
+    """fF of a net's wire {layer: Region} to the substrate and to the other metal {layer: Region} around it"""
+    total = 0.0
+    for layer, region in wire.items():
+        c = coefficient[layer]
+        region = region.merged()
+        nothing = db.Region()
+
+        # area to the nearest metal below, the rest to substrate
+        free = region.dup()
+        for lower in sorted(c["overlap"], reverse=True):
+            total += (free & others.get(lower, nothing)).area() * 1e-6 * c["overlap"][lower]
+            free -= others.get(lower, nothing)
+        total += free.area() * 1e-6 * c["area"]
+
+        # metal above
+        for upper, above in coefficient.items():
+            if layer in above["overlap"]:
+                total += (region & others.get(upper, nothing)).area() * 1e-6 * above["overlap"][layer]
+
+        # parallel neighbours on the same layer
+        # A neighbour shields part of the facing edge's fringe to substrate, half of it at a gap of
+        # the sidewall offset.
+        side, offset = c["sidewall"]
+        pairs = region.separation_check(others.get(layer, nothing), um(HALO), False, db.Metrics.Projection)
+        facing = 0.0
+        for pair in pairs.each():
+            length, gap = pair.first.length() * 1e-3, pair.distance() * 1e-3
+            total += side * length / (gap + offset)
+            facing += length * offset / (gap + offset)
+        total += (region.perimeter() * 1e-3 - facing) * c["perimeter"]
+    return total * 1e-3
 
 
 class Assembly:
@@ -632,17 +677,20 @@ class Assembly:
 
     def loads(self, coefficient):
         """each net's wire length and the capacitance of its metal beyond the leaf cells': {net: (um, fF)}"""
-        leaf = {layer: db.Region() for layer in coefficient}
+        leaf = {layer: db.Region() for layer in METALS}
         for instance in self.cell.each_inst():
-            for layer in coefficient:
+            for layer in METALS:
                 leaf[layer] += db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(instance.trans)
+        drawn = {net: {layer: db.Region([b for kind, b in shapes if kind == layer]) for layer in METALS}
+                 for net, shapes in self.drawn.items()}
         result = {}
-        for net, shapes in self.drawn.items():
-            farad = 0.0
-            for layer, (area_cap, perimeter_cap) in coefficient.items():
-                region = db.Region([b for kind, b in shapes if kind == layer]).merged() - leaf[layer]
-                farad += (region.area() * 1e-6 * area_cap + region.perimeter() * 1e-3 * perimeter_cap) * 1e-3
-            result[net] = (self.length[net], farad)
+        for net, own in drawn.items():
+            wire = {layer: own[layer] - leaf[layer] for layer in coefficient}
+            others = {}
+            for layer in METALS:
+                around = leaf[layer] + sum((drawn[n][layer] for n in drawn if n != net), db.Region())
+                others[layer] = around.merged().not_interacting(own[layer])
+            result[net] = (self.length[net], capacitance(wire, others, coefficient))
         return result
 
 
@@ -705,7 +753,7 @@ def write_loads(loads, path):
               ("ota1", "ota1_core to its CMFB amplifiers, on their side of the stability probes",
                ["sense1", "cmfb1", "sense2", "cmfb2", "vcm", "vbn", "vdd"]))
     lines = ["* Generated by layout/int1.py from the drawn lengths of int1's wires; make layout rewrites it, so never edit it by hand",
-             "* Capacitance to substrate from the area and perimeter coefficients of Magic's SKY130 tech file", ""]
+             "* Capacitance to substrate, to crossed metal and to parallel neighbours, from the coefficients of Magic's SKY130 tech file", ""]
     for parent, about, nets in groups:
         lines += [f"* {about}", f".subckt {parent}_wires {' '.join(nets)} vss"]
         for net in nets:
@@ -725,15 +773,18 @@ def render(path, png):
     view.save_image(png, 800, 800)
 
 
-os.makedirs(OUT, exist_ok=True)
-cells = {}
-for build in (ota1_cmfb, ota1_core, rc1):
-    cell = build()
-    write(cell, os.path.join(OUT, cell.name + ".gds"))
-    cells[cell.name] = cell
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    cells = {}
+    for build in (ota1_cmfb, ota1_core, rc1):
+        cell = build()
+        write(cell, os.path.join(OUT, cell.name + ".gds"))
+        cells[cell.name] = cell
 
-top = int1(cells)
-write(top.cell, os.path.join(OUT, "int1.gds"))
-write_loads(top.loads(coefficients()), WIRES)
-if len(sys.argv) > 2:
-    render(os.path.join(OUT, "int1.gds"), sys.argv[2])
+    top = int1(cells)
+    write(top.cell, os.path.join(OUT, "int1.gds"))
+    with open(TECH) as handle:
+        tech = handle.read()
+    write_loads(top.loads(coefficients(tech)), WIRES)
+    if len(sys.argv) > 2:
+        render(os.path.join(OUT, "int1.gds"), sys.argv[2])
