@@ -10,8 +10,8 @@ vrefn vrefn 0 0.4
 xbias vbn vbp vdd 0 bias
 
 * common-mode reference from the references, as on chip
-XRCM1 vrefp vcm 0 sky130_fd_pr__res_high_po w=1 l=60
-XRCM2 vcm vrefn 0 sky130_fd_pr__res_high_po w=1 l=60
+XRCM1 vrefp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=60
+XRCM2 vcm vrefn 0 sky130_fd_pr__res_high_po w=1.41 l=60
 XCCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * signal source at the input common mode, 10 kOhm source impedance

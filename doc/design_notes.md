@@ -121,6 +121,10 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | A whole-circuit clock on the extraction cost 1.34 times the schematic's (first 128 clocks of the top bench at tt) | Magic keeps every finger as its own device, and the 5 um fingers of the first layout fall in another BSIM4 bin than the schematic's single devices, so ota1_core extracted as 156 MOSFETs against 17 and the bins did not match | fewer, wider fingers with every finger of ota1_core at 7 um or more, in the schematic's bin, matched pairs still common-centroid with two units a side, and the row-end dummies drawn as gate poly only, which Magic does not extract as devices. ota1_core, ota1_cmfb and rc1 now extract as 41, 9 and 62 MOSFETs (156, 24 and 98 before) with every W/L total unchanged, and the clock costs 1.105 times the schematic's, 17% less than before (pairs of runs side by side, 2026-12-22). OTA1's DC gain on the extraction now agrees with the schematic's within 0.06 dB (int1 gain bench, 55.2 dB at tt) |
 | With the new core and the old 4 um CMFB fingers, the loop1 bench's operating-point check failed (x1 common mode 55 mV below VCM) | the CMFB diode loads mirror into the core's MC1 loads, and 4 um and 8 um fingers sit in different model bins | every CMFB finger at 8 um, which leaves -20 mV (schematic -18 mV, first layout -32 mV) |
 | The output CMFB loop's phase margin fell from 72.1 to 68.7 deg at tt | the CMFB's new model bin, not drain junctions: two-finger units with shared drains on M2, MF and ML2 gave 68.6 deg, and the old core with the new CMFB gave 65.8 deg | none, it is 24 deg above the 45 deg limit |
+| The first drawn int1 placed rc1, ota1_core and the CMFB amplifiers side by side with nothing between them, so about 300 um of summing-node and output wiring were neither drawn nor simulated | the cells' wiring stayed in the schematic to keep the stability probes between them | ota1_core and both CMFB amplifiers are mirrored so that their port spines face rc1's across one channel, and the script draws the wires (m3 columns, m4 runs). int1 is 393 x 444 um instead of 506 x 444 um, and signoff/int1.toml checks DRC and LVS on the assembly (233 devices, 31 ports). The script writes the wires' capacitance to substrate into circuits/int1_wires.spice, which integrator1.spice places on the far side of each probe. loop1 at tt moved from 137.7 to 137.4 MHz and 73.8 to 73.7 deg (code 0), the CMFB margins by up to 1.9 deg, noise and gain not at all (signoff sim at tt, 2026-12-22 07:29 and 08:30) |
+| The generated wire loads are 1.3 to 5 times below Magic's for the same wires (sp 3.5 against 6.9 fF, outp 1.1 against 5.7 fF, ctl2 32 against 42 fF) | the script counts area and perimeter to substrate only, while Magic also counts the overlap with the spines and tracks that a wire crosses and the sidewall coupling between m3 columns 0.8 um apart. Read from `signoff extract signoff/int1.toml int1 rc1 ota1_core ota1_cmfb` (2026-12-22), each net's total in the assembly minus its totals in the leaf cells | not mended. The 3.5 fF on each summing node moved OTA1's unity gain by 0.3 MHz, so the missing 3.4 fF is worth about as much again |
+| DAC1's units of bits 1 to 7 ran left to right, so a linear sheet gradient bowed the DAC's transfer: at 1 %/mm the model gave 73.2 dB with HD2 at -74.2 dBc at tt (79.2 dB and -102.4 dBc with no gradient) | each bit's centroid sat -85 to +84 um from the row's centre | each bit's P and N unit sit at +/-13k um from the centre, P and N alternating sides from bit to bit, R_in1 in the middle. The layout script writes every unit's centre to dac1_units.json and `model/run.py --gradient` scales each bit by its units' mean conductance. At 1 %/mm the model then gives 79.8 dB and HD2 -104.0 dBc (make model at tt, 2026-12-22 07:40, then run.py with each positions file) |
+| The DAC2 units (w 0.5), the bias resistor (w 1), the replica comparator's loads (w 1) and the gain bench's VCM divider (w 1) used res_high_po widths that the kit does not draw | the model interpolates between widths, so they simulated | kit widths 0.35, 1.41, 0.69 and 1.41 um, each length refitted by a DC simulation at tt to within 0.01% (the sheet-resistance formula alone was 1.1 to 4.6% off because of the model's end term). loop2's margin went from 60.9 to 62.2 deg at tt, cal, start-up and comparator delay did not move (signoff sim at tt, 2026-12-22 07:28 and 08:25) |
 
 ## Benches and targets
 
