@@ -1,6 +1,5 @@
 """Linear sheet-resistance gradient on DAC1's and R_in1's drawn units."""
 
-import json
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -17,13 +16,7 @@ INPUT_NETS = ["inp", "inn"]
 
 def load_positions(path=POSITIONS):
     """Centre x (um) of each unit by its driven net, as the layout script writes them."""
-    try:
-        with open(path) as file:
-            data = json.load(file)
-    except OSError as error:
-        raise ParameterError(f"{path}: {error.strerror or error} (make layout writes it)") from error
-    except json.JSONDecodeError as error:
-        raise ParameterError(f"{path}: not valid JSON ({error})") from error
+    data = parameters.read_json(path, " (make layout writes it)")
 
     units = data.get("units") if isinstance(data, dict) else None
     if not isinstance(units, list):

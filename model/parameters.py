@@ -175,15 +175,18 @@ def at_duty(params, duty):
     return changed.check()
 
 
-def load(path):
+def read_json(path, hint=""):
     try:
         with open(path) as file:
-            data = json.load(file)
+            return json.load(file)
     except OSError as error:
-        raise ParameterError(f"{path}: {error.strerror or error}") from error
+        raise ParameterError(f"{path}: {error.strerror or error}{hint}") from error
     except json.JSONDecodeError as error:
         raise ParameterError(f"{path}: not valid JSON ({error})") from error
-    return from_dict(data, str(path))
+
+
+def load(path):
+    return from_dict(read_json(path), str(path))
 
 
 def save(params, path):
