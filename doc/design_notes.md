@@ -41,6 +41,7 @@ named (tt where none is), on 2026-12-20.
 | The first retime bench started both integrators from an unbalanced operating point, with int1 at 1.65 V differential | the DAC code at time zero is not the one the loop settles to | both integrators are held in reset for the first 36 ns |
 | The flops made the whole circuit 27% slower to simulate (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points) | 119 more transistors | none; the top bench takes 75 minutes at tt, inside its 110-minute cut |
 | Tap kickback of 12 to 13 mV peak to peak | StrongARM clock edges couple through the tap-side devices | about 0.5 pF of MIM on each tap |
+| OTA2 was taken to leave saturation at ss on its 0.49 V peak (MF and M2 bounded at 0.9 V - Vt, about 0.40 V) | the bound took Vt as about 0.5 V, but with its source at 0.20 V the lvt threshold is 0.653 V; a DC sweep of OTA2 in its integrator at ss, -40 C (nominal models, 2026-12-22) left MF and M2 104 to 129 mV above Vdsat at 0.41 V. The distortion is gain compression by the L = 0.35 nfets' output conductance (56.0 dB at balance, 49.5 dB at 0.41 V), no worse at ss than at tt (cubic error 74 and 84 uV at the summing node) | not mended. MF 57/0.5 with M2 34/0.5 halved the cubic error and kept loop2 met (56.1 deg at ss), but cost 15% of the loop's UGF and gave the model 78.9 dB against 80.2 dB at tt. Raising the output common mode 50 mV made it worse (118 uV), through the pfets near the top peak |
 
 ## Calibration
 
@@ -125,6 +126,8 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | The generated wire loads are 1.3 to 5 times below Magic's for the same wires (sp 3.5 against 6.9 fF, outp 1.1 against 5.7 fF, ctl2 32 against 42 fF) | the script counts area and perimeter to substrate only, while Magic also counts the overlap with the spines and tracks that a wire crosses and the sidewall coupling between m3 columns 0.8 um apart. Read from `signoff extract signoff/int1.toml int1 rc1 ota1_core ota1_cmfb` (2026-12-22), each net's total in the assembly minus its totals in the leaf cells | not mended. The 3.5 fF on each summing node moved OTA1's unity gain by 0.3 MHz, so the missing 3.4 fF is worth about as much again |
 | DAC1's units of bits 1 to 7 ran left to right, so a linear sheet gradient bowed the DAC's transfer: at 1 %/mm the model gave 73.2 dB with HD2 at -74.2 dBc at tt (79.2 dB and -102.4 dBc with no gradient) | each bit's centroid sat -85 to +84 um from the row's centre | each bit's P and N unit sit at +/-13k um from the centre, P and N alternating sides from bit to bit, R_in1 in the middle. The layout script writes every unit's centre to dac1_units.json and `model/run.py --gradient` scales each bit by its units' mean conductance. At 1 %/mm the model then gives 79.8 dB and HD2 -104.0 dBc (make model at tt, 2026-12-22 07:40, then run.py with each positions file) |
 | The DAC2 units (w 0.5), the bias resistor (w 1), the replica comparator's loads (w 1) and the gain bench's VCM divider (w 1) used res_high_po widths that the kit does not draw | the model interpolates between widths, so they simulated | kit widths 0.35, 1.41, 0.69 and 1.41 um, each length refitted by a DC simulation at tt to within 0.01% (the sheet-resistance formula alone was 1.1 to 4.6% off because of the model's end term). loop2's margin went from 60.9 to 62.2 deg at tt, cal, start-up and comparator delay did not move (signoff sim at tt, 2026-12-22 07:28 and 08:25) |
+| The top bench at ff gives hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model gives -93.0 dBc | not found. Measured and ruled out: bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear), OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) | open. An int1 bench driven by the ff DOUT pattern, with and without an ideal OTA, is the next measurement |
+| The whole circuit at 45% and 55% clock duty cycle gave 81.0 and 81.7 dB with hd3 at -82.6 and -84.3 dBc, against 85.3 dB and -95.1 dBc at 50% (`make top-duty`, tt, 2026-12-22 07:33, commit 76860ab); the model moves by under 1 dB | not looked into | none; both ends are 11 dB above the 70 dB limit |
 
 ## Benches and targets
 
