@@ -28,6 +28,7 @@ named (tt where none is), on 2026-12-20.
 | The loop benches' operating point put the input common mode at 0.97 V | a differential source stacked on a 0.9 V source moves the common mode by half its value | one source a side around 0.9 V |
 | With the resonator closed through the other integrator, loop2 reported a unity-gain frequency of 0.42 MHz and -174 deg | the resonator adds a notch near 0.6 MHz to the loop gain seen at OTA2's probes, and the margin sweep started at the loop gain's peak below it | the sweep starts at the loop gain's peak above 2 MHz |
 | The bias start-up pull-up (pfet W = 0.42 um, L = 20 um) stops ngspice's BSIM4 parameter check at ss (Pclm < 0) | the model is not valid at that length when cold | two L = 8 um devices in series |
+| OTA2 was taken to leave saturation at ss on its 0.49 V peak (MF and M2 bounded at 0.9 V - Vt, about 0.40 V) | the bound took Vt as about 0.5 V, but with its source at 0.20 V the lvt threshold is 0.653 V; a DC sweep of OTA2 in its integrator at ss, -40 C (nominal models, 2026-12-22) left MF and M2 104 to 129 mV above Vdsat at 0.41 V. The distortion is gain compression by the L = 0.35 nfets' output conductance (56.0 dB at balance, 49.5 dB at 0.41 V), no worse at ss than at tt (cubic error 74 and 84 uV at the summing node) | not mended. MF 57/0.5 with M2 34/0.5 halved the cubic error and kept loop2 met (56.1 deg at ss), but cost 15% of the loop's UGF and gave the model 78.9 dB against 80.2 dB at tt. Raising the output common mode 50 mV made it worse (118 uV), through the pfets near the top peak |
 
 ## Quantizer and DAC drivers
 
@@ -41,7 +42,6 @@ named (tt where none is), on 2026-12-20.
 | The first retime bench started both integrators from an unbalanced operating point, with int1 at 1.65 V differential | the DAC code at time zero is not the one the loop settles to | both integrators are held in reset for the first 36 ns |
 | The flops made the whole circuit 27% slower to simulate (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points) | 119 more transistors | none; the top bench takes 75 minutes at tt, inside its 110-minute cut |
 | Tap kickback of 12 to 13 mV peak to peak | StrongARM clock edges couple through the tap-side devices | about 0.5 pF of MIM on each tap |
-| OTA2 was taken to leave saturation at ss on its 0.49 V peak (MF and M2 bounded at 0.9 V - Vt, about 0.40 V) | the bound took Vt as about 0.5 V, but with its source at 0.20 V the lvt threshold is 0.653 V; a DC sweep of OTA2 in its integrator at ss, -40 C (nominal models, 2026-12-22) left MF and M2 104 to 129 mV above Vdsat at 0.41 V. The distortion is gain compression by the L = 0.35 nfets' output conductance (56.0 dB at balance, 49.5 dB at 0.41 V), no worse at ss than at tt (cubic error 74 and 84 uV at the summing node) | not mended. MF 57/0.5 with M2 34/0.5 halved the cubic error and kept loop2 met (56.1 deg at ss), but cost 15% of the loop's UGF and gave the model 78.9 dB against 80.2 dB at tt. Raising the output common mode 50 mV made it worse (118 uV), through the pfets near the top peak |
 
 ## Calibration
 
