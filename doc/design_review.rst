@@ -147,15 +147,27 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - The DAC1 units are drawn in thermometer order, so a linear sheet gradient bows the DAC's
        transfer (HD2 near -74 dBc at 1 %/mm).
      - medium
-     - Not built yet: units in centroid order and a gradient term in the model.
-     - Listed.
+     - Each bit's P and N units sit symmetrically about the row's centre, P and N alternating sides
+       from bit to bit, with R_in1 in the middle and the dummies at the ends. The layout script
+       writes each unit's centre to ``build/layout/dac1_units.json``, and ``model/run.py
+       --gradient`` scales each bit by its units' mean conductance under a linear sheet gradient.
+       At 1 %/mm and tt the model gave 73.2 dB with HD2 at -74.2 dBc on the old order and 79.8 dB
+       with HD2 at -104.0 dBc on the drawn one (``make model`` at tt, then ``run.py --gradient 1``
+       with each positions file, 2026-12-22).
+     - DRC and LVS of int1 and rc1 (``signoff/int1.toml``, ``signoff/tumctsd.toml``); the
+       gradient term's tests in ``tests/test_gradient.py``; the planted DAC1 unit fault, still
+       caught on the new order.
    * - G3
      - The DAC2 units, the bias resistor and the replica comparator's loads use res_high_po widths
        that the kit does not draw.
      - medium
-     - Not built yet: kit widths with refitted lengths. (The start-up bench's own divider is gone,
-       see G8.)
-     - Listed.
+     - Kit widths: the DAC2 units at 0.35 um, the bias resistor at 1.41 um, the replica
+       comparator's loads at 0.69 um and the gain bench's VCM divider at 1.41 um, each length
+       refitted by a DC simulation at tt to within 0.01% of its value. (The start-up bench's own
+       divider is gone, see G8.) loop2's phase margin at tt went from 60.9 to 62.2 deg; cal,
+       start-up and the comparator delay did not move (``signoff sim`` at tt, 2026-12-22).
+     - Every row that holds these resistors, at every corner, in ``.ci/run``: loop2, cal,
+       rc_sweep, startup, comp, model.
    * - G4
      - The drawn int1 leaves out the wires between rc1, ota1_core and ota1_cmfb (about 300 um of
        summing-node and output wiring).

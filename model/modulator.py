@@ -379,13 +379,30 @@ def simulate(params, amplitude_v, tone_hz, clocks, settle=512, offset_v=0.0, tra
     return record
 
 
-def record_sndr(params, amplitude_dbfs, clocks=16384, tone_bin=83, settle=512, clips=None):
-    """(sndr_db, hd2_dbc, hd3_dbc) of one coherent tone, band up to clocks // 64."""
+def record_sndr(params, amplitude_dbfs, clocks=16384, tone_bin=83, settle=512, clips=None, phase=0.0):
+    """(sndr_db, hd2_dbc, hd3_dbc) of one coherent tone, band up to clocks // 64, with the tone
+    starting at phase (rad) when the loop starts from rest."""
     tone_hz = tone_bin / clocks * loop.FS
     amplitude = loop.FULL_SCALE * 10 ** (amplitude_dbfs / 20)
-    counts = simulate(params, amplitude, tone_hz, clocks, settle, clips=clips)
+    counts = simulate(params, amplitude, tone_hz, clocks, settle, clips=clips, phase=phase)
     value, _, harmonics = measure.sndr(dac_level(counts), tone_bin, clocks // 64)
     return value, harmonics[0], harmonics[1]
+
+
+def record_spread(params, amplitude_dbfs, clocks, tone_bin, phases, settle=512):
+    """Rows of (phase_rad, sndr_db, hd2_dbc, hd3_dbc) of the same record at `phases` starting
+    phases spread evenly over one cycle of the tone.
+
+    A short record leaves few bins in the band, and the shaped quantization noise near the band's
+    edge lands in the harmonics' bins, so one record's figures are one draw from this spread.
+    """
+    if not isinstance(phases, int) or phases < 1:
+        raise measure.MeasurementError(f"phases must be a whole number of at least 1, not {phases!r}")
+    rows = []
+    for index in range(phases):
+        phase = 2 * np.pi * index / phases
+        rows.append((phase, *record_sndr(params, amplitude_dbfs, clocks, tone_bin, settle, phase=phase)))
+    return np.array(rows)
 
 
 def sndr_vs_amplitude(params, amplitudes_dbfs, clocks=16384, tone_bin=83, settle=512):

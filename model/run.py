@@ -69,6 +69,9 @@ def main(argv):
                         help="linear sheet-resistance gradient along DAC1's row (%%/mm), on every file")
     parser.add_argument("--positions", default=str(gradient.POSITIONS), metavar="JSON",
                         help="drawn unit positions for --gradient (default: %(default)s)")
+    parser.add_argument("--phases", type=int, metavar="N",
+                        help="also run the record at N starting phases of the tone and print the "
+                             "spread of its figures")
     args = parser.parse_args(argv)
 
     params = parameters.load(args.params)
@@ -90,6 +93,15 @@ def main(argv):
     measure.print_figure("hd2_dbc", hd2)
     measure.print_figure("hd3_dbc", hd3)
     print(f"info: clipped clocks, OTA1 {clips['ota1']}, OTA2 {clips['ota2']}")
+
+    if args.phases is not None:
+        rows = modulator.record_spread(params, args.amplitude, args.clocks, args.tone_bin, args.phases)
+        for phase, sndr, hd2, hd3 in rows:
+            print(f"info: phase {phase:.4f} rad, sndr {sndr:.2f} dB, hd2 {hd2:.2f} dBc, hd3 {hd3:.2f} dBc")
+        for column, name in ((1, "sndr_db"), (2, "hd2_dbc"), (3, "hd3_dbc")):
+            for label, value in (("min", rows[:, column].min()), ("median", np.median(rows[:, column])),
+                                 ("max", rows[:, column].max())):
+                measure.print_figure(f"{name}_{label}", value)
 
     if args.plot_spectrum:
         plot_spectrum(params, args.amplitude, args.clocks, args.tone_bin, args.plot_spectrum)

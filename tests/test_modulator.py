@@ -389,3 +389,47 @@ def test_duty_cycle_moves_the_dac_delay_with_the_falling_edge(ideal):
 def test_duty_cycle_outside_the_period_fails(ideal, duty):
     with pytest.raises(parameters.ParameterError, match="duty"):
         parameters.at_duty(ideal, duty)
+
+
+# the spread of a short record over the tone's starting phase
+
+def test_one_phase_is_the_record_at_phase_zero(ideal):
+    rows = modulator.record_spread(ideal, -2.5, 1024, 5, 1)
+    assert rows.shape == (1, 4)
+    assert tuple(rows[0]) == (0.0, *modulator.record_sndr(ideal, -2.5, 1024, 5))
+
+
+def test_phase_is_in_radians(ideal):
+    # a whole cycle later the tone is the same tone; in degrees it would not be
+    start = modulator.record_sndr(ideal, -2.5, 1024, 5, phase=0.0)
+    cycle = modulator.record_sndr(ideal, -2.5, 1024, 5, phase=2 * math.pi)
+    half = modulator.record_sndr(ideal, -2.5, 1024, 5, phase=math.pi / 2)
+    assert cycle == pytest.approx(start, abs=1e-6)
+    assert half[0] != pytest.approx(start[0], abs=1e-3)
+
+
+def test_a_short_record_puts_band_edge_noise_in_the_third_harmonic(ideal):
+    # the ideal loop has no distortion: its third harmonic over 16384 clocks is the noise in three
+    # of 256 bins, while over 1024 clocks bins 14 to 16 hold the band's highest shaped noise
+    rows = modulator.record_spread(ideal, -2.5, 1024, 5, 16)
+    _, _, long_hd3 = modulator.record_sndr(ideal, -2.5)
+    assert rows[:, 3].max() > long_hd3 + 6
+    assert rows[:, 1].max() - rows[:, 1].min() > 3
+
+
+@pytest.mark.parametrize("phases", [0, -2, 2.5, None])
+def test_a_bad_phase_count_fails(ideal, phases):
+    with pytest.raises(measure.MeasurementError, match="phases"):
+        modulator.record_spread(ideal, -2.5, 1024, 5, phases)
+
+
+def test_run_prints_the_spread_in_order(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(CASES / "nominal_params.json"),
+                             "--clocks", "1024", "--tone-bin", "5", "--phases", "6"],
+                            capture_output=True, text=True, check=True)
+    lines = result.stdout.splitlines()
+    assert sum(line.startswith("info: phase") for line in lines) == 6
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    for name in ("sndr_db", "hd2_dbc", "hd3_dbc"):
+        low, middle, high = (float(figures[f"{name}_{label}"]) for label in ("min", "median", "max"))
+        assert low < middle < high
