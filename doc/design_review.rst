@@ -172,8 +172,21 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - The drawn int1 leaves out the wires between rc1, ota1_core and ota1_cmfb (about 300 um of
        summing-node and output wiring).
      - medium
-     - Not built yet: the wires drawn by the layout script and their capacitance in the benches.
-     - Listed.
+     - ota1_core and both CMFB amplifiers are mirrored so that their port spines face rc1's across
+       one channel, and ``layout/int1.py`` draws the wires as short explicit paths (m3 columns, m4
+       runs). The script writes their capacitance to ``circuits/int1_wires.spice``, which
+       ``integrator1.spice`` places on the far side of each stability probe, so the CMFB loop
+       breaks still work. The loads are within 24% of Magic's extraction of the same wires except
+       outp and outn (0.36 and 0.56 of it); with Magic's values there, loop1 at tt moved by 0.14
+       MHz and 0.33 deg at most (see the design notes). Against the run before the wires (.ci/run
+       of 2026-12-22 05:30), loop1's lowest UGF went from 130.2 to 129.2 MHz at ss and stayed at
+       158.8 MHz at ff, its lowest phase margin from 73.5 to 73.4 deg at ss and 68.7 to 68.5 deg at
+       ff, the lowest CMFB margin from 71.0 to 68.9 deg at ss and 69.0 to 66.1 deg at ff, and the
+       noise did not move (36.0 and 39.1 uV) (``signoff sim signoff/tumctsd.toml loop1 noise
+       --corner ss,ff``, 2026-12-22 15:30).
+     - DRC and LVS of the assembled int1 (``signoff/int1.toml``, 233 devices, 31 ports); loop1,
+       noise and every bench that holds int1, at every corner, in ``.ci/run``; the wire
+       capacitance's tests in ``tests/test_wirecap.py``.
    * - G5
      - OTA2 reaches 0.49 V from 0.9 V at ss against its 0.45 V sizing, and MF and M2 touch triode
        on every peak.
@@ -215,3 +228,9 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - medium
      - Not built yet.
      - Listed.
+
+Of the lesser findings of the second set, the outer comparators' preamp tails in triode at ss, -40 C
+and the replica comparator's tail at the edge of triode are measured and not mended: the threshold
+moves by about 5 mV when the input's common mode is 18 mV off the ladder's, the decision at ss,
+-40 C takes 0.634 ns against 3 ns, and a lower tail Vdsat needs a bias line of its own (see the
+design notes, quantizer).

@@ -42,6 +42,7 @@ named (tt where none is), on 2026-12-20.
 | The first retime bench started both integrators from an unbalanced operating point, with int1 at 1.65 V differential | the DAC code at time zero is not the one the loop settles to | both integrators are held in reset for the first 36 ns |
 | The flops made the whole circuit 27% slower to simulate (3.61 against 2.85 s a clock over the first 100 clocks, same number of time points) | 119 more transistors | none; the top bench takes 75 minutes at tt, inside its 110-minute cut |
 | Tap kickback of 12 to 13 mV peak to peak | StrongARM clock edges couple through the tap-side devices | about 0.5 pF of MIM on each tap |
+| The outer comparators' preamp tails sit in triode at ss, -40 C: comparator 1's tail on the tap-1 side has 96.6 mV of Vds against 126 mV of Vdsat and carries 11.6 uA against 14.7 uA in the other tail, and the replica comparator's tail has 18 mV to spare | the pair that compares the input with tap 1 (0.675 V) or tap 7's mirror sits 0.45 V below the other pair, and vbn's overdrive sets every tail's Vdsat, so no width or length of the tail alone lowers it | not mended. The two pairs then differ in gm, which moves the threshold only when the input's common mode differs from the ladder's: an operating-point sweep of comparator 1's preamp at ss, -40 C gave its threshold at -450.0 mV with the input at 0.9 V, -454.8 mV at 0.882 V and -446.3 mV at 0.918 V (hand runs of the comp deck that `signoff sim signoff/tumctsd.toml comp --corner ss` wrote, 2026-12-22 15:40). OTA2's output common mode sits 18 mV low at ss, so the threshold moves by about 5 mV, 3% of the 150 mV between thresholds and about one sigma of the preamp's random offset (4.5 mV). A threshold error is shaped by the loop like quantization noise (the model's thresholds come from the transistors at the corner with the input's common mode at 0.9 V, so they leave this shift out), and the comparator delay at ss, -40 C is 0.634 ns against 3 ns. Mending it would take a second bias line at a lower overdrive for the comparators |
 
 ## Calibration
 
@@ -123,7 +124,7 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | With the new core and the old 4 um CMFB fingers, the loop1 bench's operating-point check failed (x1 common mode 55 mV below VCM) | the CMFB diode loads mirror into the core's MC1 loads, and 4 um and 8 um fingers sit in different model bins | every CMFB finger at 8 um, which leaves -20 mV (schematic -18 mV, first layout -32 mV) |
 | The output CMFB loop's phase margin fell from 72.1 to 68.7 deg at tt | the CMFB's new model bin, not drain junctions: two-finger units with shared drains on M2, MF and ML2 gave 68.6 deg, and the old core with the new CMFB gave 65.8 deg | none, it is 24 deg above the 45 deg limit |
 | The first drawn int1 placed rc1, ota1_core and the CMFB amplifiers side by side with nothing between them, so about 300 um of summing-node and output wiring were neither drawn nor simulated | the cells' wiring stayed in the schematic to keep the stability probes between them | ota1_core and both CMFB amplifiers are mirrored so that their port spines face rc1's across one channel, and the script draws the wires (m3 columns, m4 runs). int1 is 393 x 444 um instead of 506 x 444 um, and signoff/int1.toml checks DRC and LVS on the assembly (233 devices, 31 ports). The script writes the wires' capacitance to substrate into circuits/int1_wires.spice, which integrator1.spice places on the far side of each probe. loop1 at tt moved from 137.7 to 137.4 MHz and 73.8 to 73.7 deg (code 0), the CMFB margins by up to 1.9 deg, noise and gain not at all (signoff sim at tt, 2026-12-22 07:29 and 08:30) |
-| The generated wire loads are 1.3 to 5 times below Magic's for the same wires (sp 3.5 against 6.9 fF, outp 1.1 against 5.7 fF, ctl2 32 against 42 fF) | the script counts area and perimeter to substrate only, while Magic also counts the overlap with the spines and tracks that a wire crosses and the sidewall coupling between m3 columns 0.8 um apart. Read from `signoff extract signoff/int1.toml int1 rc1 ota1_core ota1_cmfb` (2026-12-22), each net's total in the assembly minus its totals in the leaf cells | not mended. The 3.5 fF on each summing node moved OTA1's unity gain by 0.3 MHz, so the missing 3.4 fF is worth about as much again |
+| The generated wire loads are 1.3 to 5 times below Magic's for the same wires (sp 3.5 against 6.9 fF, outp 1.1 against 5.7 fF, ctl2 32 against 42 fF) | the script counts area and perimeter to substrate only, while Magic also counts the overlap with the spines and tracks that a wire crosses and the sidewall coupling between m3 columns 0.8 um apart. Read from `signoff extract signoff/int1.toml int1 rc1 ota1_core ota1_cmfb` (2026-12-22), each net's total in the assembly minus its totals in the leaf cells | the script adds each wire's overlap with the spines and tracks that it crosses and the sidewall coupling to its parallel neighbours, from the coefficients of sky130A.tech (tests in `tests/test_wirecap.py`). The loads then come to sp 6.44 against 6.92 fF, sn 6.65 against 6.91 fF, sense2 16.18 against 18.71 fF and every other net within 24%, but outp and outn stay at 2.05 against 5.70 fF and 2.22 against 3.99 fF; where Magic finds the rest of theirs was not looked into. With Magic's values on those five nets, loop1 at tt moved by 0.14 MHz of unity gain, 0.01 deg of differential margin and 0.33 deg on the second CMFB loop (136.96 and 145.08 MHz, 73.60 and 71.00 deg, lowest CMFB margin 65.88 deg, against 137.10, 145.22, 73.61, 71.01 and 66.21; `signoff sim signoff/tumctsd.toml loop1 --corner tt` on a copy with those values, 2026-12-22 15:15), so the generated loads stand |
 | DAC1's units of bits 1 to 7 ran left to right, so a linear sheet gradient bowed the DAC's transfer: at 1 %/mm the model gave 73.2 dB with HD2 at -74.2 dBc at tt (79.2 dB and -102.4 dBc with no gradient) | each bit's centroid sat -85 to +84 um from the row's centre | each bit's P and N unit sit at +/-13k um from the centre, P and N alternating sides from bit to bit, R_in1 in the middle. The layout script writes every unit's centre to dac1_units.json and `model/run.py --gradient` scales each bit by its units' mean conductance. At 1 %/mm the model then gives 79.8 dB and HD2 -104.0 dBc (make model at tt, 2026-12-22 07:40, then run.py with each positions file) |
 | The DAC2 units (w 0.5), the bias resistor (w 1), the replica comparator's loads (w 1) and the gain bench's VCM divider (w 1) used res_high_po widths that the kit does not draw | the model interpolates between widths, so they simulated | kit widths 0.35, 1.41, 0.69 and 1.41 um, each length refitted by a DC simulation at tt to within 0.01% (the sheet-resistance formula alone was 1.1 to 4.6% off because of the model's end term). loop2's margin went from 60.9 to 62.2 deg at tt, cal, start-up and comparator delay did not move (signoff sim at tt, 2026-12-22 07:28 and 08:25) |
 | The top bench at ff gives hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model gives -93.0 dBc | not found. Measured and ruled out: bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear), OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) | open. An int1 bench driven by the ff DOUT pattern, with and without an ideal OTA, is the next measurement |
