@@ -191,8 +191,17 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - OTA2 reaches 0.49 V from 0.9 V at ss against its 0.45 V sizing, and MF and M2 touch triode
        on every peak.
      - medium
-     - Not built yet.
-     - Listed.
+     - Measured, not mended: at ss, -40 C the lvt threshold of MF and M2 is 0.653 V with the body
+       effect, not the 0.5 V that the case assumed, and a DC sweep of OTA2 in its integrator left
+       them 104 to 129 mV above Vdsat at a 0.49 V excursion. What remains is gain compression
+       (56.0 dB at balance, 49.5 dB at the peak), no worse at ss than at tt; a longer MF and M2
+       halved it but cost 15% of the loop's unity gain and 1.3 dB of the model's SNDR, and a
+       higher output common mode made it worse (design notes, OTAs). The hd3 at ss against tt was
+       one draw of the record's spread over the tone's phase (see G9). On the present circuit the
+       top bench at ss gave 78.3 dB with hd2 at -92.7 and hd3 at -79.1 dBc, 2.15 mW, and peak
+       swings of 0.300 V (OTA1) and 0.436 V (OTA2) (``make top CORNER=ss``, 2026-12-22 15:12).
+     - ``make top CORNER=ss``, recorded in the verification record; steps and overload at every
+       corner in ``.ci/run``.
    * - G6
      - CI took 107 of its 120 minutes on a slow eight-core machine, with the top bench starting 30
        minutes in, and machines differ in speed by up to 2.7 times.

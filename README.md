@@ -62,17 +62,20 @@ The verification record says which figures moved against the run before (2026-12
 why. The worst model seed is now a die whose DAC1 units bow, which gives a second harmonic near
 -77 dBc at every corner.
 
-Longer runs are make targets outside CI, and the verification record gives their figures. None of
-them was repeated on the present circuit. At ss the top bench gave 83.9 dB SNDR with 2.14 mW on the
-circuit with the first layout of int1. At ff it gave 82.5 dB with 3.88 mW, and two mismatch seeds at
-tt gave 76.0 and 79.9 dB, all three on an earlier circuit (the schematic of int1, and OTA2 before its
-second common-mode fix). The power-up run at ss calibrated in 32.1 clocks and gave a decimated error
-of 0.31%.
+Longer runs are make targets outside CI, and the verification record gives their figures. On the
+present circuit (started 2026-12-22 15:12 at commit d5d917b) the top bench gave 78.3 dB with 2.15 mW
+at ss and 81.1 dB with 3.91 mW at ff, two mismatch seeds at tt gave 80.1 and 79.1 dB, and the
+clock's duty-cycle ends at tt, 45% and 55%, gave 80.7 and 81.2 dB.
 
-The model, with block parameters at tt and the top bench's calibration code, gave 84.8 dB on the top
-bench's own record of 2026-12-21, where the transistors gave 89.4 dB, and 83.2 dB on a second record
-with the tone's phase moved by 90 degrees, where the transistors gave 82.3 dB. One 1024-sample
-record varies by about 2 dB sigma, and the verification record compares the two in full.
+One 1024-sample record is one draw from a wide spread. Its band holds 16 bins, and the third
+harmonic's bins are the band's edge, where the shaped quantization noise is highest, so the record's
+SNDR, hd2 and hd3 move by several dB with the tone's starting phase alone: the transistors at ff
+gave 81.1, 84.9 and 75.9 dB, with hd3 at -82.9, -89.6 and -76.2 dBc, for the tone started at 0, 90
+and 180 degrees. The model's same record spans about 77 to 90 dB over 64 phases at each corner
+(`model/run.py --clocks 1024 --tone-bin 5 --phases 64`), while its 16,384-clock records on each
+corner's nominal models and on seeds 1 and 2 at tt put both harmonics below -93 dBc.
+Linearity is therefore the model's figure; the whole-circuit record shows that the transistors
+convert and calibrate at each corner, and gives their power and swings.
 
 Only the verdict SIGNOFF PASS on the last line of `signoff run` means signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which lists the rows not met yet and the parts of

@@ -60,16 +60,20 @@ Within that range the model's SNDR stays within 1 dB of its 50% figure for every
 mismatch sample (`make model-duty` on the parameter files of the .ci/run started 2026-12-22 05:30,
 worst 74.8 dB at ss). On tt sample 1 of that run, `model/run.py --duty` gives 76.6 dB at 25% and
 still 76.9 dB at 60%, and 61.8 dB at 70%, where OTA2 clips on 1,820 of the record's clocks. The whole circuit at both ends of
-the range gave the figures below (`make top-duty`, tt, started 2026-12-22 07:33 at commit 76860ab,
-before the first integrator's wires and centroid DAC1 units were drawn).
+the range gave the figures below (`make top-duty`, tt, started 2026-12-22 15:13 at commit d5d917b,
+with the first integrator's wires, centroid DAC1 units and kit resistor widths).
 
 | Duty cycle | SNDR (dB) | hd2 (dBc) | hd3 (dBc) | Power (mW) | OTA1 peak swing (V) | OTA2 peak swing (V) |
 |---|---|---|---|---|---|---|
-| 45% | 81.00 | -93.8 | -82.6 | 2.841 | 0.296 | 0.415 |
-| 55% | 81.72 | -91.1 | -84.3 | 2.844 | 0.340 | 0.517 |
+| 45% | 80.68 | -95.0 | -82.8 | 2.846 | 0.298 | 0.419 |
+| 55% | 81.18 | -98.3 | -83.3 | 2.847 | 0.333 | 0.498 |
 
-Both ends lose about 4 dB against the 85.3 dB of the 50% record, through the third harmonic, which
-the model does not show. At 55% OTA2 swings past the 0.45 V that it is sized for.
+Both ends lie within the spread of the top bench's 1024-sample record over the tone's starting
+phase: the model's same record at tt, with no device noise as in the transient, spans 77.7 to 89.3 dB
+over 64 phases, with hd3 up to -78.1 dBc, because the third harmonic's bins are the band's edge,
+where the shaped quantization noise is highest (`model/run.py --clocks 1024 --tone-bin 5 --phases 64`
+on the tt parameters of `signoff sim signoff/tumctsd.toml model --corner tt --samples 0`,
+2026-12-22 15:24). At 55% OTA2 swings past the 0.45 V that it is sized for.
 
 ## Results
 

@@ -28,7 +28,7 @@ named (tt where none is), on 2026-12-20.
 | The loop benches' operating point put the input common mode at 0.97 V | a differential source stacked on a 0.9 V source moves the common mode by half its value | one source a side around 0.9 V |
 | With the resonator closed through the other integrator, loop2 reported a unity-gain frequency of 0.42 MHz and -174 deg | the resonator adds a notch near 0.6 MHz to the loop gain seen at OTA2's probes, and the margin sweep started at the loop gain's peak below it | the sweep starts at the loop gain's peak above 2 MHz |
 | The bias start-up pull-up (pfet W = 0.42 um, L = 20 um) stops ngspice's BSIM4 parameter check at ss (Pclm < 0) | the model is not valid at that length when cold | two L = 8 um devices in series |
-| OTA2 was taken to leave saturation at ss on its 0.49 V peak (MF and M2 bounded at 0.9 V - Vt, about 0.40 V) | the bound took Vt as about 0.5 V, but with its source at 0.20 V the lvt threshold is 0.653 V; a DC sweep of OTA2 in its integrator at ss, -40 C (nominal models, 2026-12-22) left MF and M2 104 to 129 mV above Vdsat at 0.41 V. The distortion is gain compression by the L = 0.35 nfets' output conductance (56.0 dB at balance, 49.5 dB at 0.41 V), no worse at ss than at tt (cubic error 74 and 84 uV at the summing node) | not mended. MF 57/0.5 with M2 34/0.5 halved the cubic error and kept loop2 met (56.1 deg at ss), but cost 15% of the loop's UGF and gave the model 78.9 dB against 80.2 dB at tt. Raising the output common mode 50 mV made it worse (118 uV), through the pfets near the top peak |
+| OTA2 was taken to leave saturation at ss on its 0.49 V peak (MF and M2 bounded at 0.9 V - Vt, about 0.40 V) | the bound took Vt as about 0.5 V, but with its source at 0.20 V the lvt threshold is 0.653 V; a DC sweep of OTA2 in its integrator at ss, -40 C (nominal models, 2026-12-22) left MF and M2 104 to 129 mV above Vdsat at 0.41 V. The distortion is gain compression by the L = 0.35 nfets' output conductance (56.0 dB at balance, 49.5 dB at 0.41 V), no worse at ss than at tt (cubic error 74 and 84 uV at the summing node) | not mended. MF 57/0.5 with M2 34/0.5 halved the cubic error and kept loop2 met (56.1 deg at ss), but cost 15% of the loop's UGF and gave the model 78.9 dB against 80.2 dB at tt. Raising the output common mode 50 mV made it worse (118 uV), through the pfets near the top peak. On the present circuit the top bench at ss gave OTA2 0.436 V and OTA1 0.300 V at their peaks, 78.3 dB, hd3 at -79.1 dBc and 2.15 mW (`make top CORNER=ss`, 2026-12-22 15:12). That hd3 is one draw of the record's spread: the model's same record at ss, with no device noise, reaches -77.3 dBc over 64 starting phases while its 16,384-clock record gives -96.4 dBc (see the top bench's third harmonic at ff, under benches and targets). OTA2 still passes 0.45 V on some records at tt (0.487 V on mismatch seed 1, 0.498 V at 55% duty cycle); at tt the lvt threshold is lower than at ss, -40 C, so MF and M2 keep more room there than at ss, where it was measured at a 0.49 V excursion (not measured at tt) |
 
 ## Quantizer and DAC drivers
 
@@ -108,7 +108,7 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | The fresh-clone top run at default tolerances needed about 124 minutes, over its 110-minute cut | about 6.7 s a clock over 1,106 clocks | abstol, vntol and chgtol ten times looser in the whole-circuit decks, 4.2 s a clock; the steps figures at tt did not move |
 | With the clock gate in, the search never started and no calibration figure came out | the gate's enable was the search's own int_reset, which the co-simulation leaves undefined until it sees a clock edge, so the gate stayed shut | the enable is int_reset or RST_N low (kit nand2b), so the gate is open through reset whatever the logic's state |
 | A loop bench's post command piped the margin script through sed, which would have hidden a failure of the script | a pipeline's exit status is the last command's | the script prints only UGF and phase margin, and the post commands chain with `&&` and no pipe |
-| Device bypass (`.option bypass=1`) in the whole-circuit decks cut the top bench's CPU by 17% (1,905 against 2,292 s, the two runs side by side at tt, 2026-12-22 04:52), but the same record gave 80.6 dB with hd3 at -82.1 dBc, against 85.3 dB and -95.1 dBc without it, and cal_at read 0.6 ps | a bypassed device keeps its last currents while its terminals move by less than the tolerances, which the loop filter's small signals do. Why cal_done read high at the run's first point was not looked into | not taken |
+| Device bypass (`.option bypass=1`) in the whole-circuit decks cut the top bench's CPU by 17% (1,905 against 2,292 s, the two runs side by side at tt, 2026-12-22 04:52), but the same record gave 80.6 dB with hd3 at -82.1 dBc, against 85.3 dB and -95.1 dBc without it, and cal_at read 0.6 ps | a bypassed device keeps its last currents while its terminals move by less than the tolerances, which the loop filter's small signals do. Why cal_done read high at the run's first point was not looked into. The SNDR and hd3 of one record lie within the record's spread over the tone's phase (see the top bench's third harmonic at ff, under benches and targets), so these two runs alone show neither that bypass distorts nor that it does not | not taken |
 
 ## First integrator layout
 
@@ -127,13 +127,13 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | The generated wire loads are 1.3 to 5 times below Magic's for the same wires (sp 3.5 against 6.9 fF, outp 1.1 against 5.7 fF, ctl2 32 against 42 fF) | the script counts area and perimeter to substrate only, while Magic also counts the overlap with the spines and tracks that a wire crosses and the sidewall coupling between m3 columns 0.8 um apart. Read from `signoff extract signoff/int1.toml int1 rc1 ota1_core ota1_cmfb` (2026-12-22), each net's total in the assembly minus its totals in the leaf cells | the script adds each wire's overlap with the spines and tracks that it crosses and the sidewall coupling to its parallel neighbours, from the coefficients of sky130A.tech (tests in `tests/test_wirecap.py`). The loads then come to sp 6.44 against 6.92 fF, sn 6.65 against 6.91 fF, sense2 16.18 against 18.71 fF and every other net within 24%, but outp and outn stay at 2.05 against 5.70 fF and 2.22 against 3.99 fF; where Magic finds the rest of theirs was not looked into. With Magic's values on those five nets, loop1 at tt moved by 0.14 MHz of unity gain, 0.01 deg of differential margin and 0.33 deg on the second CMFB loop (136.96 and 145.08 MHz, 73.60 and 71.00 deg, lowest CMFB margin 65.88 deg, against 137.10, 145.22, 73.61, 71.01 and 66.21; `signoff sim signoff/tumctsd.toml loop1 --corner tt` on a copy with those values, 2026-12-22 15:15), so the generated loads stand |
 | DAC1's units of bits 1 to 7 ran left to right, so a linear sheet gradient bowed the DAC's transfer: at 1 %/mm the model gave 73.2 dB with HD2 at -74.2 dBc at tt (79.2 dB and -102.4 dBc with no gradient) | each bit's centroid sat -85 to +84 um from the row's centre | each bit's P and N unit sit at +/-13k um from the centre, P and N alternating sides from bit to bit, R_in1 in the middle. The layout script writes every unit's centre to dac1_units.json and `model/run.py --gradient` scales each bit by its units' mean conductance. At 1 %/mm the model then gives 79.8 dB and HD2 -104.0 dBc (make model at tt, 2026-12-22 07:40, then run.py with each positions file) |
 | The DAC2 units (w 0.5), the bias resistor (w 1), the replica comparator's loads (w 1) and the gain bench's VCM divider (w 1) used res_high_po widths that the kit does not draw | the model interpolates between widths, so they simulated | kit widths 0.35, 1.41, 0.69 and 1.41 um, each length refitted by a DC simulation at tt to within 0.01% (the sheet-resistance formula alone was 1.1 to 4.6% off because of the model's end term). loop2's margin went from 60.9 to 62.2 deg at tt, cal, start-up and comparator delay did not move (signoff sim at tt, 2026-12-22 07:28 and 08:25) |
-| The top bench at ff gives hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model gives -93.0 dBc | not found. Measured and ruled out: bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear), OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) | open. An int1 bench driven by the ff DOUT pattern, with and without an ideal OTA, is the next measurement |
-| The whole circuit at 45% and 55% clock duty cycle gave 81.0 and 81.7 dB with hd3 at -82.6 and -84.3 dBc, against 85.3 dB and -95.1 dBc at 50% (`make top-duty`, tt, 2026-12-22 07:33, commit 76860ab); the model moves by under 1 dB | not looked into | none; both ends are 11 dB above the 70 dB limit |
 
 ## Benches and targets
 
 | Failure | Cause | Fix |
 |---|---|---|
+| The top bench at ff gave hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model's 16,384-clock record gives -93.0 dBc, and mismatch seeds at tt gave hd2 down to -77.8 dBc | not distortion but the record's own noise. The top bench's record is 1024 samples, so the band holds 16 bins, and the third harmonic's three bins (14 to 16) are the band's edge, where the second-order shaped quantization noise is highest. On the present circuit the transistors at ff gave hd3 at -82.9, -89.6 and -76.2 dBc, with 81.1, 84.9 and 75.9 dB, for the tone started at 0, 90 and 180 degrees (`make top CORNER=ff` and two hand runs of its deck with the sources' phase changed, 2026-12-22 15:12), where a harmonic would keep its level. The model over the same record at 64 starting phases, with no device noise as in the transient (`model/run.py PARAMS --clocks 1024 --tone-bin 5 --phases 64` on the parameters of `signoff sim signoff/tumctsd.toml model --corner ff --samples 0`, 2026-12-22 15:23), spans 77.9 to 90.6 dB with hd3 from -97.4 to -79.0 dBc, while its 16,384-clock record gives hd3 at -98.2 dBc at ff. One of the three transistor records, 75.9 dB, lies 2 dB below the model's lowest phase. Bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear) and OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) had been measured and ruled out first | nothing in the circuit. The top bench's hd2 and hd3 are one draw from this spread and are not read as distortion: linearity is the model's 16,384-clock figure, as the specification gives long records to the model. `model/run.py --phases N` prints the spread of any record |
+| The whole circuit at 45% and 55% clock duty cycle gave 81.0 and 81.7 dB with hd3 at -82.6 and -84.3 dBc, against 85.3 dB and -95.1 dBc at 50% (`make top-duty`, tt, 2026-12-22 07:33, commit 76860ab); the model moves by under 1 dB | the record's spread over the tone's phase (the row above), not the duty cycle: the model's same record at tt with no device noise spans 77.7 to 89.3 dB, with hd3 up to -78.1 dBc, over 64 starting phases. On the present circuit the two ends gave 80.7 and 81.2 dB with hd3 at -82.8 and -83.3 dBc (`make top-duty`, 2026-12-22 15:13) | none; both ends are 10 dB above the 70 dB limit |
 | The power-up deck stopped at a `let` with a comparison | ngspice reads `>` in a control line as an output redirect | `gt` |
 | `signoff sim --samples 1` was refused, and `--samples 0` left the cal rows unjudged | `--samples 0` runs the nominal models and leaves out the rows that take samples | the crossings configuration judges the nominal cal run with rows of its own |
 | `signoff sim --at res=low` was refused | the passives are a corner's setting, not a parameter | the crossings are extra corners of a configuration written under build/ |
