@@ -235,8 +235,25 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - Distortion, not noise, sets the SNDR at ff (hd3 -79.0 dBc) and with mismatch (hd2 -77.8
        dBc), and nothing names the hot corner's mechanism.
      - medium
-     - Not built yet.
-     - Listed.
+     - Measured. At ff it is not distortion: the top bench's 1024-sample record puts the third
+       harmonic's bins at the band's edge, where the shaped quantization noise is highest, and the
+       transistors at ff gave hd3 at -82.9, -89.6 and -76.2 dBc for the tone started at 0, 90 and
+       180 degrees, where a harmonic would keep its level; the model's same record spans hd3 from
+       -97.4 to -79.0 dBc over 64 phases, and its 16,384-clock record gives -98.2 dBc. Bank and
+       reset switch leakage, the resistors' voltage coefficient and the OTAs' static curvature were
+       ruled out first. ``model/run.py --phases N`` gives any record's spread. With mismatch, seed 1
+       carries a real second harmonic (-86.4 and -84.3 dBc on two phases) where the model gives
+       -97.5 dBc on its long record, but the two were different dies, because the whole circuit
+       instantiated its blocks in another order than the model's decks. On that die the harmonic
+       came from DAC1's units (-92.2 and -91.6 dBc with them ideal, -85.5 dBc with DAC2's ideal).
+       The whole circuit now instantiates its blocks in the model's order, and the same two die
+       parameters print the same in both. On the same dies, samples 1 and 2 gave 81.3 and 82.5 dB
+       with hd2 at -93.3 and -95.0 dBc, inside the model's spread, and sample 3, the model's worst
+       die at tt (hd2 -78.8 dBc on its long record), gave 76.9 dB with hd2 at -77.7 dBc, inside the
+       model's -80.1 to -77.2 dBc for the same record.
+     - ``make top CORNER=ff``, ``make top-mismatch`` and the hand runs at other phases, beside the
+       model's spread, in the verification record (one record's spread); the spread's tests in
+       ``tests/test_modulator.py``.
 
 Of the lesser findings of the second set, the outer comparators' preamp tails in triode at ss, -40 C
 and the replica comparator's tail at the edge of triode are measured and not mended: the threshold

@@ -22,35 +22,37 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-22 05:30 at commit 0a5fe4d, unless the row names another run. It ended
-SIGNOFF PASS for both configurations, with the planted faults caught, in 45 minutes on eight cores.
-The first integrator's leaf cells (ota1_core, ota1_cmfb and rc1 with its banks) are drawn, and every
-bench that holds int1 simulates their extraction ("extracted int1"). Every other block is a
-transistor schematic with estimated wire loads. The worst value over the corners and samples is
-given.
+empty HOME, started 2026-12-22 17:00 at commit 6037afa, unless the row names another run. It ended
+SIGNOFF PASS for both configurations, with the planted faults caught, in 30 minutes on eight cores
+shared with two other runs; the run before it, at commit 478a91b, which differs only in the whole
+circuit's instantiation order, took 24.8 minutes. The first integrator is drawn: its leaf cells
+(ota1_core, ota1_cmfb and rc1 with its banks) and the wires between them, which signoff/int1.toml
+checks by DRC and LVS as one cell. Every bench that holds int1 simulates the leaf cells' extraction
+with the wires' loads from the layout script ("extracted int1"). Every other block is a transistor
+schematic with estimated wire loads. The worst value over the corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 85.3 dB | tt | extracted int1 |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 79.7 dB | tt | extracted int1 |
 | Power, supply and references, while converting | at most 7 mW | 2.85 mW | tt | extracted int1 |
 | Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 |
-| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.32% | tt, ss, ff | extracted int1 |
+| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.33% | tt, ss, ff | extracted int1 |
 | In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.1 uV | tt, ss, ff | extracted int1 |
-| RC error after calibration | at most 5% | 2.65% (ff), 0.80% (ss), 1.58% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
-| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.79% | tt | extracted int1 |
+| RC error after calibration | at most 5% | 2.65% (ff), 0.76% (ss), 1.57% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
+| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.77% | tt | extracted int1 |
 | Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 |
 | OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 130.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
-| OTA1 loop phase margin | at least 55 deg | 68.7 deg | as above | extracted |
-| OTA1 CMFB phase margins | at least 45 deg | 68.7 deg | as above | extracted |
-| OTA2 loop phase margin | at least 45 deg | 58.1 deg | as above | schematic |
-| OTA2 CMFB phase margins | at least 45 deg | 55.6 deg | as above | schematic |
-| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.634 ns | ss | schematic |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.78 ps | tt, ss, ff | extracted int1 |
-| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.65 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | schematic |
-| First integrator DRC (KLayout deck and Magic) and LVS | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 75.0 dB (ss), 75.4 dB (tt), 75.1 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
-| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.32% (ss), 1.78% (tt), 0.98% (ff) | tt, ss, ff | model and extracted int1 |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 129.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
+| OTA1 loop phase margin | at least 55 deg | 68.5 deg | as above | extracted |
+| OTA1 CMFB phase margins | at least 45 deg | 66.1 deg | as above | extracted |
+| OTA2 loop phase margin | at least 45 deg | 59.3 deg | as above | schematic |
+| OTA2 CMFB phase margins | at least 45 deg | 55.4 deg | as above | schematic |
+| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.633 ns | ss | schematic |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.82 ps | tt, ss, ff | extracted int1 |
+| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | schematic |
+| First integrator DRC (KLayout deck and Magic) and LVS, leaf cells and the assembly with its wires | no error, match | clean, matched | | layout |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 76.6 dB (ss), 76.1 dB (tt), 75.9 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 1.91% (ss), 1.46% (tt), 0.72% (ff) | tt, ss, ff | model and extracted int1 |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
 
@@ -58,14 +60,15 @@ The tumctsd datasheet in doc/ gives every figure at every corner, with its curve
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-The verification record says which figures moved against the run before (2026-12-21 21:13) and
-why. The worst model seed is now a die whose DAC1 units bow, which gives a second harmonic near
--77 dBc at every corner.
+The verification record says which figures moved against the run before (2026-12-22 05:30) and
+why. The worst model seed is now sample 3, a die whose DAC1 units give a second harmonic near
+-79 dBc at every corner.
 
 Longer runs are make targets outside CI, and the verification record gives their figures. On the
 present circuit (started 2026-12-22 15:12 at commit d5d917b) the top bench gave 78.3 dB with 2.15 mW
-at ss and 81.1 dB with 3.91 mW at ff, two mismatch seeds at tt gave 80.1 and 79.1 dB, and the
-clock's duty-cycle ends at tt, 45% and 55%, gave 80.7 and 81.2 dB.
+at ss and 81.1 dB with 3.91 mW at ff, and the clock's duty-cycle ends at tt, 45% and 55%, gave 80.7
+and 81.2 dB. Two mismatch seeds at tt, on the same dies as the model's samples 1 and 2 (started
+17:00 at commit 6037afa), gave 81.3 and 82.5 dB.
 
 One 1024-sample record is one draw from a wide spread. Its band holds 16 bins, and the third
 harmonic's bins are the band's edge, where the shaped quantization noise is highest, so the record's
@@ -122,6 +125,8 @@ Other targets:
 | `make rtl`, `make flow` | cal_sar's testbench and reset test in Icarus, and cal_sar through the OpenROAD flow with its DRC and slack |
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
 | `make datasheet RUN="..."` | the datasheet's figure table and curves from a finished signoff run's spec folder (`SPEC=`, default build/signoff/tumctsd/spec), with `SKIP="model"` to leave a bench's curve out |
+| `python3 model/run.py PARAMS --clocks 1024 --tone-bin 5 --phases 64` | the model on the top bench's 1024-sample record at 64 starting phases of the tone, from a model run's parameter file: the spread that one record is drawn from |
+| `python3 scripts/run_minutes.py build/signoff/tumctsd/spec` | the minutes of every run of a finished signoff run, a row a bench |
 
 `make top` takes about 40 to 70 minutes on one core, depending on the machine. `make check` runs every
 bench at every corner of the specification and the planted faults. On eight cores its last run took

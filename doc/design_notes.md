@@ -85,6 +85,7 @@ the same block decks run by hand on the netlist that signoff wrote.
 | With every model deck on one fixture of the loop's cells (one die a sample), the DAC1 deck took 199 s of CPU, mostly 32 AC operating points with gmin stepping | the whole loop filter sat in a deck that needs only DAC1 and rc1 | the fixture puts DAC1's driver and rc1 first, and the DAC1 deck instantiates only those two. Draws of a prefix of the order come out the same (one DAC1 unit segment at 1.739677252845e+04 Ohm in both decks at seed 3, hand runs of the decks, 2026-12-22) |
 | A DC sweep of each OTA's output swing spent over 7 CPU-minutes before it was stopped | under signoff's HSPICE compatibility mode (ngbehavior=hsa) every point of a DC sweep of these cells starts again with gmin stepping, about 3 s a point, and without the mode the mismatch draws fall differently (17376.37 against 17396.77 Ohm for one segment at seed 3, hand runs, 2026-12-22) | the swing deck runs on the corner's nominal models without that mode, and is left out of the one-die check. It holds the OTA that is not swept at 20 mV, because two open-loop OTAs near balance take gmin stepping at nearly every point |
 | Moving the retime deck's step limit from 10 to 20 ps moved the model's SNDR at tt from 79.30 to 79.61 dB and its top-record figure from 83.79 to 82.01 dB | the loop delay moved by 1.7 ps (1.9e-4 T). One 16,384-clock record is that sensitive: a delay 1e-4 T either way gives 79.18 to 79.98 dB (model bench at tt and the model run by hand on its parameters, 2026-12-22) | taken, because every other parameter moved by less than 1e-5 and the retime bench's edge_skew_ps by 0.008 ps. A 200 ps step limit in the pulse decks was tried and not taken, because it moved the DAC2 response by 0.15% of its peak for 10 s of CPU |
+| The top bench's mismatch seed 1 carried a second harmonic near -85 dBc on two tone phases (-86.4 and -84.3 dBc, `make top-mismatch` and a hand run, 2026-12-22), where the model's sample 1 gives -97.5 dBc | the two were different dies: the whole circuit instantiated its blocks in another order than the model's decks, and the kit draws mismatch in instantiation order (one DAC1 unit segment 17,382.56 Ohm in the top bench, 17,390.66 Ohm in the model). On the top bench's own die the harmonic comes from DAC1's units: with those units as ideal resistors it fell to -92.2 dBc, and to -91.6 dBc with the kit's end capacitances kept, while ideal DAC2 units left it at -85.5 dBc (hand runs of the seed-1 deck, 2026-12-22 16:08 and 16:28) | the whole circuit instantiates its blocks in the model's order, and both decks then print the same die parameters to twelve digits. On the same dies the top bench gave hd2 at -93.3, -95.0 and -77.7 dBc for samples 1, 2 and 3, each inside the model's spread for that record (sample 3, the model's worst, -80.1 to -77.2 dBc), in `make top-mismatch` and a three-sample scratch run, 2026-12-22 17:00 and 17:32 |
 
 ## Calibration logic
 
@@ -132,7 +133,7 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 
 | Failure | Cause | Fix |
 |---|---|---|
-| The top bench at ff gave hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model's 16,384-clock record gives -93.0 dBc, and mismatch seeds at tt gave hd2 down to -77.8 dBc | not distortion but the record's own noise. The top bench's record is 1024 samples, so the band holds 16 bins, and the third harmonic's three bins (14 to 16) are the band's edge, where the second-order shaped quantization noise is highest. On the present circuit the transistors at ff gave hd3 at -82.9, -89.6 and -76.2 dBc, with 81.1, 84.9 and 75.9 dB, for the tone started at 0, 90 and 180 degrees (`make top CORNER=ff` and two hand runs of its deck with the sources' phase changed, 2026-12-22 15:12), where a harmonic would keep its level. The model over the same record at 64 starting phases, with no device noise as in the transient (`model/run.py PARAMS --clocks 1024 --tone-bin 5 --phases 64` on the parameters of `signoff sim signoff/tumctsd.toml model --corner ff --samples 0`, 2026-12-22 15:23), spans 77.9 to 90.6 dB with hd3 from -97.4 to -79.0 dBc, while its 16,384-clock record gives hd3 at -98.2 dBc at ff. One of the three transistor records, 75.9 dB, lies 2 dB below the model's lowest phase. Bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear) and OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) had been measured and ruled out first | nothing in the circuit. The top bench's hd2 and hd3 are one draw from this spread and are not read as distortion: linearity is the model's 16,384-clock figure, as the specification gives long records to the model. `model/run.py --phases N` prints the spread of any record |
+| The top bench at ff gave hd3 at -79.0 dBc (78.4 dB, `make top CORNER=ff`, 2026-12-22 07:28, thermometer DAC1 order) where the model's 16,384-clock record gives -93.0 dBc, and mismatch seeds at tt gave hd2 down to -77.8 dBc | not distortion but the record's own noise. The top bench's record is 1024 samples, so the band holds 16 bins, and the third harmonic's three bins (14 to 16) are the band's edge, where the second-order shaped quantization noise is highest. On the present circuit the transistors at ff gave hd3 at -82.9, -89.6 and -76.2 dBc, with 81.1, 84.9 and 75.9 dB, for the tone started at 0, 90 and 180 degrees (`make top CORNER=ff` and two hand runs of its deck with the sources' phase changed, 2026-12-22 15:12), where a harmonic would keep its level. The model over the same record at 64 starting phases, with no device noise as in the transient (`model/run.py PARAMS --clocks 1024 --tone-bin 5 --phases 64` on the parameters of `signoff sim signoff/tumctsd.toml model --corner ff --samples 0`, 2026-12-22 15:23), spans 77.9 to 90.6 dB with hd3 from -97.4 to -79.0 dBc, while its 16,384-clock record gives hd3 at -98.2 dBc at ff. One of the three transistor records, 75.9 dB, lies 2 dB below the model's lowest phase, and the 90-degree record's hd2 (-90.7 dBc) 1.2 dB above the model's highest. Bank and reset switch leakage at 85 C (15.6 pA into the virtual ground, flat over +/-0.15 V), the resistors' voltage coefficient (the kit's res_high_po model is linear) and OTA1's and OTA2's static curvature (13 to 20% more at ff than at tt, about 9 uV at the summing node) had been measured and ruled out first | nothing in the circuit. The top bench's hd2 and hd3 are one draw from this spread and are not read as distortion: linearity is the model's 16,384-clock figure, as the specification gives long records to the model. `model/run.py --phases N` prints the spread of any record |
 | The whole circuit at 45% and 55% clock duty cycle gave 81.0 and 81.7 dB with hd3 at -82.6 and -84.3 dBc, against 85.3 dB and -95.1 dBc at 50% (`make top-duty`, tt, 2026-12-22 07:33, commit 76860ab); the model moves by under 1 dB | the record's spread over the tone's phase (the row above), not the duty cycle: the model's same record at tt with no device noise spans 77.7 to 89.3 dB, with hd3 up to -78.1 dBc, over 64 starting phases. On the present circuit the two ends gave 80.7 and 81.2 dB with hd3 at -82.8 and -83.3 dBc (`make top-duty`, 2026-12-22 15:13) | none; both ends are 10 dB above the 70 dB limit |
 | The power-up deck stopped at a `let` with a comparison | ngspice reads `>` in a control line as an output redirect | `gt` |
 | `signoff sim --samples 1` was refused, and `--samples 0` left the cal rows unjudged | `--samples 0` runs the nominal models and leaves out the rows that take samples | the crossings configuration judges the nominal cal run with rows of its own |

@@ -68,74 +68,64 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-22 05:30 on the eight-core machine, at commit 0a5fe4d. int1 is the extraction in every bench
-that holds it.
+2026-12-22 17:00 on the eight-core machine, at commit 6037afa. int1 is the extraction in every bench
+that holds it, with its wires' loads from the layout script. The run took 1,798 s while two hand
+runs of the top deck shared the machine for its first 27 minutes; the CPU table below comes from the
+run of 16:28 (commit 478a91b), which differs from this one only in the whole circuit's instantiation
+order.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 75.36 | 75.04 | 75.07 |
-| model, highest sndr_db of 5 seeds | 77.37 | 77.48 | 77.65 |
-| pulse, error_pct | 1.78 | 2.32 | 0.98 |
-| top, sndr_db | 85.25 | | |
-| top, power_mw | 2.85 | | |
-| top, hd2_dbc and hd3_dbc | -90.2, -95.1 | | |
+| model, lowest sndr_db of 5 seeds | 76.07 | 76.63 | 75.87 |
+| model, highest sndr_db of 5 seeds | 79.72 | 79.93 | 79.56 |
+| model, highest hd2_dbc and hd3_dbc of 5 seeds | -78.8, -91.6 | -79.8, -90.4 | -79.0, -88.4 |
+| pulse, error_pct | 1.46 | 1.91 | 0.72 |
+| top, sndr_db | 79.73 | | |
+| top, power_mw | 2.847 | | |
+| top, hd2_dbc and hd3_dbc | -91.6, -81.0 | | |
 | top, peak OTA1 and OTA2 swing (V) | 0.31, 0.45 | | |
 | noise, vn_in_uv | 37.7 | 36.0 | 39.1 |
 | loop1, gain_db | 58.8 | 59.4 | 57.9 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 137.7 | 130.2 | 158.8 |
-| loop1, lowest pm_deg | 71.1 | 73.5 | 68.7 |
-| loop1, lowest cm_pm_deg | 68.7 | 71.0 | 69.0 |
-| loop2, lowest pm_deg | 60.9 | 58.1 | 63.6 |
-| loop2, lowest cm_pm_deg | 55.6 | 62.4 | 56.7 |
-| comp, slowest delay_ns of 14 | | 0.634 | |
-| retime, edge_skew_ps | 1.03 | 1.78 | 0.62 |
-| startup, settle_us after the 10 us and the 100 ns ramp | -0.20, 0.48 | -0.19, 0.65 | -0.22, 0.44 |
-| cal, worst rc_error_pct of 5 seeds (codes) | 1.58 (12) | 0.80 (2) | 2.65 (26, 27) |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 137.2 | 129.2 | 158.8 |
+| loop1, lowest pm_deg | 71.0 | 73.4 | 68.5 |
+| loop1, lowest cm_pm_deg | 66.2 | 68.9 | 66.1 |
+| loop2, lowest pm_deg | 62.2 | 59.3 | 64.7 |
+| loop2, lowest cm_pm_deg | 55.4 | 62.2 | 56.7 |
+| comp, slowest delay_ns of 14 | | 0.633 | |
+| retime, edge_skew_ps | 1.08 | 1.82 | 0.67 |
+| startup, settle_us after the 10 us and the 100 ns ramp | -0.20, 0.48 | -0.19, 0.67 | -0.22, 0.44 |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.57 (12) | 0.76 (2) | 2.65 (26, 27) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
-| cal, worst skew_ns between charge start and strobe | 0.033 | 0.043 | 0.034 |
-| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.31, 1.78, 0.77, 1.27, 1.79 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.174 | 0.297, 0.174 | 0.319, 0.196 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.37 | 0.23, 0.33 | 0.22, 0.37 |
-| steps, overload_dc_error_pct | 0.308 | 0.286 | 0.319 |
+| cal, worst skew_ns between charge start and strobe | 0.033 | 0.044 | 0.034 |
+| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.29, 1.76, 0.75, 1.25, 1.77 (12, 12, 11, 11, 11) | | |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.185 | 0.319, 0.185 | 0.308, 0.185 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.23, 0.35 | 0.23, 0.32 | 0.22, 0.43 |
+| steps, overload_dc_error_pct | 0.331 | 0.297 | 0.319 |
 | steps, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.81, 0.85 | 0.72, 0.94 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 55.2 | 55.8 | 54.3 |
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
-row too), and all three planted faults were caught. The DAC1 unit fault's command passed on the
-clean copy ('row sndr_peak, met on the schematic: 76.23 dB') and failed on the faulty copy with
-'row sndr_peak, missed on the schematic: 61.7 dB (at least 70) at tt sample 2'.
-`signoff run signoff/int1.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck and
-Magic, LVS matched for ota1_core, ota1_cmfb and rc1, and the planted layout fault caught by LVS. The
-cell areas are 1,124, 26,805 and 139,976 um^2.
+row too), and all three planted faults were caught (229 s). `signoff run signoff/int1.toml` in the
+same run ended SIGNOFF PASS: DRC clean in KLayout's deck and Magic, LVS matched for int1,
+ota1_core, ota1_cmfb and rc1, and the planted layout fault caught. The cell areas are 1,124 (ota1_cmfb),
+26,805 (ota1_core), 139,980 (rc1) and 174,770 um^2 (int1).
 
-Against the run of 2026-12-21 21:13 (commit 9e61954), three changes moved figures. The rest moved
-by less than a unit in their last printed digit or not at all.
+Against the run of 2026-12-22 05:30 (commit 0a5fe4d), before int1's wires, the centroid DAC1 units
+and the kit resistor widths:
 
-- int1 is now drawn with fewer, wider fingers, every one of ota1_core's at 7 um or more, which is
-  the BSIM4 bin of the schematic's single devices. The first layout's 5 um fingers fell in another
-  bin with more gain. OTA1's DC gain in its integrator fell by 0.6 to 1.3 dB (59.7, 60.0, 59.2 dB
-  before), and on the int1 gain bench it now agrees with the schematic within 0.06 dB. The output
-  CMFB loop's margin fell by 2.5 deg at tt, OTA1's loop UGF rose by 2 to 6 MHz, and its phase
-  margin fell by up to 1.5 deg.
-- The top bench's record gave 85.25 dB (89.45 dB before) with hd2 at -90.2 dBc (-97.5 dBc before).
-  One 1024-sample record varies by about 2 dB sigma (see Model against transistors below), and the
-  second harmonic's rise with the new layout was not looked into here.
-- The model's worst seed is now sample 5 at every corner (75.04 dB at ss, 77.16 dB before), with
-  hd2 at -77.3 dBc in all three. Every deck of a sample now draws the same die, and the fixture
-  instantiates DAC1's driver before rc1, so the DAC1 units of a seed are a new draw. Sample 5's
-  units bow (weights 1.00518 to 1.00423 and back to 1.00498, a peak INL of 0.00095 of a unit at
-  tt, against 0.00032 to 0.00076 for the other four), which is a second-harmonic error.
-
-The start-up row now also judges the 100 ns ramp, so its worst figure is 0.65 us (it was clamped
-at 0 before).
-
-On the extraction, OTA1's loop unity-gain frequency is about half the schematic's (283 MHz at tt),
-because of the wiring capacitance on the summing nodes and the outputs (see the design notes). The
-DAC1 edge difference was 5.9, 8.6 and 4.0 ps on rc1 as first drawn (CI run started 2026-12-21 02:28),
-from unequal coupling on bit 7's tracks; with each bit's tracks paired and shielded it is the figure
-above.
+- loop1's lowest UGF fell from 137.7 to 137.2 MHz at tt and from 130.2 to 129.2 MHz at ss, and the
+  lowest CMFB margin from 68.7 to 66.2 deg at tt, 71.0 to 68.9 at ss and 69.0 to 66.1 at ff, by the
+  wires' capacitance. loop2's margin rose from 60.9 to 62.2 deg at tt with the DAC2 units at the
+  kit's narrowest width. Noise did not move.
+- The model's worst seed is now sample 3 at every corner (75.87 dB at ff, 75.04 dB before on
+  sample 5), with hd2 near -79 dBc: the centroid order instantiates DAC1's units in another order,
+  so each seed draws other unit values. The pulse agreement improved from 1.78 to 1.46% at tt.
+- The top bench's record gave 79.73 dB (85.25 dB before) with hd3 at -81.0 dBc (-95.1 before). One
+  1024-sample record is one draw from a spread of about 77 to 89 dB over the tone's phase at tt
+  (see one record's spread, under the runs outside CI), and the new instantiation order changes the
+  record's numerical path.
 
 ## Model
 
@@ -245,48 +235,100 @@ no further mechanism from this gap.
 
 ## Runs outside CI
 
-Each make target below calls `signoff sim` on the same configuration, and ran on an eight-core
-machine with several runs at once. None was repeated after int1 was redrawn with fewer fingers
-(2026-12-22). The top run at ss and the crossings were made with the first layout of int1. The ff, mismatch and power-up runs were made on 2026-12-21 before the layout was
-merged, with the schematic of int1 and OTA2's first common-mode fix only (its output common mode
-then sat 45 mV below VCM at ss), and have not been repeated since.
+Each make target below calls `signoff sim` on the same configuration. All of them ran on the present
+circuit (commit d5d917b: int1 drawn with its wires, centroid DAC1 units, every res_high_po at a kit
+width), started 2026-12-22 between 15:12 and 15:48 on an eight-core machine with up to eight runs at
+once, each in a worktree of its own. The hand runs named below are the same decks that the make
+target wrote, run by ngspice with signoff's spiceinit and the sources' phase or the named resistors
+changed. Where a run makes resistors ideal, the kit's instances stay in the netlist in their place,
+tied to ground, so that every other device draws the same mismatch.
+
+The mismatch runs started before 17:00 drew other dies than the model's samples of the same seed,
+because the whole circuit then instantiated its blocks in another order than the model's decks (a
+DAC1 unit segment of 17,382.56 Ohm in the top bench's seed 1 against 17,390.66 Ohm in the model's,
+printed by hand runs of both decks). From commit 6037afa the whole circuit instantiates its blocks in
+the model's order, and the same segment and comparator 4's threshold shift then print the same
+values to twelve digits in the top bench's seed 1 and the model's sample 1. The corner runs have no
+mismatch, and the new order changes no device in them.
 
 | Run | Command | Started | Result |
 |---|---|---|---|
-| top at ss | `make top CORNER=ss` | 12-21 05:25 | 83.9 dB SNDR (hd2 -96.6, hd3 -88.7 dBc), 2.14 mW, peak swings OTA1 0.35 V, OTA2 0.49 V, 76 min, extracted int1 |
-| top at ss, earlier | `make top CORNER=ss` | 12-21 00:03 | 77.1 dB SNDR (hd2 -103.3, hd3 -78.0 dBc), 2.16 mW, peak swings OTA1 0.32 V, OTA2 0.49 V, 87 min, schematic int1, OTA2 before its second fix |
-| top at ff | `make top CORNER=ff` | 12-21 00:03 | 82.5 dB SNDR (hd2 -98.0, hd3 -83.8 dBc), 3.88 mW, peak swings OTA1 0.28 V, OTA2 0.44 V, 80 min |
-| top at tt, mismatch seed 1 | `make top-mismatch` | 12-21 00:03 | 76.0 dB SNDR (hd2 -79.9, hd3 -79.1 dBc), 2.73 mW |
-| top at tt, mismatch seed 2 | `make top-mismatch` | 12-21 00:03 | 79.9 dB SNDR (hd2 -85.6, hd3 -83.0 dBc), 2.48 mW |
-| power-up at ss | `make powerup` | 12-21 01:14 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.31% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.35 V, 40 min |
-| crossings | `make crossings JOBS=5` | 12-21 06:29 | table below, extracted int1 |
+| top at ss | `make top CORNER=ss` | 15:12 | 78.35 dB SNDR (hd2 -92.7, hd3 -79.1 dBc), 2.154 mW, peak swings OTA1 0.300 V, OTA2 0.436 V |
+| top at ff | `make top CORNER=ff` | 15:12 | 81.14 dB SNDR (hd2 -92.9, hd3 -82.9 dBc), 3.906 mW, peak swings OTA1 0.284 V, OTA2 0.442 V, 30 min |
+| top at ff, tone at 90 degrees | hand run of the ff deck | 15:14 | 84.90 dB SNDR (hd2 -90.7, hd3 -89.6 dBc), 3.907 mW, peak swings OTA1 0.279 V, OTA2 0.439 V |
+| top at ff, tone at 180 degrees | hand run of the ff deck | 15:14 | 75.87 dB SNDR (hd2 -94.7, hd3 -76.2 dBc), 3.906 mW, peak swings OTA1 0.283 V, OTA2 0.430 V |
+| top at tt, mismatch seed 1 | `make top-mismatch` | 15:12 | 80.13 dB SNDR (hd2 -86.4, hd3 -82.6 dBc), 2.731 mW, peak swings OTA1 0.324 V, OTA2 0.487 V |
+| top at tt, mismatch seed 2 | `make top-mismatch` | 15:12 | 79.14 dB SNDR (hd2 -90.7, hd3 -82.7 dBc), 2.490 mW, peak swings OTA1 0.310 V, OTA2 0.460 V |
+| top at tt, mismatch seed 1, tone at 180 degrees | hand run of the seed-1 deck | 15:44 | 79.88 dB SNDR (hd2 -84.3, hd3 -86.1 dBc), 2.730 mW, peak swings OTA1 0.308 V, OTA2 0.433 V |
+| top at tt, mismatch seed 2, tone at 180 degrees | hand run of the seed-2 deck | 15:44 | 79.49 dB SNDR (hd2 -96.3, hd3 -80.6 dBc), 2.490 mW, peak swings OTA1 0.308 V, OTA2 0.451 V |
+| seed 1, DAC2 units as ideal resistors | hand run of the seed-1 deck | 16:08 | 79.38 dB SNDR (hd2 -85.5, hd3 -81.1 dBc), 2.729 mW |
+| seed 1, DAC1 units as ideal resistors | hand run of the seed-1 deck | 16:08 | 80.72 dB SNDR (hd2 -92.2, hd3 -81.9 dBc), 2.727 mW |
+| seed 1, DAC1 units as ideal resistors with the kit's end capacitances | hand run of the seed-1 deck | 16:28 | 79.92 dB SNDR (hd2 -91.6, hd3 -81.0 dBc), 2.730 mW |
+| top at tt, mismatch seed 1, on the model's die | `make top-mismatch` at commit 6037afa | 17:00 | 81.34 dB SNDR (hd2 -93.3, hd3 -84.7 dBc), 2.980 mW, peak swings OTA1 0.311 V, OTA2 0.407 V |
+| top at tt, mismatch seed 2, on the model's die | `make top-mismatch` at commit 6037afa | 17:00 | 82.53 dB SNDR (hd2 -95.0, hd3 -86.2 dBc), 2.728 mW, peak swings OTA1 0.291 V, OTA2 0.456 V |
+| top at tt, mismatch seed 3, on the model's die | `signoff sim` of a scratch mismatch configuration with three samples, at commit 6037afa | 17:32 | 76.88 dB SNDR (hd2 -77.7, hd3 -87.0 dBc), 3.227 mW, peak swings OTA1 0.305 V, OTA2 0.407 V; seeds 1 and 2 gave the figures above again |
+| top at tt, 45% duty cycle | `make top-duty` | 15:13 | 80.68 dB SNDR (hd2 -95.0, hd3 -82.8 dBc), 2.846 mW, peak swings OTA1 0.298 V, OTA2 0.419 V |
+| top at tt, 55% duty cycle | `make top-duty` | 15:13 | 81.18 dB SNDR (hd2 -98.3, hd3 -83.3 dBc), 2.847 mW, peak swings OTA1 0.333 V, OTA2 0.498 V |
+| power-up at ss | `make powerup` | 15:47 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.32% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.33 V |
+| crossings | `make crossings JOBS=4` | 15:47 | table below, every row met |
 
-The third harmonic at ss went from -78.0 to -88.7 dBc between the two ss runs. Two things changed
-between them, OTA2's second common-mode fix and the extracted int1 in place of its schematic, and no
-run separates the two.
+### One record's spread
 
-With mismatch, the harmonics rise to -80 dBc and the SNDR falls by 1 to 5 dB against the nominal run.
-The two seeds differ by 4 dB. The mismatch covers every device, so the DAC1
-units, the comparator offsets and the bank units all carry their own draw.
+The top bench's record is 1024 samples, so its 1 MHz band holds 16 bins and the third harmonic's
+bins (14 to 16) are the band's edge, where the second-order shaped quantization noise is highest.
+The record's SNDR and harmonics are therefore one draw from a spread over the tone's starting phase,
+which the three ff records above show: 75.9 to 84.9 dB, hd3 from -89.6 to -76.2 dBc, for one die at
+one corner. The model, on each run's parameters and with no device noise as in the transient, gives
+the same record's spread over 64 starting phases (`model/run.py PARAMS --clocks 1024 --tone-bin 5
+--phases 64`, parameters from `signoff sim signoff/tumctsd.toml model` at each corner with
+`--samples 0`, and at tt with `--samples 2`, 2026-12-22 15:20 to 15:45), beside its own 16,384-clock
+record with device noise:
+
+| Die | Transistors, 1024 samples: SNDR (dB), hd2, hd3 (dBc) | Model, 1024 samples, 64 phases: SNDR (dB), highest hd2, highest hd3 (dBc) | Model, 16,384 clocks: SNDR (dB), hd2, hd3 (dBc) |
+|---|---|---|---|
+| tt | 79.73, -91.6, -81.0 (the .ci/run of 17:00) | 77.7 to 89.3, -91.2, -78.1 | 79.40, -102.4, -97.8 |
+| ss | 78.35, -92.7, -79.1 | 76.7 to 89.9, -91.5, -77.3 | 80.24, -99.7, -96.4 |
+| ff, three phases | 75.87 to 84.90, -94.7 to -90.7, -89.6 to -76.2 | 77.9 to 90.6, -91.9, -79.0 | 79.92, -102.3, -98.2 |
+| tt sample 1, the same die in both | 81.34, -93.3, -84.7 | 76.4 to 87.8, -91.3, -76.7 | 79.72, -97.5, -95.6 |
+| tt sample 2, the same die in both | 82.53, -95.0, -86.2 | 76.5 to 87.9, -89.7, -76.8 | 79.28, -95.8, -93.8 |
+| tt sample 3, the same die in both, the model's worst at tt | 76.88, -77.7, -87.0 | 73.9 to 79.3, hd2 -80.1 to -77.2, -76.1 | 76.07, -78.8, -93.4 |
+
+Every transistor figure lies inside the model's spread for its die but two at ff: the record at 180
+degrees is 2.0 dB below the model's lowest phase and 2.8 dB above its highest hd3, and the record at
+90 degrees has hd2 1.2 dB above the model's highest. The harmonics that
+the model's long records give are 10 to 20 dB below the short record's bins, so the short record
+cannot show distortion at that level, and the specification leaves linearity to the model's long
+records. Where a die's distortion is above that level, the record shows it and the model agrees:
+sample 3, the model's worst seed at tt, whose DAC1 units give hd2 at -78.8 dBc on the model's long
+record, gave hd2 at -77.7 dBc on the transistors, inside the model's -80.1 to -77.2 dBc for the
+same record, and 76.88 dB where the model, at the top bench's own phase, gives 77.12 dB (the model
+bench's top_record_sndr_db). The scratch configuration is the one `make top-mismatch` writes, with
+three samples (`scripts/scratch_config.py mismatch FILE --bench top --samples 3`).
+
+The mismatch runs before the new instantiation order drew other dies. On that seed 1, the second
+harmonic held at -86.4 and -84.3 dBc on two phases, so it was that die's distortion. On that die it came from DAC1's units: as ideal
+resistors they gave -92.2 dBc, and -91.6 dBc with the kit's end capacitances kept, while ideal DAC2
+units left -85.5 dBc (the hand runs above). The model takes each sample's DAC1 unit weights from its
+own DAC1 deck, so it sees such a die's units only when it draws the same die, which it now does.
 
 ### Crossings
 
-`make crossings JOBS=5`, started 2026-12-21 06:29 with the first layout of int1 extracted,
-each bench once on the nominal models. Every row is met at every crossing.
+`make crossings JOBS=4`, started 2026-12-22 15:47 on the present circuit, each bench once on the
+nominal models. Every row is met at every crossing.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
 |---|---|---|---|---|
-| comp, slowest delay_ns of 14 | 0.825 | 0.646 | 0.665 | 0.449 |
-| retime, edge_skew_ps | 1.12 | 0.82 | 1.82 | 0.61 |
-| loop1, gain_db | 59.5 | 58.7 | 60.2 | 58.9 |
-| loop1, lowest ugf_mhz | 114.6 | 153.7 | 181.6 | 102.3 |
-| loop1, lowest pm_deg and cm_pm_deg | 74.0, 73.8 | 69.5, 70.3 | 69.4, 69.8 | 75.4, 70.2 |
-| loop2, lowest pm_deg and cm_pm_deg | 60.2, 66.5 | 63.7, 60.8 | 59.6, 67.3 | 61.9, 54.4 |
-| noise, vn_in_uv | 46.5 | 39.4 | 29.5 | 48.3 |
-| startup, settle_us | 0 | 0 | 0 | 0 |
-| cal, code and rc_error_pct | 0, 0.35 | 27, 2.50 | 31, 0.88 | 0, 0.09 |
+| comp, slowest delay_ns of 14 | 0.819 | 0.651 | 0.663 | 0.449 |
+| retime, edge_skew_ps | 1.16 | 0.87 | 1.86 | 0.68 |
+| loop1, gain_db | 58.3 | 57.5 | 59.4 | 57.8 |
+| loop1, lowest ugf_mhz | 116.6 | 155.7 | 187.7 | 103.9 |
+| loop1, lowest pm_deg and cm_pm_deg | 73.2, 72.3 | 68.8, 67.1 | 68.5, 69.9 | 74.4, 65.4 |
+| loop2, lowest pm_deg and cm_pm_deg | 61.7, 64.3 | 64.9, 59.4 | 61.0, 64.0 | 63.1, 54.0 |
+| noise, vn_in_uv | 45.9 | 39.1 | 29.3 | 47.6 |
+| startup, latest settle_us of the two ramps | 0.57 | 0.45 | 0.48 | 0.52 |
+| cal, code and rc_error_pct | 0, 0.18 | 27, 2.51 | 31, 0.92 | 0, 0.10 |
 | cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
-| cal, skew_ns between charge start and strobe | 0.037 | 0.028 | 0.048 | 0.025 |
+| cal, skew_ns between charge start and strobe | 0.036 | 0.025 | 0.049 | 0.028 |
 
 ### Calibration range
 
@@ -396,8 +438,45 @@ narrowed to one fault and would rerun the ota1 fault's loop benches too.
 
 Each ngspice run takes one core, and signoff runs up to eight at once on the eight-core machine, so
 a run's wall-clock time stands for its CPU time. The minutes below come from the files of each run
-folder (from the command file to the last file written). The run started 2026-12-21 21:13 (commit
-9e61954) is the one before the cuts; the run started 2026-12-22 05:30 (commit 0a5fe4d) has them.
+folder, from the command file to the last file written (`python3 scripts/run_minutes.py
+build/signoff/tumctsd/spec` on a finished run).
+
+### The run with int1's wires
+
+`.ci/run` in a fresh clone with an empty HOME, started 2026-12-22 16:28 at commit 478a91b (int1's
+wires, centroid DAC1 units and kit resistor widths in), took 1,485 s (24.8 minutes) and ended
+SIGNOFF PASS for both configurations. One hand run of the top deck ran beside it on the same
+machine for its first 22 minutes.
+
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| steps | 3 | 13.2 to 14.9 | 41.8 |
+| model | 15 | 1.5 to 2.3 | 28.0 |
+| top | 1 | 21.9 | 21.9 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 0.5 to 0.8 | 11.9 |
+| pulse | 3 | 0.9 to 1.1 | 3.0 |
+| flow | 1 | 1.6 | 1.6 |
+| retime | 3 | 0.4 to 0.5 | 1.4 |
+| loop1 | 3 | 0.4 to 0.6 | 1.4 |
+| loop2 | 3 | 0.4 to 0.6 | 1.3 |
+| comp | 1 | 0.7 | 0.7 |
+| startup | 3 | 0.1 | 0.4 |
+| noise | 3 | under 0.1 | 0.1 |
+| rtl | 1 | under 0.1 | 0.0 |
+| all rows | 60 | | 113.4 |
+| planted faults, after every row | | 2.3 (wall) | |
+
+The top bench ran from 33 s after the start to 22.4 minutes, every other row had finished 15.4
+minutes in, and the faults took 139 s after the top bench. `signoff run signoff/int1.toml` ran
+beside the main configuration in under a minute. This machine is faster than the one of the 05:30
+run below: comp took 0.7 against 1.5 minutes and the top bench 21.9 against 40.5, so the two runs'
+minutes are not comparable bench by bench. A machine 2.7 times slower than this one would
+take about 67 minutes (an estimate by that ratio, not a run), inside the 120-minute hard limit.
+
+### Before and after the cuts
+
+The run started 2026-12-21 21:13 (commit 9e61954) is the one before the cuts; the run started
+2026-12-22 05:30 (commit 0a5fe4d) has them.
 
 | Bench | Runs | Minutes a run, 12-21 21:13 | CPU-minutes, 21:13 | Minutes a run, 12-22 05:30 | CPU-minutes, 05:30 |
 |---|---|---|---|---|---|
