@@ -22,7 +22,7 @@ about it, and the run that covers it. "Listed" means the run is not built yet an
      - high
      - R_in1 = 10 kOhm and R_u1 = 70 kOhm at W = 2.85 um (lag 1.6 to 2.9 ns), each unit in four series
        segments. The loop coefficients include the lag (``model/loop.py``).
-     - pulse bench (model_agreement) at three corners. Listed, it comes with the model.
+     - pulse bench (model_agreement) at three corners.
    * - R2
      - A keep-or-clear search truncates, and with a 5 mV comparator the RC error reaches 5.4% at ss.
      - high
