@@ -473,6 +473,12 @@ run below: comp took 0.7 against 1.5 minutes and the top bench 21.9 against 40.5
 minutes are not comparable bench by bench. A machine 2.7 times slower than this one would
 take about 67 minutes (an estimate by that ratio, not a run), inside the 120-minute hard limit.
 
+The same `.ci/run` on the last commit of this change (1712dbf, documents only after 6037afa), started
+2026-12-22 18:03 with nothing else on the machine, took 1,586 s (26.4 minutes) and ended SIGNOFF PASS
+for both configurations: the top bench 23.8 minutes, steps 41.4 and the model 24.6 run-minutes, the
+faults 121 s. The top bench's record changed with the instantiation order, which moves its time
+points.
+
 ### Before and after the cuts
 
 The run started 2026-12-21 21:13 (commit 9e61954) is the one before the cuts; the run started
