@@ -476,8 +476,7 @@ take about 67 minutes (an estimate by that ratio, not a run), inside the 120-min
 The same `.ci/run` on the last commit of this change (1712dbf, documents only after 6037afa), started
 2026-12-22 18:03 with nothing else on the machine, took 1,586 s (26.4 minutes) and ended SIGNOFF PASS
 for both configurations: the top bench 23.8 minutes, steps 41.4 and the model 24.6 run-minutes, the
-faults 121 s. The top bench's record changed with the instantiation order, which moves its time
-points.
+faults 121 s.
 
 ### Before and after the cuts
 
