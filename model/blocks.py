@@ -75,6 +75,15 @@ def die_devices(netlist):
     return devices
 
 
+def instance_order(netlist, subckt):
+    """Subcircuit names that SUBCKT instantiates, in its order. The kit draws mismatch in this
+    order, so two netlists that instantiate the same cells in the same order draw the same die."""
+    bodies = _subcircuits(netlist)
+    if subckt.lower() not in bodies:
+        raise SimulationError(f"netlist: no subcircuit {subckt}")
+    return [_instance(words)[2] for words in bodies[subckt.lower()] if words[0].startswith("x")]
+
+
 def die_values(log):
     """Device parameters that a deck printed as '@device[parameter] = value'."""
     return {match.group(1): float(match.group(2))

@@ -299,3 +299,17 @@ def test_same_die_passes_equal_decks_and_names_a_difference():
         blocks.same_die({"loops": full, "sampling": {}})
     with pytest.raises(blocks.SimulationError):
         blocks.same_die({})
+
+
+def test_instance_order_follows_the_netlist_and_needs_its_subcircuit():
+    netlist = ".subckt top a b\nxb a b\n+ vss inner\nr1 a b 1k\nxa b a\n+ vss outer\n.ends top\n"
+    assert blocks.instance_order(netlist, "top") == ["inner", "outer"]
+    with pytest.raises(blocks.SimulationError, match="no subcircuit"):
+        blocks.instance_order(netlist, "other")
+
+
+def test_whole_circuit_draws_the_model_decks_die():
+    # the model's cells, then the retiming block as in the model's retime deck, then the replica
+    cells = blocks.instance_order((ROOT / "benches" / "model" / "cells.inc").read_text(), "model_cells")
+    whole = blocks.instance_order((ROOT / "circuits" / "tumctsd.spice").read_text(), "tumctsd")
+    assert whole == cells + ["retime", "replica"]

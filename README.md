@@ -74,9 +74,15 @@ One 1024-sample record is one draw from a wide spread. Its band holds 16 bins, a
 harmonic's bins are the band's edge, where the shaped quantization noise is highest, so the record's
 SNDR, hd2 and hd3 move by several dB with the tone's starting phase alone: the transistors at ff
 gave 81.1, 84.9 and 75.9 dB, with hd3 at -82.9, -89.6 and -76.2 dBc, for the tone started at 0, 90
-and 180 degrees. The model's same record spans about 77 to 90 dB over 64 phases at each corner
-(`model/run.py --clocks 1024 --tone-bin 5 --phases 64`), while its 16,384-clock records on each
-corner's nominal models and on seeds 1 and 2 at tt put both harmonics below -93 dBc.
+and 180 degrees (`make top CORNER=ff` and two hand runs of its deck, started 2026-12-22 15:12 at
+commit d5d917b). The model's same record spans about 77 to 90 dB over 64 phases at each corner
+(`model/run.py --clocks 1024 --tone-bin 5 --phases 64` on the parameters of `signoff sim
+signoff/tumctsd.toml model` at each corner, 2026-12-22 15:19 to 15:46), while its 16,384-clock
+records on each corner's nominal models and on seeds 1 and 2 at tt put both harmonics below -93 dBc.
+Where a die's distortion stands above the record's noise, both show it: on seed 3, the model's worst
+die at tt, the transistors gave hd2 at -77.7 dBc and the model's same record -80.1 to -77.2 dBc (a
+three-sample scratch run of the top bench at 6037afa, 2026-12-22 17:32, against the parameters of
+the .ci/run of 17:00). The verification record has every figure of these runs.
 Linearity is therefore the model's figure; the whole-circuit record shows that the transistors
 convert and calibrate at each corner, and gives their power and swings.
 

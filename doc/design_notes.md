@@ -85,7 +85,7 @@ the same block decks run by hand on the netlist that signoff wrote.
 | With every model deck on one fixture of the loop's cells (one die a sample), the DAC1 deck took 199 s of CPU, mostly 32 AC operating points with gmin stepping | the whole loop filter sat in a deck that needs only DAC1 and rc1 | the fixture puts DAC1's driver and rc1 first, and the DAC1 deck instantiates only those two. Draws of a prefix of the order come out the same (one DAC1 unit segment at 1.739677252845e+04 Ohm in both decks at seed 3, hand runs of the decks, 2026-12-22) |
 | A DC sweep of each OTA's output swing spent over 7 CPU-minutes before it was stopped | under signoff's HSPICE compatibility mode (ngbehavior=hsa) every point of a DC sweep of these cells starts again with gmin stepping, about 3 s a point, and without the mode the mismatch draws fall differently (17376.37 against 17396.77 Ohm for one segment at seed 3, hand runs, 2026-12-22) | the swing deck runs on the corner's nominal models without that mode, and is left out of the one-die check. It holds the OTA that is not swept at 20 mV, because two open-loop OTAs near balance take gmin stepping at nearly every point |
 | Moving the retime deck's step limit from 10 to 20 ps moved the model's SNDR at tt from 79.30 to 79.61 dB and its top-record figure from 83.79 to 82.01 dB | the loop delay moved by 1.7 ps (1.9e-4 T). One 16,384-clock record is that sensitive: a delay 1e-4 T either way gives 79.18 to 79.98 dB (model bench at tt and the model run by hand on its parameters, 2026-12-22) | taken, because every other parameter moved by less than 1e-5 and the retime bench's edge_skew_ps by 0.008 ps. A 200 ps step limit in the pulse decks was tried and not taken, because it moved the DAC2 response by 0.15% of its peak for 10 s of CPU |
-| The top bench's mismatch seed 1 carried a second harmonic near -85 dBc on two tone phases (-86.4 and -84.3 dBc, `make top-mismatch` and a hand run, 2026-12-22), where the model's sample 1 gives -97.5 dBc | the two were different dies: the whole circuit instantiated its blocks in another order than the model's decks, and the kit draws mismatch in instantiation order (one DAC1 unit segment 17,382.56 Ohm in the top bench, 17,390.66 Ohm in the model). On the top bench's own die the harmonic comes from DAC1's units: with those units as ideal resistors it fell to -92.2 dBc, and to -91.6 dBc with the kit's end capacitances kept, while ideal DAC2 units left it at -85.5 dBc (hand runs of the seed-1 deck, 2026-12-22 16:08 and 16:28) | the whole circuit instantiates its blocks in the model's order, and both decks then print the same die parameters to twelve digits. On the same dies the top bench gave hd2 at -93.3, -95.0 and -77.7 dBc for samples 1, 2 and 3, each inside the model's spread for that record (sample 3, the model's worst, -80.1 to -77.2 dBc), in `make top-mismatch` and a three-sample scratch run, 2026-12-22 17:00 and 17:32 |
+| The top bench's mismatch seed 1 carried a second harmonic near -85 dBc on two tone phases (-86.4 and -84.3 dBc, `make top-mismatch` and a hand run, 2026-12-22), where the model's sample 1 gives -97.5 dBc | the two were different dies: the whole circuit instantiated its blocks in another order than the model's decks, and the kit draws mismatch in instantiation order (one DAC1 unit segment 17,382.56 Ohm in the top bench, 17,390.66 Ohm in the model). On the top bench's own die the harmonic comes from DAC1's units: with those units as ideal resistors it fell to -92.2 dBc, and to -91.6 dBc with the kit's end capacitances kept, while ideal DAC2 units left it at -85.5 dBc (hand runs of the seed-1 deck, 2026-12-22 16:08 and 16:28) | the whole circuit instantiates its blocks in the model's order (held by a unit test in `tests/test_extract.py`, which the old order fails), and both decks then print the same die parameters to twelve digits. On the same dies the top bench gave hd2 at -93.3, -95.0 and -77.7 dBc for samples 1, 2 and 3, each inside the model's spread for that record (sample 3, the model's worst, -80.1 to -77.2 dBc), in `make top-mismatch` and a three-sample scratch run, 2026-12-22 17:00 and 17:32 |
 
 ## Calibration logic
 

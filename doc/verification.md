@@ -281,8 +281,8 @@ which the three ff records above show: 75.9 to 84.9 dB, hd3 from -89.6 to -76.2 
 one corner. The model, on each run's parameters and with no device noise as in the transient, gives
 the same record's spread over 64 starting phases (`model/run.py PARAMS --clocks 1024 --tone-bin 5
 --phases 64`, parameters from `signoff sim signoff/tumctsd.toml model` at each corner with
-`--samples 0`, and at tt with `--samples 2`, 2026-12-22 15:20 to 15:45), beside its own 16,384-clock
-record with device noise:
+`--samples 0`, and at tt with `--samples 2`, 2026-12-22 15:19 to 15:46; sample 3's from the .ci/run of
+17:00), beside its own 16,384-clock record with device noise:
 
 | Die | Transistors, 1024 samples: SNDR (dB), hd2, hd3 (dBc) | Model, 1024 samples, 64 phases: SNDR (dB), highest hd2, highest hd3 (dBc) | Model, 16,384 clocks: SNDR (dB), hd2, hd3 (dBc) |
 |---|---|---|---|
