@@ -236,9 +236,10 @@ no further mechanism from this gap.
 ## Runs outside CI
 
 Each make target below calls `signoff sim` on the same configuration. All of them ran on the present
-circuit (commit d5d917b: int1 drawn with its wires, centroid DAC1 units, every res_high_po at a kit
-width), started 2026-12-22 between 15:12 and 15:48 on an eight-core machine with up to eight runs at
-once, each in a worktree of its own. The hand runs named below are the same decks that the make
+circuit (int1 drawn with its wires, centroid DAC1 units, every res_high_po at a kit width), at commit
+d5d917b unless the row names 6037afa, started 2026-12-22 between 15:12 and 17:32 on an eight-core
+machine with up to eight runs at once, each make target in a worktree of its own and each hand run
+in a folder of its own. The hand runs named below are the same decks that the make
 target wrote, run by ngspice with signoff's spiceinit and the sources' phase or the named resistors
 changed. Where a run makes resistors ideal, the kit's instances stay in the netlist in their place,
 tied to ground, so that every other device draws the same mismatch.
