@@ -479,6 +479,12 @@ The same `.ci/run` on the last commit of this change (1712dbf, documents only af
 for both configurations: the top bench 23.8 minutes, steps 41.4 and the model 24.6 run-minutes, the
 faults 121 s.
 
+The last `.ci/run` of this change, on commit e89fb6b (the instantiation-order test added, documents),
+started 2026-12-22 18:48 in a fresh clone with an empty HOME and CI=true, with nothing else on the
+machine, took 1,249 s (20.8 minutes) and ended SIGNOFF PASS for both configurations: the top bench
+17.4 minutes, steps 27.2 and the model 19.0 run-minutes, the faults 178 s. The same benches took 26.4
+minutes at 18:03, so this machine's speed moves by about a quarter from run to run.
+
 ### Before and after the cuts
 
 The run started 2026-12-21 21:13 (commit 9e61954) is the one before the cuts; the run started
