@@ -1,0 +1,522 @@
+# Layout helpers shared by the integrator scripts: kit devices from Magic's generators, rows with
+# their m2 tracks and m3 spines, tap rings, and the parent's wires with their capacitance
+
+import os
+import re
+import subprocess
+
+import klayout.db as db
+
+RC = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.magicrc")
+
+L_NWELL, L_DIFF, L_TAP = (64, 20), (65, 20), (65, 44)
+L_LICON, L_LI, L_MCON = (66, 44), (67, 20), (67, 44)
+L_M1, L_VIA1, L_M2, L_VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+L_M3, L_VIA3, L_M4 = (70, 20), (70, 44), (71, 20)
+L_NSDM, L_PSDM, L_NPC, L_LVTN = (93, 44), (94, 20), (95, 20), (125, 44)
+LABEL = {L_M1: (68, 5), L_M2: (69, 5), L_M3: (70, 5), L_M4: (71, 5)}
+
+TRACK = 0.8
+SPINE = 1.2
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+# Set by each script: where generated devices are kept, and the prefix of their cell names, so
+# that the devices of two drawn blocks never share a name.
+DEV = "build/layout/dev"
+PREFIX = ""
+
+
+def setup(out, prefix):
+    global DEV, PREFIX
+    DEV = os.path.join(out, "dev")
+    PREFIX = prefix
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(
+        db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+# device generators
+
+def device_name(kind, **p):
+    return kind + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(p.items()))
+
+
+DEVICE_CALLS = {
+    "nfet": "sky130_fd_pr__nfet_01v8",
+    "nlvt": "sky130_fd_pr__nfet_01v8_lvt",
+    "pfet": "sky130_fd_pr__pfet_01v8",
+    "plvt": "sky130_fd_pr__pfet_01v8_lvt",
+    "rpo35": "sky130_fd_pr__res_high_po_0p35",
+    "rpo285": "sky130_fd_pr__res_high_po_2p85",
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+}
+
+def generate(name, kind, p):
+    os.makedirs(DEV, exist_ok=True)
+    call = DEVICE_CALLS[kind]
+    settings = dict(p)
+    if kind != "mim":
+        settings["guard"] = 0
+    if kind in ("nfet", "nlvt", "pfet", "plvt"):
+        settings["botc"] = 0
+    lines = [f"load {name} -silent", "box 0 0 0 0", f"set p [sky130::{call}_defaults]"]
+    lines += [f"dict set p {key} {value}" for key, value in settings.items()]
+    lines += [f"sky130::{call}_draw $p", f"save {DEV}/{name}", f"gds write {DEV}/{name}.gds", "quit -noprompt"]
+    script = os.path.join(DEV, name + ".tcl")
+    with open(script, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", RC, script],
+                   check=True, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, stdin=subprocess.DEVNULL)
+
+
+devices = {}
+
+
+def merged(cell, layer):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
+
+
+def gate_only(cell):
+    """a transistor's gate and gate contact without its channel"""
+    cell.flatten(True)
+    diff = merged(cell, L_DIFF)
+    for layer in (L_DIFF, L_NSDM, L_PSDM, L_LVTN):
+        cell.shapes(layout.layer(*layer)).clear()
+    for layer in (L_LICON, L_LI, L_MCON, L_M1):
+        shapes = cell.shapes(layout.layer(*layer))
+        kept = db.Region(shapes).not_interacting(diff)
+        shapes.clear()
+        shapes.insert(kept)
+
+
+def device(kind, dummy=False, **p):
+    # MIM top plates are contacted by a via3 strip over a fifth of their width, not a full m4 plate,
+    # because Magic counts m4 over the m3 bottom plate as 4 to 5% more plate-to-plate capacitance.
+    if kind == "mim":
+        p = dict(p, ccov=20)
+    name = device_name(kind, **p)
+    key = PREFIX + name + ("_dummy" if dummy else "")
+    if key not in devices:
+        path = os.path.join(DEV, name + ".gds")
+        if not os.path.exists(path):
+            generate(name, kind, p)
+        source = db.Layout()
+        source.read(path)
+        cell = layout.create_cell(key)
+        cell.copy_tree(source.top_cell())
+        outline = cell.bbox()
+        # A row's end dummies are drawn as gate poly over field, where the transistor's gate would
+        # be. Magic extracts no device from them, and the end units still see the row's poly pitch.
+        if dummy:
+            gate_only(cell)
+        m1 = merged(cell, L_M1)
+        diff = merged(cell, L_DIFF)
+        strips = sorted((q.bbox() for q in m1.interacting(diff).each()), key=lambda b: b.left)
+        pads = sorted((q.bbox() for q in m1.not_interacting(diff).each()), key=lambda b: (b.left, b.bottom))
+        m4 = sorted((q.bbox() for q in merged(cell, L_M4).each()), key=lambda b: b.left)
+        devices[key] = (cell, strips, pads, m4, outline)
+    return devices[key]
+
+
+# routing: m2 tracks along rows, m3 spines between rows
+
+class Block:
+    def __init__(self, name, nets):
+        self.cell = layout.create_cell(name)
+        self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
+        self.tracks = []
+        self.rings = []
+        self.resistors = []
+
+    def place(self, kind, p, x, y, dummy=False):
+        cell, strips, pads, m4, bbox = device(kind, dummy, **p)
+        dx, dy = um(x) - bbox.left, um(y) - bbox.bottom
+        self.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+        shift = lambda boxes: [b.moved(db.Vector(dx, dy)) for b in boxes]
+        return shift(strips), shift(pads), shift(m4), bbox.moved(db.Vector(dx, dy))
+
+    def via1(self, x, y):
+        box(self.cell, L_M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        box(self.cell, L_VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via23(self, x, y):
+        box(self.cell, L_M3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+        box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(self.cell, L_M4, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+    def track(self, net, y, xs):
+        self.tracks.append((net, y, list(xs)))
+
+    def finish(self, ports):
+        drops = {}
+        for net, y, xs in self.tracks:
+            for ring_net, x, y1, y2 in self.rings:
+                if ring_net == net and y1 < y < y2:
+                    xs.append(x)
+                    self.via1(x, y)
+            if net in self.spine:
+                xs.append(self.spine[net])
+                box(self.cell, L_VIA2, self.spine[net] - 0.1, y - 0.1, self.spine[net] + 0.1, y + 0.1)
+                drops.setdefault(net, []).append(y)
+            box(self.cell, L_M2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
+        for net, ys in drops.items():
+            x = self.spine[net]
+            box(self.cell, L_M3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
+            if net in ports:
+                label(self.cell, L_M3, net, x, (min(ys) + max(ys)) / 2)
+
+
+def tracks_for(nets, y0):
+    order = []
+    for net in nets:
+        if net not in order:
+            order.append(net)
+    return {net: y0 + 0.5 + i * TRACK for i, net in enumerate(order)}, y0 + 0.2 + len(order) * TRACK
+
+
+def row_width(kind, units, gap=0.5):
+    return sum(device(kind, **p)[4].width() * 0.001 + gap for p, *_ in units) - gap
+
+
+def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
+    """units are (size, gate, drain, source), and the row's top and right end are returned
+
+    a unit without drain and source is a dummy gate, tied to its gate net"""
+    sd_nets = [n for _, g, d, s in units if d for n in (d, s)]
+    sd_y, y = tracks_for(sd_nets, y0)
+    y += 0.6
+    x = x0
+    placed = []
+    for p, g, d, s in units:
+        strips, pads, _, bbox = blk.place(kind, p, x, y, dummy=d is None)
+        placed.append((strips, pads, bbox, g, d, s))
+        x = bbox.right * 0.001 + gap
+    top = max(b.top for _, _, b, *_ in placed) * 0.001
+    if taps:
+        strip(blk, top + 0.6, *taps, L_NSDM if kind[0] == "p" else L_PSDM)
+        top += 1.0
+    gate_y, y_end = tracks_for([g for *_, g, _, _ in placed], top + 0.4)
+    reach = {}
+    for strips, pads, bbox, g, d, s in placed:
+        for i, b in enumerate(strips):
+            net = s if i % 2 == 0 else d
+            cx = b.center().x * 0.001
+            box(blk.cell, L_M1, b.left * 0.001, b.bottom * 0.001 + 0.1, b.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+        left = min(b.left for b in pads) * 0.001
+        right = max(b.right for b in pads) * 0.001
+        bottom = min(b.bottom for b in pads) * 0.001
+        upper = max(b.top for b in pads) * 0.001
+        box(blk.cell, L_M1, left, bottom, right, upper)
+        cx = (left + right) / 2
+        box(blk.cell, L_M1, cx - 0.13, upper - 0.1, cx + 0.13, gate_y[g])
+        blk.via1(cx, gate_y[g])
+        reach.setdefault((g, gate_y[g]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return y_end, x
+
+
+def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
+    """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn
+
+    order puts tracks first in the given order, where a net named again is a shield track across the
+    row; the two tracks of each pair are drawn over the same span"""
+    nets = list(order) + [n for _, _, a, b, _ in units for n in (a, b)]
+    sd_y, shields = {}, []
+    for i, net in enumerate(order):
+        ty = y0 + 0.5 + i * TRACK
+        if net in sd_y:
+            shields.append((net, ty))
+        else:
+            sd_y[net] = ty
+    rest, y = tracks_for([n for n in nets if n not in sd_y], y0 + len(order) * TRACK)
+    sd_y.update(rest)
+    y += 0.6
+    x = x0
+    reach = {}
+    top = y
+    for kind, p, start, end, count in units:
+        ends = []
+        for i in range(count):
+            _, pads, _, bbox = blk.place(kind, p, x, y)
+            # implants of neighbouring strips closer than their spacing rule, so drawn as one
+            cell, *_, origin = device(kind, **p)
+            for layer in (L_PSDM, L_NPC):
+                edge = merged(cell, layer).bbox()
+                low, high = (edge.bottom - origin.bottom) * 0.001, (edge.top - origin.bottom) * 0.001
+                box(blk.cell, layer, bbox.left * 0.001, y + low, bbox.right * 0.001, y + high)
+            x = bbox.right * 0.001
+            top = max(top, bbox.top * 0.001)
+            ends.append(sorted(pads, key=lambda b: b.bottom))
+            if i == 0:
+                left = bbox.left * 0.001
+        blk.resistors.append((start, end, left, x))
+        for i, net in ((0, start), (count - 1, end)):
+            low = ends[i][0]
+            cx = low.center().x * 0.001
+            box(blk.cell, L_M1, low.left * 0.001, low.top * 0.001 - 0.2, low.right * 0.001, sd_y[net])
+            blk.via1(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+        for i in range(count - 1):
+            (low1, high1), (low2, high2) = ends[i], ends[i + 1]
+            if i % 2 == 0:
+                box(blk.cell, L_M1, high1.left * 0.001, high1.top * 0.001 - 0.4, high2.right * 0.001, high1.top * 0.001)
+            else:
+                box(blk.cell, L_M1, low1.left * 0.001, low1.bottom * 0.001, low2.right * 0.001, low1.bottom * 0.001 + 0.4)
+    for a, b in pairs:
+        ends = reach[(a, sd_y[a])] + reach[(b, sd_y[b])] + [blk.spine[a], blk.spine[b]]
+        for net in (a, b):
+            reach[(net, sd_y[net])] += [min(ends), max(ends)]
+    for net, ty in shields:
+        reach[(net, ty)] = [x0, x]
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return top + 0.4, x
+
+
+def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
+    """caps are (size, top plate, bottom plate)"""
+    # bottom-plate nets first, with vss between the two sides
+    bottoms = sorted({b for _, _, b in caps} - {"vss"})
+    nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
+    sd_y, y = tracks_for(nets, y0)
+    y += 1.6
+    x = x0
+    reach = {}
+    upper = y
+    for p, top, bottom in caps:
+        _, _, m4, bbox = blk.place("mim", p, x, y)
+        x = bbox.right * 0.001 + gap
+        upper = max(upper, bbox.top * 0.001)
+        for net, plate in ((top, m4[0]), (bottom, m4[-1])):
+            cx = plate.center().x * 0.001
+            box(blk.cell, L_M4, cx - 0.2, plate.bottom * 0.001 + 0.4, cx + 0.2, sd_y[net])
+            blk.via23(cx, sd_y[net])
+            reach.setdefault((net, sd_y[net]), []).append(cx)
+    for (net, ty), xs in reach.items():
+        blk.track(net, ty, xs)
+    return upper + 1.6, x
+
+
+def strip(blk, y, x1, x2, implant):
+    """tap across a row, tied to the ring's sides in li"""
+    c = blk.cell
+    box(c, L_TAP, x1, y - 0.205, x2, y + 0.205)
+    box(c, implant, x1, y - 0.335, x2, y + 0.335)
+    box(c, L_LI, x1, y - 0.165, x2, y + 0.165)
+    count = int((x2 - x1 - 1.0) / 0.5)
+    for i in range(count + 1):
+        px = round((x1 + 0.5 + i * 0.5) / 0.01) * 0.01
+        box(c, L_LICON, px - 0.085, y - 0.085, px + 0.085, y + 0.085)
+
+
+def ring(blk, net, x1, y1, x2, y2):
+    """tap ring centred on the outline, an ntap in its own nwell for vdd"""
+    n = net == "vdd"
+    c = blk.cell
+    half = 0.205
+    for a, b, cc, d in ((x1, y1, x2, y1), (x1, y2, x2, y2), (x1, y1, x1, y2), (x2, y1, x2, y2)):
+        box(c, L_TAP, a - half, b - half, cc + half, d + half)
+        box(c, L_NSDM if n else L_PSDM, a - half - 0.13, b - half - 0.13, cc + half + 0.13, d + half + 0.13)
+        box(c, L_LI, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        box(c, L_M1, a - 0.165, b - 0.165, cc + 0.165, d + 0.165)
+        length = max(cc - a, d - b)
+        count = int((length - 1.0) / 0.5)
+        for i in range(count + 1):
+            t = round((0.5 + i * 0.5 + (length - 1.0 - count * 0.5) / 2) / 0.01) * 0.01
+            px, py = (a + t, b) if d == b else (a, b + t)
+            box(c, L_LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+            box(c, L_MCON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+    if n:
+        box(c, L_NWELL, x1 - 0.6, y1 - 0.6, x2 + 0.6, y2 + 0.6)
+    blk.rings.append((net, x1, y1, y2))
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    layout.write(path, options)
+
+
+def cc(a, b):
+    """two units a side in one row, common centroid"""
+    return [a, b, b, a]
+
+
+TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.tech")
+
+
+
+def spines(cell):
+    """a leaf cell's labelled m3 spines, {net: box}"""
+    m3 = db.Region(cell.shapes(layout.layer(*L_M3))).merged()
+    found = {}
+    for shape in cell.shapes(layout.layer(*LABEL[L_M3])).each(db.Shapes.STexts):
+        text = shape.text
+        point = db.Point(text.x, text.y)
+        found[text.string] = next(p.bbox() for p in m3.each() if p.bbox().contains(point) and p.bbox().width() < um(1))
+    return found
+
+
+METALS = {L_M1: "allm1 metal1", L_M2: "allm2 metal2", L_M3: "allm3 metal3", L_M4: "allm4 metal4"}
+HALO = 2.0
+
+
+def coefficients(text):
+    """nominal m3 and m4 coefficients of Magic's tech file: to substrate, to the metals below, and sidewall"""
+    def value(keyword, *names, count=1):
+        pattern = rf"^\s*{keyword}\s+" + r"\s+".join(names) + r"\s+([\d.]+)" * count + r"\s*$"
+        found = re.search(pattern, text, re.M)
+        if not found:
+            raise ValueError(f"no {keyword} of {' '.join(names)} in the tech file")
+        return tuple(float(v) for v in found.groups()) if count > 1 else float(found[1])
+
+    values = {}
+    for layer in (L_M3, L_M4):
+        name = METALS[layer]
+        values[layer] = {
+            "area": value("defaultareacap", name),
+            "perimeter": value("defaultperimeter", name),
+            "sidewall": value("defaultsidewall", name, count=2),
+            "overlap": {lower: value("defaultoverlap", name, METALS[lower]) for lower in METALS if lower < layer},
+        }
+    return values
+
+
+def capacitance(wire, others, coefficient):
+    """fF of a net's wire {layer: Region} to the substrate and to the other metal {layer: Region} around it"""
+    total = 0.0
+    for layer, region in wire.items():
+        c = coefficient[layer]
+        region = region.merged()
+        nothing = db.Region()
+
+        # area to the nearest metal below, the rest to substrate
+        free = region.dup()
+        for lower in sorted(c["overlap"], reverse=True):
+            total += (free & others.get(lower, nothing)).area() * 1e-6 * c["overlap"][lower]
+            free -= others.get(lower, nothing)
+        total += free.area() * 1e-6 * c["area"]
+
+        # metal above
+        for upper, above in coefficient.items():
+            if layer in above["overlap"]:
+                total += (region & others.get(upper, nothing)).area() * 1e-6 * above["overlap"][layer]
+
+        # parallel neighbours on the same layer
+        # A neighbour shields part of the facing edge's fringe to substrate, half of it at a gap of
+        # the sidewall offset.
+        side, offset = c["sidewall"]
+        pairs = region.separation_check(others.get(layer, nothing), um(HALO), False, db.Metrics.Projection)
+        facing = 0.0
+        for pair in pairs.each():
+            length, gap = pair.first.length() * 1e-3, pair.distance() * 1e-3
+            total += side * length / (gap + offset)
+            facing += length * offset / (gap + offset)
+        total += (region.perimeter() * 1e-3 - facing) * c["perimeter"]
+    return total * 1e-3
+
+
+class Assembly:
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = {}
+        self.drawn = {}
+        self.length = {}
+
+    def place(self, key, leaf, x, y, mirror=False):
+        """left edge (right edge if mirrored) at x, bottom at y"""
+        bbox = leaf.bbox()
+        if mirror:
+            trans = db.Trans(db.Trans.M90, um(x) + bbox.left, um(y) - bbox.bottom)
+        else:
+            trans = db.Trans(um(x) - bbox.left, um(y) - bbox.bottom)
+        self.cell.insert(db.CellInstArray(leaf.cell_index(), trans))
+        for net, b in spines(leaf).items():
+            self.pins[(key, net)] = b.transformed(trans)
+
+    def x(self, key, net):
+        return self.pins[(key, net)].center().x * 0.001
+
+    def bottom(self, key, net):
+        return self.pins[(key, net)].bottom * 0.001
+
+    def top(self, key, net):
+        return self.pins[(key, net)].top * 0.001
+
+    def draw(self, net, layer, x1, y1, x2, y2):
+        box(self.cell, layer, x1, y1, x2, y2)
+        self.drawn.setdefault(net, []).append((layer, db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))))
+
+    def route(self, net, points):
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.length[net] = self.length.get(net, 0.0) + abs(x2 - x1) + abs(y2 - y1)
+            if x1 == x2:
+                self.draw(net, L_M3, x1 - 0.2, min(y1, y2) - 0.2, x1 + 0.2, max(y1, y2) + 0.2)
+            else:
+                self.draw(net, L_M4, min(x1, x2) - 0.2, y1 - 0.2, max(x1, x2) + 0.2, y1 + 0.2)
+                for x in (x1, x2):
+                    self.draw(net, L_M3, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)
+                    self.draw(net, L_M4, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)
+                    box(self.cell, L_VIA3, x - 0.1, y1 - 0.1, x + 0.1, y1 + 0.1)
+
+    def label(self, key, net):
+        b = self.pins[(key, net)]
+        label(self.cell, L_M3, net, b.center().x * 0.001, b.center().y * 0.001)
+
+    def loads(self, coefficient):
+        """each net's wire length and the capacitance of its metal beyond the leaf cells': {net: (um, fF)}"""
+        leaf = {layer: db.Region() for layer in METALS}
+        for instance in self.cell.each_inst():
+            for layer in METALS:
+                leaf[layer] += db.Region(instance.cell.begin_shapes_rec(layout.layer(*layer))).transformed(instance.trans)
+        drawn = {net: {layer: db.Region([b for kind, b in shapes if kind == layer]) for layer in METALS}
+                 for net, shapes in self.drawn.items()}
+        result = {}
+        for net, own in drawn.items():
+            wire = {layer: own[layer] - leaf[layer] for layer in coefficient}
+            others = {}
+            for layer in METALS:
+                around = leaf[layer] + sum((drawn[n][layer] for n in drawn if n != net), db.Region())
+                others[layer] = around.merged().not_interacting(own[layer])
+            result[net] = (self.length[net], capacitance(wire, others, coefficient))
+        return result
+
+
+def write_loads(loads, path, script, groups):
+    """groups are (subcircuit, comment, nets), each written as one capacitor a net"""
+    lines = [f"* Generated by {script} from the drawn lengths of its wires; make layout rewrites it, so never edit it by hand",
+             "* Capacitance to substrate, to crossed metal and to parallel neighbours, from the coefficients of Magic's SKY130 tech file", ""]
+    for parent, about, nets in groups:
+        lines += [f"* {about}", f".subckt {parent}_wires {' '.join(nets)} vss"]
+        for net in nets:
+            length, farad = loads[net]
+            lines.append(f"C{net} {net} vss {farad:.2f}f $ {length:.1f} um")
+        lines += [f".ends {parent}_wires", ""]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines))
+
+
+def render(path, png):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(path)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 800, 800)
+
