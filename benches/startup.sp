@@ -1,6 +1,7 @@
 * Bias start-up from a slow and a fast supply ramp, loaded by both integrators
 
 .include $ROOT/circuits/integrator1.spice
+.include $ROOT/circuits/integrator2.spice
 .param ramp=10u
 
 * Gear integration, because with the trapezoidal rule the currents ring after the fast ramp's

@@ -10,3 +10,12 @@ VSTBP ap sp 0
 VSTBN an sn 0
 XOTA ap an outp outn vcm vbn vbp vdd vss ota2
 .ends integrator2
+
+* OTA2: the amplifier and its two CMFB amplifiers
+.subckt ota2 inp inn outp outn vcm vbn vbp vdd vss
+XCORE inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss ota2_core
+VSTB1 ctl1 cmfb1 0
+VSTB2 ctl2 cmfb2 0
+XCMFB1 sense1 vcm cmfb1 vbn vdd vss ota2_cmfb
+XCMFB2 sense2 vcm cmfb2 vbn vdd vss ota2_cmfb
+.ends ota2

@@ -1,16 +1,8 @@
-* Second integrator OTA
+* Second integrator OTA without its CMFB amplifiers
 
-* The 0 V sources are stability probes, as in integrator1.
+* A leaf cell of its own, because the loop2 bench opens each CMFB loop between it and
+* ota2_cmfb, and a drawn cell can't be opened inside.
 
-.subckt ota2 inp inn outp outn vcm vbn vbp vdd vss
-XCORE inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss ota2_core
-VSTB1 ctl1 cmfb1 0
-VSTB2 ctl2 cmfb2 0
-XCMFB1 sense1 vcm cmfb1 vbn vdd vss ota2_cmfb
-XCMFB2 sense2 vcm cmfb2 vbn vdd vss ota2_cmfb
-.ends ota2
-
-* Amplifier without its CMFB amplifiers
 .subckt ota2_core inp inn outp outn sense1 ctl1 sense2 ctl2 vbn vbp vdd vss
 
 * first stage, 50 uA
@@ -72,22 +64,3 @@ C_outp outp vss 10f
 C_outn outn vss 10f
 
 .ends ota2_core
-
-* CMFB amplifier: pulls ctl down, and the load current up, while sense is below vcm
-.subckt ota2_cmfb sense vcm ctl vbn vdd vss
-
-* error pair, 40 uA
-* wide, so that its gm holds the output common mode within about 30 mV of vcm at every corner
-XMEA dump sense tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMEB ctl vcm tail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMET tail vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* diode loads
-* the unused side gets a matching diode so that both drains sit at the same voltage
-XMDA dump dump vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMDB ctl ctl vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-* wire load, estimated
-C_ctl ctl vss 5f
-
-.ends ota2_cmfb
