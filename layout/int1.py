@@ -225,89 +225,9 @@ def rc1():
 
 
 # int1
-# rc1 is placed as drawn, and ota1_core and both CMFB amplifiers are mirrored, so that their spines
-# face rc1's across one channel. The CMFB amplifiers sit below ota1_core, near its sense spines.
-# Vertical runs are m3, in a net's own spine column where it has one, and horizontal runs are m4,
-# with a via3 at each end.
 
-CHANNEL = 0.8
 WIRES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "circuits", "int1_wires.spice")
 
 
-def int1(cells):
-    top = Assembly("int1")
-    rc, core, cmfb = cells["rc1"], cells["ota1_core"], cells["ota1_cmfb"]
-    width = cmfb.bbox().width() * 0.001
-
-    # placement
-    top.place("rc1", rc, 0.0, 0.0)
-    top.place("cmfb1", cmfb, -CHANNEL, 0.0, mirror=True)
-    top.place("cmfb2", cmfb, -CHANNEL - width - 1.2, 0.0, mirror=True)
-    gap = cmfb.bbox().height() * 0.001
-    rows = [round(gap + 1.3 + k, 1) for k in range(8)]
-    top.place("core", core, -CHANNEL, rows[-1] + 1.5, mirror=True)
-    x, low, high = top.x, top.bottom, top.top
-
-    # summing nodes and outputs, straight across the channel
-    middle = round((low("core", "inp") + high("core", "inp")) / 2, 1)
-    out = round((max(low("core", "outp"), low("rc1", "outp")) + min(high("core", "outp"), high("rc1", "outp"))) / 2, 1)
-    for net, pin, y in (("sp", "inp", middle), ("sn", "inn", middle + 1.0), ("outp", "outp", out), ("outn", "outn", out + 1.0)):
-        top.route(net, [(x("core", pin), y), (x("rc1", net), y)])
-
-    # supplies
-    y = round((low("core", "vss") + high("core", "vss")) / 2, 1)
-    top.route("vss", [(x("core", "vss"), y), (x("rc1", "vss"), y)])
-    top.route("vss", [(x("cmfb1", "vss"), high("cmfb1", "vss")), (x("core", "vss"), low("core", "vss"))])
-    vdd_y = round(low("rc1", "vdd") + 7.0, 1)
-    top.route("vdd", [(x("core", "vdd"), high("core", "vdd")), (x("core", "vdd"), vdd_y), (x("rc1", "vdd"), vdd_y)])
-    top.route("vdd", [(x("cmfb1", "vdd"), high("cmfb1", "vdd")), (x("core", "vdd"), low("core", "vdd"))])
-    top.route("vbn", [(x("cmfb1", "vbn"), high("cmfb1", "vbn")), (x("core", "vbn"), low("core", "vbn"))])
-
-    # CMFB amplifiers, one m4 row each below the core
-    # cmfb1 shares the supply and vbn columns of the core, and cmfb2 reaches them over cmfb1.
-    far = [("ctl", "ctl2", "core"), ("vcm", "vcm", "cmfb1"), ("sense", "sense2", "core"),
-           ("vbn", "vbn", "cmfb1"), ("vdd", "vdd", "cmfb1"), ("vss", "vss", "cmfb1")]
-    for y, (port, net, other) in zip(rows, far):
-        points = [(x("cmfb2", port), high("cmfb2", port)), (x("cmfb2", port), y), (x(other, net), y)]
-        if other == "core":
-            points.append((x("core", net), low("core", net)))
-        elif net == "vcm":
-            points.append((x("cmfb1", net), high("cmfb1", net)))
-        top.route("cmfb2" if port == "ctl" else net, points)
-    for y, (port, net) in zip(rows[6:], (("sense", "sense1"), ("ctl", "ctl1"))):
-        top.route("cmfb1" if port == "ctl" else net, [(x("cmfb1", port), high("cmfb1", port)), (x("cmfb1", port), y),
-                                                       (x("core", net), y), (x("core", net), low("core", net))])
-
-    # ports
-    for key, net in top.pins:
-        if key == "rc1" and net not in ("sp", "sn"):
-            top.label(key, net)
-    top.label("cmfb1", "vcm")
-    top.label("core", "vbn")
-    top.label("core", "vbp")
-    return top
-
-
-
-def write_wires(loads):
-    groups = (("integrator1", "rc1 to ota1_core, on rc1's side of the stability probes", ["sp", "sn", "outp", "outn"]),
-              ("ota1", "ota1_core to its CMFB amplifiers, on their side of the stability probes",
-               ["sense1", "cmfb1", "sense2", "cmfb2", "vcm", "vbn", "vdd"]))
-    write_loads(loads, WIRES, "layout/int1.py", groups)
-
-
 if __name__ == "__main__":
-    os.makedirs(OUT, exist_ok=True)
-    cells = {}
-    for build in (ota1_cmfb, ota1_core, rc1):
-        cell = build()
-        write(cell, os.path.join(OUT, cell.name + ".gds"))
-        cells[cell.name] = cell
-
-    top = int1(cells)
-    write(top.cell, os.path.join(OUT, "int1.gds"))
-    with open(TECH) as handle:
-        tech = handle.read()
-    write_wires(top.loads(coefficients(tech)))
-    if len(sys.argv) > 2:
-        render(os.path.join(OUT, "int1.gds"), sys.argv[2])
+    integrator(1, (ota1_cmfb, ota1_core, rc1), OUT, WIRES, sys.argv[2] if len(sys.argv) > 2 else None)

@@ -30,6 +30,7 @@ MARKERS = {"tt": "o", "ss": "s", "ff": "^"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by Magic", re.M)
 COMMAND_SOURCES = {"model": "model", "rtl": "RTL in Icarus", "flow": "routed sky130hd"}
+DRAWN_BLOCKS = {"int1": {"ota1_core", "ota1_cmfb", "rc1"}, "int2": {"ota2_core", "ota2_cmfb", "rc2"}}
 
 
 class DatasheetError(Exception):
@@ -201,15 +202,18 @@ def source_label(bench, folders, config):
     if bench in COMMAND_SOURCES:
         return COMMAND_SOURCES[bench]
     labels = set()
-    drawn = {cell["name"] for cell in config["cell"]}
     for folder in folders:
         cells = extracted_cells(folder)
         if not cells:
             labels.add("schematic")
-        elif cells == drawn:
-            labels.add("extracted int1")
-        else:
-            labels.add("extracted " + ", ".join(sorted(cells)))
+            continue
+        names = []
+        for block, leaves in DRAWN_BLOCKS.items():
+            if leaves <= cells:
+                names.append(block)
+                cells = cells - leaves
+        names += sorted(cells)
+        labels.add("extracted " + " and ".join(names))
     return ", ".join(sorted(labels))
 
 
@@ -451,11 +455,15 @@ def curves(spec, values, config, run, out_dir, skip):
             if table:
                 sections += ["", table]
         sections.append("")
-    sections.append("### Layout of the first integrator")
-    sections.append("")
-    sections.append("![First integrator layout](int1_layout.png)")
-    sections.append("")
-    sections.append("The drawn int1 (ota1_core, ota1_cmfb and rc1), as `make layout` draws it.")
+    for block, number, leaves in (("int1", "first", "ota1_core, ota1_cmfb and rc1"),
+                                  ("int2", "second", "ota2_core, ota2_cmfb and rc2")):
+        sections.append(f"### Layout of the {number} integrator")
+        sections.append("")
+        sections.append(f"![{number.capitalize()} integrator layout]({block}_layout.png)")
+        sections.append("")
+        sections.append(f"The drawn {block} ({leaves}), as `make layout` draws it.")
+        sections.append("")
+    sections.pop()
     return "\n".join(sections)
 
 

@@ -125,7 +125,7 @@ def test_run_folders(tmp_path):
 
 def small_config():
     return {"corner": [{"name": "tt"}, {"name": "ss"}],
-            "cell": [{"name": "rc1"}, {"name": "ota1_core"}],
+            "cell": [{"name": "rc1"}, {"name": "ota1_core"}, {"name": "ota1_cmfb"}],
             "bench": [],
             "spec": [{"name": "gain", "figure": "loop1.gain_db", "min": 50, "unit": "dB", "about": "Gain"},
                      {"name": "delay", "figure": "comp.delay_ns", "max": 3, "unit": "ns", "about": "Delay",
@@ -134,8 +134,8 @@ def small_config():
 
 
 def test_table_takes_the_worst_value_and_the_netlist(tmp_path):
-    for bench, corner, text in (("loop1", "tt", "* rc1, extracted by Magic\n* ota1_core, extracted by Magic\n"),
-                                ("loop1", "ss", "* rc1, extracted by Magic\n* ota1_core, extracted by Magic\n"),
+    int1 = "* rc1, extracted by Magic\n* ota1_core, extracted by Magic\n* ota1_cmfb, extracted by Magic\n"
+    for bench, corner, text in (("loop1", "tt", int1), ("loop1", "ss", int1),
                                 ("comp", "ss", "* comparator\n")):
         folder = tmp_path / bench / corner
         folder.mkdir(parents=True)
@@ -149,6 +149,20 @@ def test_table_takes_the_worst_value_and_the_netlist(tmp_path):
     assert "| `gain` | Gain | at least 50 dB | 55 | 58 | extracted int1 |" in lines
     assert "| `delay` | Delay | at most 3 ns |  | 0.7 | schematic |" in lines
     assert "| `sndr` | SNDR | at least 70 dB | not run | not run |  |" in lines
+
+
+def test_source_names_each_drawn_integrator(tmp_path):
+    both = "".join(f"* {cell}, extracted by Magic\n" for cell in
+                   ("rc1", "ota1_core", "ota1_cmfb", "rc2", "ota2_core", "ota2_cmfb"))
+    cases = (("both", both, "extracted int1 and int2"),
+             ("part", "* rc2, extracted by Magic\n* ota1_core, extracted by Magic\n", "extracted ota1_core and rc2"),
+             ("none", "* comparator\n", "schematic"))
+    for name, text, label in cases:
+        folder = tmp_path / name
+        folder.mkdir()
+        (folder / "cells.spice").write_text(text)
+        assert datasheet.source_label("loop2", [folder], small_config()) == label
+    assert datasheet.source_label("model", [], small_config()) == "model"
 
 
 def test_table_rejects_a_wrong_unit_or_corner(tmp_path):
