@@ -16,9 +16,10 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# first integrator GDS under build/layout, its picture, and the wire loads in circuits/int1_wires.spice
+# both integrators' GDS under build/layout, their pictures, and the wire loads in circuits/int*_wires.spice
 layout:
 	$(PYTHON_EXE) layout/int1.py build/layout doc/int1_layout.png
+	$(PYTHON_EXE) layout/int2.py build/layout doc/int2_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests

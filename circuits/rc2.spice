@@ -43,28 +43,26 @@ XRUN7b un7 sp vss sky130_fd_pr__res_high_po w=0.35 l=89.76
 
 * R_z, 13.1 kOhm in series with C2: the DAC2 current through it is the direct path
 * that compensates the half-sample loop delay
-XRZP sp zp vss sky130_fd_pr__res_high_po w=2.85 l=113.76
-XRZN sn zn vss sky130_fd_pr__res_high_po w=2.85 l=113.76
+* Two strips a side, so that the row joins them at one end. Each strip's end term makes them
+* 56.25 um, not half of the single strip's 113.76 um (refitted at tt).
+XRZP1 sp zp1 vss sky130_fd_pr__res_high_po w=2.85 l=56.25
+XRZP2 zp1 zp vss sky130_fd_pr__res_high_po w=2.85 l=56.25
+XRZN1 sn zn1 vss sky130_fd_pr__res_high_po w=2.85 l=56.25
+XRZN2 zn1 zn vss sky130_fd_pr__res_high_po w=2.85 l=56.25
 
 * C2: fixed 0.76 pF plus the bank's 0.6 pF in 31 LSBs of 19.4 fF
-XC2P zp outn sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34
-XC2N zn outp sky130_fd_pr__cap_mim_m3_1 w=19.34 l=19.34
+* Two plates a side, for a common-centroid array. The perimeter term makes them 13.63 um, not
+* 19.34/sqrt(2) (refitted at tt).
+XC2P1 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
+XC2P2 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
+XC2N1 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
+XC2N2 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
 XBANKP zp outn b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
 XBANKN zn outp b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
-* the banks' own wiring, estimated: 5 fF at the switches, 10 fF at the bottom plates
-C_bankzp zp vss 5f
-C_bankzn zn vss 5f
-C_bankoutn outn vss 10f
-C_bankoutp outp vss 10f
+* The wiring inside rc2 is drawn: it comes with the extraction, and a schematic run leaves it out.
 
 * reset across R_z and C2
 XMRSTP sp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSTN sn rst outp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire load, estimated
-C_sp sp vss 15f
-C_sn sn vss 15f
-C_zp zp vss 5f
-C_zn zn vss 5f
 
 .ends rc2

@@ -520,11 +520,15 @@ def assemble(name, rc, core, cmfb):
     top.place("core", core, -CHANNEL, rows[-1] + 1.5, mirror=True)
     x, low, high = top.x, top.bottom, top.top
 
-    # summing nodes and outputs, straight across the channel
+    # summing nodes and outputs, across the channel
+    # A run that misses the passives' spine goes on along that spine's own column.
     middle = round((low("core", "inp") + high("core", "inp")) / 2, 1)
     out = round((max(low("core", "outp"), low("rc", "outp")) + min(high("core", "outp"), high("rc", "outp"))) / 2, 1)
     for net, pin, y in (("sp", "inp", middle), ("sn", "inn", middle + 1.0), ("outp", "outp", out), ("outn", "outn", out + 1.0)):
-        top.route(net, [(x("core", pin), y), (x("rc", net), y)])
+        points = [(x("core", pin), y), (x("rc", net), y)]
+        if not low("rc", net) < y < high("rc", net):
+            points.append((x("rc", net), round(min(max(y, low("rc", net) + 0.4), high("rc", net) - 0.4), 1)))
+        top.route(net, points)
 
     # supplies
     y = round((low("core", "vss") + high("core", "vss")) / 2, 1)
