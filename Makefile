@@ -24,15 +24,18 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations, the short one for the drawn int1 alongside the long one. Each run's
-# failure fails the target.
+# Every configuration, the short ones for the drawn integrators alongside the long one. Each
+# run's failure fails the target.
 signoff: build layout
 	mkdir -p build
 	status=0; \
 	signoff run signoff/int1.toml > build/signoff_int1.log 2>&1 & int1=$$!; \
+	signoff run signoff/int2.toml > build/signoff_int2.log 2>&1 & int2=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$int1 || status=$$?; \
+	wait $$int2 || status=$$?; \
 	echo; echo "signoff run signoff/int1.toml:"; cat build/signoff_int1.log; \
+	echo; echo "signoff run signoff/int2.toml:"; cat build/signoff_int2.log; \
 	exit $$status
 
 # cal_sar's testbench and reset test, and its OpenROAD flow (logs under build/rtl and build/flow)

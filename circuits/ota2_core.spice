@@ -62,7 +62,8 @@ XMT2 tail2 vbn vss vss sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 p
 
 * feed-forward pair, 360 uA
 * crossed onto the outputs, so it adds to the two-stage path in phase
-* its gm sets the loop's unity gain through R_z, about 150 MHz at ss (130 MHz at ss, 85 C)
+* Its gm sets the loop's unity gain through R_z. That is 83 MHz at ss on the extraction, against
+* 153 MHz on the schematic, because of the drawn wiring on the outputs and summing nodes.
 XMFP1 outp inn tailf vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMFP2 outp inn tailf vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMFN1 outn inp tailf vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58

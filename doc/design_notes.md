@@ -129,6 +129,23 @@ These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itse
 | DAC1's units of bits 1 to 7 ran left to right, so a linear sheet gradient bowed the DAC's transfer: at 1 %/mm the model gave 73.2 dB with HD2 at -74.2 dBc at tt (79.2 dB and -102.4 dBc with no gradient) | each bit's centroid sat -85 to +84 um from the row's centre | each bit's P and N unit sit at +/-13k um from the centre, P and N alternating sides from bit to bit, R_in1 in the middle. The layout script writes every unit's centre to dac1_units.json and `model/run.py --gradient` scales each bit by its units' mean conductance. At 1 %/mm the model then gives 79.8 dB and HD2 -104.0 dBc (make model at tt, 2026-12-22 07:40, then run.py with each positions file) |
 | The DAC2 units (w 0.5), the bias resistor (w 1), the replica comparator's loads (w 1) and the gain bench's VCM divider (w 1) used res_high_po widths that the kit does not draw | the model interpolates between widths, so they simulated | kit widths 0.35, 1.41, 0.69 and 1.41 um, each length refitted by a DC simulation at tt to within 0.01% (the sheet-resistance formula alone was 1.1 to 4.6% off because of the model's end term). loop2's margin went from 60.9 to 62.2 deg at tt, cal, start-up and comparator delay did not move (signoff sim at tt, 2026-12-22 07:28 and 08:25) |
 
+## Second integrator layout
+
+int2 is drawn by `layout/int2.py` with the helpers that int1's script uses, which now live in
+`layout/draw.py` (int1's GDS came out identical after the move, compared layer by layer with
+KLayout). The figures below are from `signoff sim` of the loop2 bench, on scratch copies of
+signoff/tumctsd.toml with layout keys for some of int2's cells where a row says so, at tt unless it
+names a corner, on 2026-12-22 between 21:55 and 22:30.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| OTA2's schematic could not be drawn with the fingers it simulated | every device was one finger, and halves of the input pair (10 um), ML1 (12 um) and MC1 (8 um) fall below 7 um, into another model bin | the schematics now list every drawn finger as its own instance, each 8 um or wider (M2 2 x 12, MF 2 x 20, MTF 4 x 18, ML2 4 x 39, MC2 2 x 24 um a side, the CMFB pairs and loads 2 x 8 um). M1, ML1 and MC1 keep one finger a side, drawn as dummy, A, B, dummy; their offset is shaped by the first integrator. CX is four 13 um plates a side and the sense resistors are written as their drawn strips. loop2 moved by at most 2 MHz and 0.1 deg against the single fingers (tt, ss and ff, rc2 at its schematic) |
+| R_z and C2 had one strip and one plate a side, which neither the resistor row (it joins strips at one end) nor a common-centroid array can take | the schematic was written before the layout | two strips a side for R_z (w 2.85, l 56.25 um) and two plates a side for C2 (13.63 um square), refitted by a DC and an AC deck at tt to 13,100.3 against 13,100.5 Ohm and 759.55 against 759.72 fF. Halving by formula would be off by the strips' end term and the plates' perimeter term |
+| With ota1_core's order of spines, x1n and outp ran side by side and coupled 17.6 fF, against about 1 fF for x1p and outn | the two stages' input and output spines run most of the cell's height | quiet nets (tail2, vbp) between them, which leaves 2.9 fF; the phase margin rose by 0.3 deg |
+| With rc1's order of spines, rc2 extracted alone gave loop2 80.9 to 83.3 MHz and 56.6 deg at tt, and 78.4 MHz and 54.8 deg at ss | the nets that load OTA2 had the spines farthest from the devices, so the longest tracks | outp, outn, zp, zn, sp, sn and the bank's top-plate nets take the spines nearest the devices, with vss between the two sides: 96.2 to 100.1 MHz and 64.2 deg at tt, 92.7 MHz and 62.6 deg at ss |
+| The first assembly of int2 failed LVS: sp and sn open, the CMFB amplifiers' vdd and vbn open, vss on a gate | the shared assembly routes straight across the channel, which needs the core's supply and vbn spines in the CMFB amplifier's columns and each summing-node spine of the core level with the passives'. ota2_core's spines stood in another order, and rc2's sp and sn spines end 20 um below the core's | ota2_core's spines start with vss, vdd and vbn as ota1_core's do, and a run that misses the passives' spine goes on along that spine's own column. int1's GDS is unchanged by it |
+| With int2 extracted, OTA2's loop unity-gain frequency fell to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, from 159, 153 and 173 MHz on the schematic, below the plan's 2 fs at ss | wiring capacitance. rc2's extraction puts 229 and 222 fF on outp and outn (MIM bottom plates and one track a side in every row of the array), 72 and 74 fF on sp and sn and about 105 fF on zp and zn, against estimates of 5 to 15 fF; ota2_core's puts about 100 fF on each output. With rc2 extracted alone and its capacitors kept a group at a time, loop2 gave 137 to 142.5 MHz with those of outp and outn only, 145.8 with sp and sn only, 150.3 with zp and zn only and 135 to 145 with the bank's inner nets only, against 170 to 175.6 with none. 100 fF added on each output of OTA2's schematic cost 9% and 16 fF on its inputs 2.6% | not mended. The phase margins rose (63.1, 61.5 and 64.5 deg, CMFB loops 58.2 deg or more) and the model, which takes OTA2's unity gain from the transistors, gives 79.54 dB at tt on its nominal die against 79.40 dB before (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24). The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, inside the 5% limit. Joining the bank's bottom plates column by column, or a wider feed-forward pair, would win the bandwidth back if a later change needs it |
+
 ## Benches and targets
 
 | Failure | Cause | Fix |
