@@ -115,7 +115,8 @@ scipy, matplotlib and pytest, and a Python with the klayout module for the layou
 ```
 make model    # the model at typical with its block parameters from transistors: prints SNDR, writes
               # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 5 minutes)
-make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml and signoff/tumctsd.toml
+make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml, signoff/int2.toml
+              # and signoff/tumctsd.toml
 ```
 
 Other targets:
@@ -123,7 +124,7 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make top` | the whole circuit on transistors at typical: SNDR and power, and doc/psd_top_tt.png |
-| `make layout` | the first integrator's GDS under build/layout and doc/int1_layout.png |
+| `make layout` | both integrators' GDS under build/layout, doc/int1_layout.png and doc/int2_layout.png, and the wires' loads in circuits/int1_wires.spice and int2_wires.spice |
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
 | `make model-check` | the model bench at tt on mismatch samples 1 and 2, each sample's retiming deck beside its other decks; the planted DAC1 unit fault is judged by it |
@@ -146,7 +147,7 @@ aims at 30 minutes.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the integrator parents |
-| layout/ | the first integrator's layout script and its gain testbench |
+| layout/ | the integrators' layout scripts, the helpers they share (draw.py) and each integrator's gain testbench |
 | rtl/ | calibration logic |
 | flow/ | the calibration logic's OpenROAD flow: configuration, constraints and report scripts |
 | benches/ | ngspice testbenches and the measurement script they share |
@@ -154,4 +155,4 @@ aims at 30 minutes.
 | scripts/ | spectrum plot, datasheet table and curves, and the configurations of the runs outside CI |
 | signoff/ | sign-off configurations, locked limits, open items |
 | tests/ | unit tests and, in tests/rtl, the calibration logic's testbenches; tests/cases holds inputs written here, tests/faults the planted faults |
-| doc/ | datasheet, design review, design notes, verification record, layout picture |
+| doc/ | datasheet, design review, design notes, verification record, layout pictures |
