@@ -50,7 +50,7 @@ def label(cell, layer, text, x, y):
 # device generators
 
 def device_name(kind, **p):
-    return kind + "_" + "_".join(f"{k}{v}".replace(".", "p") for k, v in sorted(p.items()))
+    return kind + "_" + "_".join(f"{k}{v:g}".replace(".", "p") for k, v in sorted(p.items()))
 
 
 DEVICE_CALLS = {
@@ -360,6 +360,155 @@ def cc(a, b):
 
 TECH = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/magic/sky130A.tech")
 
+
+
+
+# OTA sections
+
+def cmfb_cell(name, pair):
+    """CMFB amplifier: error pair of the given size in common centroid, its tail, diode loads"""
+    blk = Block(name, ["vss", "vdd", "vbn", "sense", "vcm", "ctl", "dump", "tail"])
+    tail = dict(w=8, l=1, nf=1)
+    load = dict(w=8, l=1, nf=1)
+    dn = ("vss", None, None)
+    dp = ("vdd", None, None)
+    a = ("sense", "dump", "tail")
+    b = ("vcm", "ctl", "tail")
+
+    # nfets
+    y, right = mos_row(blk, "nfet", 0.4, [(tail, *dn), (tail, "vbn", "tail", "vss"), (tail, *dn)], x0=1.0)
+    y, right2 = mos_row(blk, "nlvt", y, [(pair, *dn)] + [(pair, *u) for u in cc(a, b)] + [(pair, *dn)], x0=1.0)
+    x2 = max(right, right2) + 0.6
+    ring(blk, "vss", -0.8, 0.0, x2, y + 0.4)
+
+    # pfets
+    start = y + 3.0
+    loads = cc(("dump", "dump", "vdd"), ("ctl", "ctl", "vdd"))
+    y, right = mos_row(blk, "pfet", start + 0.4, [(load, *dp)] + [(load, *u) for u in loads] + [(load, *dp)], x0=1.0)
+    ring(blk, "vdd", -0.8, start, max(x2, right + 0.6), y + 0.4)
+    blk.finish(["sense", "vcm", "ctl", "vbn", "vdd", "vss"])
+    return blk.cell
+
+
+def ota_passives(blk, plate):
+    """compensation plates (plate um square, two a side), sense capacitors and sense resistors"""
+    y = 0.4
+    big = dict(w=plate, l=plate)
+    p, n = (big, "x1p", "vss"), (big, "x1n", "vss")
+    y, _ = cap_row(blk, y, [p, n, n, p], x0=1.0)
+    y, _ = cap_row(blk, y, [n, p, p, n], x0=1.0)
+    small = dict(w=4, l=4)
+    y, _ = cap_row(blk, y, [(small, "sense1", "x1p"), (small, "sense2", "outp"),
+                            (small, "sense2", "outn"), (small, "sense1", "x1n")], x0=1.0)
+
+    # sense resistors, two strips a unit
+    r1 = dict(l=62.5)
+    dummy1 = ("rpo35", r1, "vss", "vss", 2)
+    chain = {"p": ["x1p", "r1p2", "r1p4", "r1p6", "sense1"], "n": ["x1n", "r1n2", "r1n4", "r1n6", "sense1"]}
+    used = {"p": 0, "n": 0}
+    units = [dummy1]
+    for side in "pnnpnppn":
+        k = used[side]
+        units.append(("rpo35", r1, chain[side][k], chain[side][k + 1], 2))
+        used[side] += 1
+    y, _ = res_row(blk, y, units + [dummy1], x0=1.0)
+    r2 = dict(l=25)
+    dummy2 = ("rpo35", r2, "vss", "vss", 2)
+    y, _ = res_row(blk, y, [dummy2, ("rpo35", r2, "outp", "r2p2", 2), ("rpo35", r2, "outn", "r2n2", 2),
+                            ("rpo35", r2, "r2n2", "sense2", 2), ("rpo35", r2, "r2p2", "sense2", 2), dummy2], x0=1.0)
+    return y
+
+
+def pfet_rows(blk, y, rows):
+    """rows of (size, units) in a vdd ring with tap strips, each row between two dummies"""
+    placed = []
+    for size, units in rows:
+        dummy = (dict(size, nf=1), "vdd", None, None)
+        placed.append([dummy] + [(size, *u) for u in units] + [dummy])
+    x2 = max(row_width("pfet", units) for units in placed) + 1.6
+    start = y + 3.0
+    y = start + 0.4
+    for units in placed:
+        y, _ = mos_row(blk, "pfet", y, units, x0=1.0, taps=(-0.8, x2))
+    ring(blk, "vdd", -0.8, start, x2, y + 0.4)
+    return y
+
+
+# integrating capacitor and bank
+
+def bank_array(blk, y, unit, columns, plate, gap, virtual):
+    """the integrating capacitor and both banks in common centroid, in a ring of dummies
+
+    unit is a bank unit's side and plate a fixed plate's side, two plates a side in the middle row,
+    gap apart; virtual names each side's virtual ground, {"p": net, "n": net}"""
+    # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
+    # Bit 0 has one unit a side, so its two units face each other instead.
+    size = dict(w=unit, l=unit)
+    rows_each = 3
+    demands = []
+    for bit in (4, 3, 2, 1):
+        for _ in range(2 ** bit // 2):
+            demands += [("p", bit), ("n", bit)]
+    grid = {}
+    slots = [(r, c) for r in range(1, rows_each + 1) for c in range(columns)]
+    for (r, c), demand in zip(slots, demands):
+        grid[(r, c)] = grid[(-r, columns - 1 - c)] = demand
+    r, c = slots[len(demands)]
+    grid[(r, c)], grid[(-r, columns - 1 - c)] = ("p", 0), ("n", 0)
+    bottom = {"p": "outn", "n": "outp"}
+    blank = (size, "vss", "vss")
+
+    def unit_row(r):
+        caps = [blank]
+        for c in range(columns):
+            side_bit = grid.get((r, c))
+            caps.append((size, f"t{side_bit[0]}{side_bit[1]}", bottom[side_bit[0]]) if side_bit else blank)
+        return caps + [blank]
+
+    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+    for r in range(-rows_each, 0):
+        y, _ = cap_row(blk, y, unit_row(r), x0=1.0)
+    fixed = dict(w=plate, l=plate)
+    p, n = (fixed, virtual["p"], "outn"), (fixed, virtual["n"], "outp")
+    y, _ = cap_row(blk, y, [blank, p, n, n, p, blank], x0=1.0, gap=gap)
+    for r in range(1, rows_each + 1):
+        y, _ = cap_row(blk, y, unit_row(r), x0=1.0)
+    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+    return y
+
+
+def bank_switches(blk, y, width, virtual):
+    """both banks' switches and inverters, and the reset switches, in an nfet and a pfet tap ring
+
+    width is bit 0's nfet switch width; a bank's switches join its top plates to virtual[side]"""
+    nlvt, plvt, inverter = [], [], []
+    for side, out in (("p", "outn"), ("n", "outp")):
+        for k in range(5):
+            w = width * 2 ** k
+            nsize, psize = dict(w=w, l=0.35, nf=1), dict(w=2 * w, l=0.35, nf=1)
+            t, nk = f"t{side}{k}", f"n{side}{k}"
+            nlvt += [(nsize, f"b{k}", virtual[side], t), (nsize, nk, out, t)]
+            plvt += [(psize, nk, virtual[side], t), (psize, f"b{k}", out, t)]
+            inverter.append((f"b{k}", nk))
+    reset = dict(w=2, l=0.35, nf=1)
+    nlvt += [(reset, "rst", "sp", "outn"), (reset, "rst", "sn", "outp")]
+    ndummy = (dict(w=width, l=0.35, nf=1), "vss", None, None)
+    pdummy = (dict(w=2 * width, l=0.35, nf=1), "vdd", None, None)
+    small_n, small_p = dict(w=0.42, l=0.15, nf=1), dict(w=0.84, l=0.15, nf=1)
+    nrows = [("nlvt", [ndummy] + nlvt + [ndummy]),
+             ("nfet", [(small_n, "vss", None, None)] + [(small_n, b, nk, "vss") for b, nk in inverter]
+              + [(small_n, "vss", None, None)])]
+    prows = [("plvt", [pdummy] + plvt + [pdummy]),
+             ("pfet", [(small_p, "vdd", None, None)] + [(small_p, b, nk, "vdd") for b, nk in inverter]
+              + [(small_p, "vdd", None, None)])]
+    for rows, net, gap in ((nrows, "vss", 1.0), (prows, "vdd", 3.0)):
+        x2 = max(row_width(kind, units) for kind, units in rows) + 1.6
+        start = y + gap
+        y = start + 0.4
+        for kind, units in rows:
+            y, _ = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+        ring(blk, net, -0.8, start, x2, y + 0.4)
+    return y
 
 
 def spines(cell):
