@@ -80,9 +80,10 @@ on the tt parameters of `signoff sim signoff/tumctsd.toml model --corner tt --sa
 
 The corners are those of the specification: tt at 1.8 V and 27 C, ss at 1.71 V and -40 C with high
 passives, and ff at 1.89 V and 85 C with low passives. Each row is one limit of the specification.
-The From column names what was simulated. "extracted int1" means that the first integrator's leaf
-cells (ota1_core, ota1_cmfb and rc1) are their Magic extraction and every other block is a schematic
-with estimated wire loads. It is read from the netlist of each run, because the run's own values.csv
+The From column names what was simulated. "extracted int1 and int2" means that the leaf cells of
+both integrators (ota1_core, ota1_cmfb and rc1, and ota2_core, ota2_cmfb and rc2) are their Magic
+extraction, with the loads of the wires between them from the layout scripts, and that every other
+block is a schematic with estimated wire loads. It is read from the netlist of each run, because the run's own values.csv
 labels every deck "schematic". A figure from the model takes its parameters from block simulations on
 transistors at the same corner. The noise figure is a .noise estimate of the linear loop filter,
 because ngspice has no periodic noise analysis, and the whole-circuit benches have no device noise.

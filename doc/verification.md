@@ -3,15 +3,20 @@
 Every figure of the specification is judged by `signoff run signoff/tumctsd.toml`, which runs the
 benches below at the corners of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V and -40 C with
 high passives, ff at 1.89 V and 85 C with low passives) and five fixed-seed mismatch samples where a
-row asks for them. The first integrator's leaf cells (ota1_core, ota1_cmfb and rc1 with its banks)
-are drawn by `layout/int1.py`. `signoff run signoff/int1.toml` checks them for DRC and LVS, and every
-bench that holds int1 simulates their extraction (capacitance only). Every other block is a schematic
-with estimated wire loads. `make check` runs both configurations, and `.ci/run` calls it.
+row asks for them. Both integrators are drawn. The leaf cells of the first (ota1_core, ota1_cmfb
+and rc1 with its banks) are drawn and wired by `layout/int1.py`, those of the second (ota2_core,
+ota2_cmfb and rc2 with its banks) by `layout/int2.py`, with the helpers of `layout/draw.py`.
+`signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` check each integrator for DRC and
+LVS, leaf cells and assembly, and every bench that holds an integrator simulates its leaf cells'
+extraction (capacitance only) with the loads of the wires between them, which the layout scripts
+write into circuits/int1_wires.spice and circuits/int2_wires.spice. Every other block is a schematic
+with estimated wire loads. `make check` runs the three configurations, and `.ci/run` calls it.
 
-Four planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
+Five planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
 (ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1), the layout slip
-`tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the logic
-slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench). The DAC1 unit fault is a command fault:
+`tests/faults/rc2_dac2_unit_wrong_side.patch` (LVS of rc2 and int2, in signoff/int2.toml), the layout
+slip `tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the
+logic slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench). The DAC1 unit fault is a command fault:
 signoff runs `make model-check`, which is `signoff sim` of the model bench at tt with two mismatch
 samples, on the faulty copy, where it must print 'row sndr_peak, missed', and on a clean copy, where
 it must pass. Aimed at the row itself, it would rerun the model at all 15 corners and samples, two
@@ -34,6 +39,7 @@ runs at a time beside the other faults.
 | cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 at the chosen code, time step at most 250 ps | rc_cal, cal_time, rc_sweep |
 | steps | whole circuit: calibration, then +0.5 V and -0.3 V DC, sinc2-decimated over 100 samples each; from 5.25 us +1.3 V then -1.3 V for 50 clocks each, back to +0.5 V, decimated from 64 clocks after the return | tran_dc_error, overload_recovery |
 | gain (int1.toml) | ota1 in its integrator on the extraction, DC gain | ota1_gain |
+| gain (int2.toml) | ota2 in its integrator on the extraction, loaded by the resonator resistors, DC gain | ota2_gain (own row, at least 50 dB) |
 | rtl | cal_sar in Icarus against a behavioural replica and comparator, 31 cases, and the reset test | rtl_bench, rtl_reset |
 | flow | cal_sar through the stock OpenROAD flow on sky130hd, KLayout DRC of the GDS, OpenSTA at the slow and fast corners | flow_routed, flow_setup, flow_hold |
 
@@ -441,6 +447,32 @@ Each ngspice run takes one core, and signoff runs up to eight at once on the eig
 a run's wall-clock time stands for its CPU time. The minutes below come from the files of each run
 folder, from the command file to the last file written (`python3 scripts/run_minutes.py
 build/signoff/tumctsd/spec` on a finished run).
+
+### The cost of int2's extraction
+
+The extraction of int2 adds 23 MOSFETs to the whole circuit (ota2_core's 17 devices are drawn as 32
+fingers and each ota2_cmfb's 5 as 9, while rc2 keeps its 62), 20 dummy resistor strips and 44 dummy
+MIM plates tied to vss, which carry nothing, and 976 wiring capacitors (761 in rc2, 167 in
+ota2_core and 24 in each ota2_cmfb). The modified nodal matrix grows from 5,801 to 5,990 equations.
+Every finger is 8 um wide or more, in the model bin of the schematic's devices, and the row-end
+dummies are gate poly only, as in int1, so Magic extracts no device from them.
+
+The first 128 clocks of the top bench at tt (the deck that `signoff sim signoff/tumctsd.toml top
+--corner tt` wrote, with the transient cut at 2 us), were run with int2 as a schematic with its
+estimated wire loads (commit 8bfeec4) and with int2 extracted (commit bb213b1), two at a time on
+the eight-core machine, 2026-12-22:
+
+| Pair | Started | Machine | int2 schematic (s of CPU) | int2 extracted (s of CPU) | Ratio |
+|---|---|---|---|---|---|
+| 1 | 22:33 | beside the top bench | 160.1 | 167.8 | 1.048 |
+| 2 | 22:39 | beside the top bench | 143.5 | 165.7 | 1.155 |
+| 3 | 22:57 | nothing else running | 114.5 | 129.3 | 1.129 |
+| 4 | 22:59 | nothing else running | 112.7 | 132.6 | 1.177 |
+
+Both runs take the same path (9,521 against 9,467 time points and 42,376 against 41,992 Newton
+iterations), so the extraction costs about 15% more CPU a clock, by device evaluation and the larger
+matrix, which is 0.89 against 1.02 s a clock on the quiet machine. The two pairs under load show how
+far one pair can move, which is why the quiet pairs are the figure.
 
 ### The run with int1's wires
 
