@@ -21,54 +21,65 @@ capacitor banks of both integrators.
 
 ## Results
 
-Figures from `.ci/run` (which runs `signoff run` on both configurations) in a fresh clone with an
-empty HOME, started 2026-12-22 17:00 at commit 6037afa, unless the row names another run. It ended
-SIGNOFF PASS for both configurations, with the planted faults caught, in 30 minutes on eight cores
-shared with two other runs; the run before it, at commit 478a91b, which differs only in the whole
-circuit's instantiation order, took 24.8 minutes. The first integrator is drawn: its leaf cells
-(ota1_core, ota1_cmfb and rc1 with its banks) and the wires between them, which signoff/int1.toml
-checks by DRC and LVS as one cell. Every bench that holds int1 simulates the leaf cells' extraction
-with the wires' loads from the layout script ("extracted int1"). Every other block is a transistor
-schematic with estimated wire loads. The worst value over the corners and samples is given.
+Figures from `.ci/run` (which runs `signoff run` on the three configurations) in a fresh clone with
+an empty HOME, started 2026-12-22 23:37 at commit 2593fc7, unless the row names another run. It
+ended SIGNOFF PASS for every configuration, with the planted faults caught, in 25.1 minutes on
+eight cores. Both integrators are drawn: their leaf cells (ota1_core, ota1_cmfb and rc1, and
+ota2_core, ota2_cmfb and rc2, each rc with its banks) and the wires between them, which
+signoff/int1.toml and signoff/int2.toml check by DRC and LVS as one cell each. Every bench that holds
+an integrator simulates its leaf cells' extraction with the wires' loads from the layout script
+("extracted int1 and int2" where a bench holds both, "extracted int1" where it holds only the first).
+Every other block is a transistor schematic with estimated wire loads. The worst value over the
+corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 79.7 dB | tt | extracted int1 |
-| Power, supply and references, while converting | at most 7 mW | 2.85 mW | tt | extracted int1 |
-| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 |
-| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.33% | tt, ss, ff | extracted int1 |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.1 uV | tt, ss, ff | extracted int1 |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 82.1 dB | tt | extracted int1 and int2 |
+| Power, supply and references, while converting | at most 7 mW | 2.84 mW | tt | extracted int1 and int2 |
+| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 and int2 |
+| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.31% | tt, ss, ff | extracted int1 and int2 |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1 and int2 |
 | RC error after calibration | at most 5% | 2.65% (ff), 0.76% (ss), 1.57% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
 | RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.77% | tt | extracted int1 |
 | Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 |
-| OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 129.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted |
-| OTA1 loop phase margin | at least 55 deg | 68.5 deg | as above | extracted |
-| OTA1 CMFB phase margins | at least 45 deg | 66.1 deg | as above | extracted |
-| OTA2 loop phase margin | at least 45 deg | 59.3 deg | as above | schematic |
-| OTA2 CMFB phase margins | at least 45 deg | 55.4 deg | as above | schematic |
+| OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted int1 and int2 |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 127.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted int1 and int2 |
+| OTA1 loop phase margin | at least 55 deg | 67.9 deg | as above | extracted int1 and int2 |
+| OTA1 CMFB phase margins | at least 45 deg | 66.2 deg | as above | extracted int1 and int2 |
+| OTA2 loop phase margin | at least 45 deg | 61.5 deg | as above | extracted int1 and int2 |
+| OTA2 CMFB phase margins | at least 45 deg | 58.2 deg | as above | extracted int1 and int2 |
+| OTA2 DC gain in its integrator (`signoff run signoff/int2.toml`) | at least 50 dB (own row) | 54.7 dB | tt, ss, ff | extracted int2 |
 | Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.633 ns | ss | schematic |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.82 ps | tt, ss, ff | extracted int1 |
-| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | schematic |
-| First integrator DRC (KLayout deck and Magic) and LVS, leaf cells and the assembly with its wires | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 76.6 dB (ss), 76.1 dB (tt), 75.9 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 |
-| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 1.91% (ss), 1.46% (tt), 0.72% (ff) | tt, ss, ff | model and extracted int1 |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.91 ps | tt, ss, ff | extracted int1 and int2 |
+| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | extracted int1 and int2 |
+| First and second integrator DRC (KLayout deck and Magic) and LVS, leaf cells and each assembly with its wires | no error, match | clean, matched | | layout |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 75.3 dB (ss), 75.5 dB (tt), 75.6 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 and int2 |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.68% (ss), 2.43% (tt), 1.37% (ff) | tt, ss, ff | model and extracted int1 and int2 |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
+
+With int2 extracted, OTA2's loop unity-gain frequency is 82.5 MHz at ss (85.6 at tt, 92.5 at ff),
+about half of the schematic's, because of the drawn wiring on its outputs and summing nodes. No row
+of the specification bounds it, and the model, which takes it from the transistors, moved by under
+0.2 dB on its nominal die. The worst model die lost about 0.5 dB because the retiming block, which
+is instantiated after int2, now draws other mismatch values for the same seed. The design notes give
+both mechanisms.
 
 The tumctsd datasheet in doc/ gives every figure at every corner, with its curves. The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-The verification record says which figures moved against the run before (2026-12-22 05:30) and
-why. The worst model seed is now sample 3, a die whose DAC1 units give a second harmonic near
--79 dBc at every corner.
+The verification record says which figures moved against the run before int2 was drawn
+(2026-12-22 17:00) and why. The worst model seed is still sample 3, a die whose DAC1 units give a
+second harmonic near -78 dBc at every corner.
 
-Longer runs are make targets outside CI, and the verification record gives their figures. On the
-present circuit (started 2026-12-22 15:12 at commit d5d917b) the top bench gave 78.3 dB with 2.15 mW
-at ss and 81.1 dB with 3.91 mW at ff, and the clock's duty-cycle ends at tt, 45% and 55%, gave 80.7
-and 81.2 dB. Two mismatch seeds at tt, on the same dies as the model's samples 1 and 2 (started
-17:00 at commit 6037afa), gave 81.3 and 82.5 dB.
+Longer runs are make targets outside CI, and the verification record gives their figures. With both
+integrators extracted (`signoff sim signoff/tumctsd.toml top` at ss and ff, started 2026-12-22 23:14
+on the circuit of commit 3cb57be), the top bench gave 78.8 dB with 2.15 mW at ss and 82.7 dB with
+3.91 mW at ff, and `make crossings` met every row at the four crossings. The duty-cycle ends and
+the mismatch seeds of the top bench were run before int2 was drawn: at tt, 45% and 55% duty gave
+80.7 and 81.2 dB (started 15:12 at commit d5d917b), and two mismatch seeds on the same dies as the
+model's samples 1 and 2 gave 81.3 and 82.5 dB (started 17:00 at commit 6037afa).
 
 One 1024-sample record is one draw from a wide spread. Its band holds 16 bins, and the third
 harmonic's bins are the band's edge, where the shaped quantization noise is highest, so the record's
@@ -135,12 +146,12 @@ Other targets:
 | `python3 model/run.py PARAMS --clocks 1024 --tone-bin 5 --phases 64` | the model on the top bench's 1024-sample record at 64 starting phases of the tone, from a model run's parameter file: the spread that one record is drawn from |
 | `python3 scripts/run_minutes.py build/signoff/tumctsd/spec` | the minutes of every run of a finished signoff run, a row a bench |
 
-`make top` takes about 40 to 70 minutes on one core, depending on the machine. `make check` runs every
+`make top` takes about 20 to 70 minutes on one core, depending on the machine. `make check` runs every
 bench at every corner of the specification and the planted faults. On eight cores its last run took
-45 minutes (2,724 s, 2026-12-22 05:30): the top bench ran 40.5 minutes from the start, every other
-row had finished 26 minutes in, and the faults took 4 minutes after the top bench. The verification
-record gives the CPU time of every bench. The project's CI allows 2 hours, and the specification
-aims at 30 minutes.
+25.1 minutes (1,506 s, started 2026-12-22 23:37): the top bench ran 22.5 minutes from the start,
+every other row had finished 13.4 minutes in, and the faults took 2.6 minutes after the top bench.
+The verification record gives the CPU time of every bench. The project's CI allows 2 hours, and the
+specification aims at 30 minutes.
 
 ## Layout of the repository
 

@@ -74,64 +74,65 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-22 17:00 on the eight-core machine, at commit 6037afa. int1 is the extraction in every bench
-that holds it, with its wires' loads from the layout script. The run took 1,798 s while two hand
-runs of the top deck shared the machine for its first 27 minutes; the CPU table below comes from the
-run of 16:28 (commit 478a91b), which differs from this one only in the whole circuit's instantiation
-order.
+2026-12-22 23:37 on the eight-core machine, at commit 2593fc7, with nothing else running.
+Both integrators are the extraction in every bench that holds them, with their wires' loads from the
+layout scripts; the cal bench holds int1 only. The run took 1,506 s.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 76.07 | 76.63 | 75.87 |
-| model, highest sndr_db of 5 seeds | 79.72 | 79.93 | 79.56 |
-| model, highest hd2_dbc and hd3_dbc of 5 seeds | -78.8, -91.6 | -79.8, -90.4 | -79.0, -88.4 |
-| pulse, error_pct | 1.46 | 1.91 | 0.72 |
-| top, sndr_db | 79.73 | | |
-| top, power_mw | 2.847 | | |
-| top, hd2_dbc and hd3_dbc | -91.6, -81.0 | | |
-| top, peak OTA1 and OTA2 swing (V) | 0.31, 0.45 | | |
-| noise, vn_in_uv | 37.7 | 36.0 | 39.1 |
+| model, lowest sndr_db of 5 seeds | 75.53 | 75.32 | 75.57 |
+| model, highest sndr_db of 5 seeds | 79.37 | 79.75 | 78.70 |
+| model, highest hd2_dbc and hd3_dbc of 5 seeds | -77.8, -91.3 | -77.7, -88.3 | -78.1, -89.1 |
+| pulse, error_pct | 2.43 | 2.68 | 1.37 |
+| top, sndr_db | 82.06 | | |
+| top, power_mw | 2.843 | | |
+| top, hd2_dbc and hd3_dbc | -92.3, -83.2 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.28, 0.39 | | |
+| noise, vn_in_uv | 38.9 | 34.3 | 39.5 |
 | loop1, gain_db | 58.8 | 59.4 | 57.9 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 137.2 | 129.2 | 158.8 |
-| loop1, lowest pm_deg | 71.0 | 73.4 | 68.5 |
-| loop1, lowest cm_pm_deg | 66.2 | 68.9 | 66.1 |
-| loop2, lowest pm_deg | 62.2 | 59.3 | 64.7 |
-| loop2, lowest cm_pm_deg | 55.4 | 62.2 | 56.7 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 135.1 | 127.2 | 156.4 |
+| loop1, lowest pm_deg | 70.4 | 72.8 | 67.9 |
+| loop1, lowest cm_pm_deg | 66.4 | 69.1 | 66.2 |
+| loop2, gain_db | 55.7 | 56.2 | 54.9 |
+| loop2, lowest ugf_mhz (codes 0 and 31) | 85.6 | 82.5 | 92.5 |
+| loop2, lowest pm_deg | 63.1 | 61.5 | 64.5 |
+| loop2, lowest cm_pm_deg | 58.2 | 65.1 | 59.7 |
 | comp, slowest delay_ns of 14 | | 0.633 | |
-| retime, edge_skew_ps | 1.08 | 1.82 | 0.67 |
-| startup, settle_us after the 10 us and the 100 ns ramp | -0.20, 0.48 | -0.19, 0.67 | -0.22, 0.44 |
+| retime, edge_skew_ps | 1.13 | 1.91 | 0.72 |
+| startup, settle_us after the 10 us and the 100 ns ramp | -0.21, 0.49 | -0.19, 0.67 | -0.23, 0.46 |
 | cal, worst rc_error_pct of 5 seeds (codes) | 1.57 (12) | 0.76 (2) | 2.65 (26, 27) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
-| cal, worst skew_ns between charge start and strobe | 0.033 | 0.044 | 0.034 |
 | rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.29, 1.76, 0.75, 1.25, 1.77 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.319, 0.185 | 0.319, 0.185 | 0.308, 0.185 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.23, 0.35 | 0.23, 0.32 | 0.22, 0.43 |
-| steps, overload_dc_error_pct | 0.331 | 0.297 | 0.319 |
-| steps, peak OTA1 and OTA2 swing during overload (V) | 0.79, 0.88 | 0.81, 0.85 | 0.72, 0.94 |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.308, 0.174 | 0.286, 0.196 | 0.319, 0.196 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.36 | 0.25, 0.40 | 0.22, 0.39 |
+| steps, overload_dc_error_pct | 0.297 | 0.308 | 0.308 |
+| steps, peak OTA1 and OTA2 swing during overload (V) | 0.80, 0.88 | 0.81, 0.84 | 0.75, 0.94 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 55.2 | 55.8 | 54.3 |
+| int2 gain bench, gain_db (`signoff run signoff/int2.toml`) | 55.6 | 56.1 | 54.7 |
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
-row too), and all three planted faults were caught (229 s). `signoff run signoff/int1.toml` in the
-same run ended SIGNOFF PASS: DRC clean in KLayout's deck and Magic, LVS matched for int1,
-ota1_core, ota1_cmfb and rc1, and the planted layout fault caught. The cell areas are 1,124 (ota1_cmfb),
-26,805 (ota1_core), 139,980 (rc1) and 174,770 um^2 (int1).
+row too), and all three planted faults were caught (155 s). `signoff run signoff/int1.toml`
+and `signoff run signoff/int2.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck
+and Magic, LVS matched for each assembly and its leaf cells, and each planted layout fault caught.
+The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,980 (rc1) and 174,770 um^2 (int1), and
+1,284 (ota2_cmfb), 31,623 (ota2_core), 50,764 (rc2) and 99,421 um^2 (int2).
 
-Against the run of 2026-12-22 05:30 (commit 0a5fe4d), before int1's wires, the centroid DAC1 units
-and the kit resistor widths:
+Against the run of 2026-12-22 17:00 (commit 6037afa), before int2 was drawn:
 
-- loop1's lowest UGF fell from 137.7 to 137.2 MHz at tt and from 130.2 to 129.2 MHz at ss, and the
-  lowest CMFB margin from 68.7 to 66.2 deg at tt, 71.0 to 68.9 at ss and 69.0 to 66.1 at ff, by the
-  wires' capacitance. loop2's margin rose from 60.9 to 62.2 deg at tt with the DAC2 units at the
-  kit's narrowest width. Noise did not move.
-- The model's worst seed is now sample 3 at every corner (75.87 dB at ff, 75.04 dB before on
-  sample 5), with hd2 near -79 dBc: the centroid order instantiates DAC1's units in another order,
-  so each seed draws other unit values. The pulse agreement improved from 1.78 to 1.46% at tt.
-- The top bench's record gave 79.73 dB (85.25 dB before) with hd3 at -81.0 dBc (-95.1 before). One
-  1024-sample record is one draw from a spread of about 77 to 89 dB over the tone's phase at tt
-  (see one record's spread, under the runs outside CI), and the new instantiation order changes the
-  record's numerical path.
+- OTA2's loop unity-gain frequency fell from about 159, 153 and 173 MHz to 85.6, 82.5 and 92.5 MHz at
+  tt, ss and ff, by the wiring capacitance of the extraction, and its phase margins rose (lowest
+  61.5 deg against 59.3 deg before, CMFB loops 58.2 against 55.4 deg). loop1's lowest UGF fell
+  by 2.0 to 2.4 MHz and its lowest margin by 0.6 deg.
+- The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, and
+  the fitted coefficients moved to follow the slower second integrator (on tt sample 3, k_z from
+  0.84 to 1.08, and k_b and k_c by 7%).
+- The model's worst seed is still sample 3 at every corner, 0.3 to 1.3 dB lower (75.32 dB at ss),
+  because the retiming block, instantiated after int2, draws other values for the same seed (see the
+  design notes).
+- The top bench's record gave 82.06 dB (79.73 dB before), one draw from a spread of about 77 to
+  89 dB over the tone's phase at tt (see one record's spread, under the runs outside CI).
 
 ## Model
 
@@ -241,9 +242,10 @@ no further mechanism from this gap.
 
 ## Runs outside CI
 
-Each make target below calls `signoff sim` on the same configuration. All of them ran on the present
-circuit (int1 drawn with its wires, centroid DAC1 units, every res_high_po at a kit width), at commit
-d5d917b unless the row names 6037afa, started 2026-12-22 between 15:12 and 17:32 on an eight-core
+Each make target below calls `signoff sim` on the same configuration. The runs of the table below ran
+on the circuit before int2 was drawn (int1 drawn with its wires, centroid DAC1 units, every
+res_high_po at a kit width), at commit d5d917b unless the row names 6037afa, started 2026-12-22
+between 15:12 and 17:32 on an eight-core
 machine with up to eight runs at once, each make target in a worktree of its own and each hand run
 in a folder of its own. The hand runs named below are the same decks that the make
 target wrote, run by ngspice with signoff's spiceinit and the sources' phase or the named resistors
@@ -278,6 +280,17 @@ mismatch, and the new order changes no device in them.
 | top at tt, 55% duty cycle | `make top-duty` | 15:13 | 81.18 dB SNDR (hd2 -98.3, hd3 -83.3 dBc), 2.847 mW, peak swings OTA1 0.333 V, OTA2 0.498 V |
 | power-up at ss | `make powerup` | 15:47 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.32% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.33 V |
 | crossings | `make crossings JOBS=4` | 15:47 | table below, every row met |
+
+With both integrators drawn, the top bench ran at ss and ff beside the CI run of 23:02
+(`signoff sim signoff/tumctsd.toml top --corner ss` and `--corner ff`, started 2026-12-22 23:14 on the
+circuit of commit 3cb57be):
+
+| Run | Result |
+|---|---|
+| top at ss | 78.75 dB SNDR (hd2 -92.9, hd3 -79.5 dBc), 2.147 mW, peak swings OTA1 0.290 V, OTA2 0.378 V |
+| top at ff | 82.67 dB SNDR (hd2 -97.2, hd3 -85.8 dBc), 3.909 mW, peak swings OTA1 0.282 V, OTA2 0.432 V |
+
+OTA2's peak swing at ss is 0.378 V, against 0.436 V before int2 was drawn.
 
 ### One record's spread
 
@@ -320,22 +333,28 @@ own DAC1 deck, so it sees such a die's units only when it draws the same die, wh
 
 ### Crossings
 
-`make crossings JOBS=4`, started 2026-12-22 15:47 on the present circuit, each bench once on the
-nominal models. Every row is met at every crossing.
+`make crossings JOBS=3`, started 2026-12-22 23:14 with both integrators drawn (the circuit of commit
+3cb57be), each bench once on the nominal models. Every row is met at every crossing. The run of
+15:47 on the circuit before int2 was drawn met every row too.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
 |---|---|---|---|---|
 | comp, slowest delay_ns of 14 | 0.819 | 0.651 | 0.663 | 0.449 |
-| retime, edge_skew_ps | 1.16 | 0.87 | 1.86 | 0.68 |
+| retime, edge_skew_ps | 1.23 | 0.91 | 1.96 | 0.72 |
 | loop1, gain_db | 58.3 | 57.5 | 59.4 | 57.8 |
-| loop1, lowest ugf_mhz | 116.6 | 155.7 | 187.7 | 103.9 |
-| loop1, lowest pm_deg and cm_pm_deg | 73.2, 72.3 | 68.8, 67.1 | 68.5, 69.9 | 74.4, 65.4 |
-| loop2, lowest pm_deg and cm_pm_deg | 61.7, 64.3 | 64.9, 59.4 | 61.0, 64.0 | 63.1, 54.0 |
-| noise, vn_in_uv | 45.9 | 39.1 | 29.3 | 47.6 |
-| startup, latest settle_us of the two ramps | 0.57 | 0.45 | 0.48 | 0.52 |
+| loop1, lowest ugf_mhz | 114.8 | 153.3 | 184.7 | 102.4 |
+| loop1, lowest pm_deg and cm_pm_deg | 72.6, 72.4 | 68.1, 67.2 | 67.9, 70.1 | 73.7, 65.7 |
+| loop2, gain_db | 55.2 | 54.5 | 56.6 | 54.5 |
+| loop2, lowest ugf_mhz | 72.8 | 90.7 | 107.8 | 70.4 |
+| loop2, lowest pm_deg and cm_pm_deg | 62.6, 67.5 | 64.8, 62.2 | 63.0, 63.1 | 63.8, 58.2 |
+| noise, vn_in_uv | 47.1 | 39.4 | 32.7 | 45.2 |
+| startup, latest settle_us of the two ramps | 0.58 | 0.47 | 0.48 | 0.53 |
 | cal, code and rc_error_pct | 0, 0.18 | 27, 2.51 | 31, 0.92 | 0, 0.10 |
 | cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
 | cal, skew_ns between charge start and strobe | 0.036 | 0.025 | 0.049 | 0.028 |
+
+OTA2's loop unity-gain frequency is lowest at the crossings with high passives (70.4 MHz at ff and
+72.8 MHz at ss, 85 C), where R_z and C2 are largest, and its phase margins stay above 58 deg there.
 
 ### Calibration range
 
@@ -447,6 +466,40 @@ Each ngspice run takes one core, and signoff runs up to eight at once on the eig
 a run's wall-clock time stands for its CPU time. The minutes below come from the files of each run
 folder, from the command file to the last file written (`python3 scripts/run_minutes.py
 build/signoff/tumctsd/spec` on a finished run).
+
+### The run with int2 drawn
+
+`.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-22 23:37 at commit
+2593fc7 with nothing else on the machine, took 1,506 s (25.1 minutes) and ended SIGNOFF PASS for
+the three configurations. Its figures are the same, to the last digit of values.csv, as those of the
+run started 23:02 at commit 3cb57be, whose layout scripts drew the same shapes before their helpers
+moved into layout/draw.py; that run took 1,322 s (22.0 minutes) with the top bench at ss and ff and
+the crossings started on the same machine 12 minutes in.
+
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| steps | 3 | 12.0 to 12.7 | 36.7 |
+| model | 15 | 1.3 to 2.1 | 24.2 |
+| top | 1 | 21.9 | 21.9 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 0.4 to 0.6 | 9.8 |
+| pulse | 3 | 0.9 to 1.0 | 2.9 |
+| retime | 3 | 0.5 to 0.6 | 1.6 |
+| loop2 | 3 | 0.4 to 0.7 | 1.4 |
+| flow | 1 | 1.4 | 1.4 |
+| loop1 | 3 | 0.3 to 0.6 | 1.3 |
+| comp | 1 | 0.7 | 0.7 |
+| startup | 3 | 0.1 to 0.2 | 0.4 |
+| noise | 3 | under 0.1 | 0.1 |
+| rtl | 1 | under 0.1 | 0.0 |
+| all rows | 60 | | 102.4 |
+| planted faults, after every row | | 2.6 (wall) | |
+
+The top bench ran from 38 s after the start to 22.5 minutes, every other row had finished 13.4
+minutes in, and the faults took 155 s after the top bench. `signoff run signoff/int1.toml` and
+`signoff run signoff/int2.toml` ran beside the main configuration in under a minute each. The top
+bench is the whole critical path. A machine 2.7 times slower than this one would take about
+68 minutes (an estimate by that ratio, not a run), inside the 120-minute hard limit and above the
+specification's aim of 30 minutes.
 
 ### The cost of int2's extraction
 
