@@ -279,7 +279,7 @@ mismatch, and the new order changes no device in them.
 | top at tt, 45% duty cycle | `make top-duty` | 15:13 | 80.68 dB SNDR (hd2 -95.0, hd3 -82.8 dBc), 2.846 mW, peak swings OTA1 0.298 V, OTA2 0.419 V |
 | top at tt, 55% duty cycle | `make top-duty` | 15:13 | 81.18 dB SNDR (hd2 -98.3, hd3 -83.3 dBc), 2.847 mW, peak swings OTA1 0.333 V, OTA2 0.498 V |
 | power-up at ss | `make powerup` | 15:47 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.32% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.33 V |
-| crossings | `make crossings JOBS=4` | 15:47 | table below, every row met |
+| crossings | `make crossings JOBS=4` | 15:47 | every row met (the crossings table below is the later run, with int2 drawn) |
 
 With both integrators drawn, the top bench ran at ss and ff beside the CI run of 23:02
 (`signoff sim signoff/tumctsd.toml top --corner ss` and `--corner ff`, started 2026-12-22 23:14 on the
