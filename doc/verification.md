@@ -501,6 +501,11 @@ bench is the whole critical path. A machine 2.7 times slower than this one would
 68 minutes (an estimate by that ratio, not a run), inside the 120-minute hard limit and above the
 specification's aim of 30 minutes.
 
+The same `.ci/run` on commit 7b2cdf7 (documents only after 2593fc7), started 2026-12-23 00:06 in a
+fresh clone with an empty HOME and CI=true, with nothing else on the machine, took 1,369 s
+(22.8 minutes) and ended SIGNOFF PASS for the three configurations, with the same values.csv: the
+top bench 19.6 minutes, all rows 92.5 run-minutes, the faults 148 s.
+
 ### The cost of int2's extraction
 
 The extraction of int2 adds 23 MOSFETs to the whole circuit (ota2_core's 17 devices are drawn as 32
