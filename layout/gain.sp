@@ -1,44 +1,14 @@
 * OTA1 DC gain in the first integrator, drawn cells only
 
 .include $ROOT/circuits/integrator1.spice
-.include $ROOT/circuits/bias.spice
-
-.csparam supply={vdd}
-vdd vdd 0 {vdd}
-vrefp vrefp 0 1.4
-vrefn vrefn 0 0.4
-xbias vbn vbp vdd 0 bias
-
-* common-mode reference from the references, as on chip
-XRCM1 vrefp vcm 0 sky130_fd_pr__res_high_po w=1.41 l=60
-XRCM2 vcm vrefn 0 sky130_fd_pr__res_high_po w=1.41 l=60
-XCCM vcm 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+.include $ROOT/layout/gain.inc
 
 * signal source at the input common mode, 10 kOhm source impedance
 vsig sig 0 0.9
 rsigp sig inp 10k
 rsign sig inn 10k
 
-* DAC ends at the common mode through the drivers' on-resistance
-vdac dac 0 0.9
-rdp1 dac dp1 150
-rdp2 dac dp2 150
-rdp3 dac dp3 150
-rdp4 dac dp4 150
-rdp5 dac dp5 150
-rdp6 dac dp6 150
-rdp7 dac dp7 150
-rdn1 dac dn1 150
-rdn2 dac dn2 150
-rdn3 dac dn3 150
-rdn4 dac dn4 150
-rdn5 dac dn5 150
-rdn6 dac dn6 150
-rdn7 dac dn7 150
-
-* bank code 0, reset off, resonator input held at the second integrator's output common mode
-vbits bits 0 0
-vrst rst 0 0
+* resonator input held at the second integrator's output common mode
 vy y 0 0.9
 
 * loop opened between the summing nodes and the OTA inputs
@@ -50,24 +20,9 @@ xota1 ap an outp outn vcm vbn vbp vdd 0 ota1
 xwires sp sn outp outn 0 integrator1_wires
 
 * next stage: R2 of the second integrator into its virtual ground
-vvg vg 0 0.9
 XR2P1 outp r2p 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
 XR2P2 r2p vg 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
 XR2N1 outn r2n 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
 XR2N2 r2n vg 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
 
-.control
-set num_threads=1
-save v(ap) v(an) v(outp) v(outn)
-op
-echo "op: outp $&v(outp) outn $&v(outn)"
-if abs(v(outp) - 0.9) > 0.1
-  echo "operating point off"
-  quit 1
-end
-ac dec 10 10 100
-let gain = (v(outp) - v(outn))/(v(ap) - v(an))
-let gain_db = db(gain[0])
-echo "gain_db = $&gain_db"
-.endc
 .end
