@@ -121,13 +121,15 @@ The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,980 (rc1) and 174,
 
 Against the run of 2026-12-22 17:00 (commit 6037afa), before int2 was drawn:
 
-- OTA2's loop unity-gain frequency fell from about 159, 153 and 173 MHz to 85.6, 82.5 and 92.5 MHz at
-  tt, ss and ff, by the wiring capacitance of the extraction, and its phase margins rose (lowest
+- OTA2's loop unity-gain frequency fell from about 159, 153 and 173 MHz (int2 as a schematic,
+  `signoff sim` of loop2 at tt, ss and ff at commit 8bfeec4's circuit, 2026-12-22 between 21:50 and
+  22:20) to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, by the wiring capacitance of the extraction, and its phase margins rose (lowest
   61.5 deg against 59.3 deg before, CMFB loops 58.2 against 55.4 deg). loop1's lowest UGF fell
   by 2.0 to 2.4 MHz and its lowest margin by 0.6 deg.
 - The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, and
   the fitted coefficients moved to follow the slower second integrator (on tt sample 3, k_z from
-  0.84 to 1.08, and k_b and k_c by 7%).
+  0.84 in `signoff sim signoff/tumctsd.toml model --corner tt --samples 3` at commit 8bfeec4,
+  2026-12-22 23:27, to 1.08 in this run, and k_b and k_c by 7%).
 - The model's worst seed is still sample 3 at every corner, 0.3 to 1.3 dB lower (75.32 dB at ss),
   because the retiming block, instantiated after int2, draws other values for the same seed (see the
   design notes).
