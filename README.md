@@ -62,7 +62,8 @@ With int2 extracted, OTA2's loop unity-gain frequency is 82.5 MHz at ss (85.6 at
 about half of the schematic's 153 MHz at ss (loop2 at commit 8bfeec4, 2026-12-22 22:10), because of
 the drawn wiring on its outputs and summing nodes. No row of the specification bounds it, and the
 model, which takes it from the transistors, gave 79.54 dB at tt on its nominal die against 79.40 dB
-before (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24). The worst model die lost about 0.5 dB because the retiming block, which
+before int2 was drawn (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24 and
+15:19). The worst model die lost about 0.5 dB because the retiming block, which
 is instantiated after int2, now draws other mismatch values for the same seed. The design notes give
 both mechanisms.
 

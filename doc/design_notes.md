@@ -144,7 +144,7 @@ names a corner, on 2026-12-22 between 21:55 and 22:30.
 | With ota1_core's order of spines, x1n and outp ran side by side and coupled 17.6 fF, against about 1 fF for x1p and outn | the two stages' input and output spines run most of the cell's height | quiet nets between them. With vss and vdd between them the coupling fell to 2.9 fF and the phase margin rose by 0.3 deg. The assembly then needed the supplies and vbn first (row below), so tail2 and vbp stand between them, which leaves 6.4 fF against 0.4 fF for x1p and outn (`signoff extract signoff/int2.toml ota2_core`, 2026-12-23 00:08) |
 | With rc1's order of spines, rc2 extracted alone gave loop2 80.9 to 83.3 MHz and 56.6 deg at tt, and 78.4 MHz and 54.8 deg at ss | the nets that load OTA2 had the spines farthest from the devices, so the longest tracks | outp, outn, zp, zn, sp, sn and the bank's top-plate nets take the spines nearest the devices, with vss between the two sides: 96.2 to 100.1 MHz and 64.2 deg at tt, 92.7 MHz and 62.6 deg at ss |
 | The first assembly of int2 failed LVS: sp and sn open, the CMFB amplifiers' vdd and vbn open, vss on a gate | the shared assembly routes straight across the channel, which needs the core's supply and vbn spines in the CMFB amplifier's columns and each summing-node spine of the core level with the passives'. ota2_core's spines stood in another order, and rc2's sp and sn spines end 20 um below the core's | ota2_core's spines start with vss, vdd and vbn as ota1_core's do, and a run that misses the passives' spine goes on along that spine's own column. int1's GDS is unchanged by it |
-| With int2 extracted, OTA2's loop unity-gain frequency fell to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, from 159, 153 and 173 MHz on the schematic, below the plan's 2 fs at ss | wiring capacitance. rc2's extraction puts 229 and 222 fF on outp and outn (MIM bottom plates and one track a side in every row of the array), 72 and 74 fF on sp and sn and about 105 fF on zp and zn, against estimates of 5 to 15 fF; ota2_core's puts about 100 fF on each output. With rc2 extracted alone and its capacitors kept a group at a time, loop2 gave 137 to 142.5 MHz with those of outp and outn only, 145.8 with sp and sn only, 150.3 with zp and zn only and 135 to 145 with the bank's inner nets only, against 170 to 175.6 with none. 100 fF added on each output of OTA2's schematic cost 9% and 16 fF on its inputs 2.6% | not mended. The phase margins rose (63.1, 61.5 and 64.5 deg, CMFB loops 58.2 deg or more) and the model, which takes OTA2's unity gain from the transistors, gives 79.54 dB at tt on its nominal die against 79.40 dB before (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24). The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, inside the 5% limit. Joining the bank's bottom plates column by column, or a wider feed-forward pair, would win the bandwidth back if a later change needs it |
+| With int2 extracted, OTA2's loop unity-gain frequency fell to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, from 159, 153 and 173 MHz on the schematic, below the plan's 2 fs at ss | wiring capacitance. rc2's extraction puts 229 and 222 fF on outp and outn (MIM bottom plates and one track a side in every row of the array), 72 and 74 fF on sp and sn and about 105 fF on zp and zn, against estimates of 5 to 15 fF; ota2_core's puts about 100 fF on each output. With rc2 extracted alone and its capacitors kept a group at a time, loop2 gave 137 to 142.5 MHz with those of outp and outn only, 145.8 with sp and sn only, 150.3 with zp and zn only and 135 to 145 with the bank's inner nets only, against 170 to 175.6 with none. 100 fF added on each output of OTA2's schematic cost 9% and 16 fF on its inputs 2.6% | not mended. The phase margins rose (63.1, 61.5 and 64.5 deg, CMFB loops 58.2 deg or more) and the model, which takes OTA2's unity gain from the transistors, gives 79.54 dB at tt on its nominal die against 79.40 dB before int2 was drawn (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24, and the same command at 15:19). The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, inside the 5% limit. Joining the bank's bottom plates column by column, or a wider feed-forward pair, would win the bandwidth back if a later change needs it |
 | The model's worst die (sample 3) fell from 76.07, 76.63 and 75.87 dB to 75.53, 75.32 and 75.57 dB at tt, ss and ff, with hd2 from -78.8 to -77.8 dBc at tt (the .ci/run started 2026-12-22 23:02, against the one of 17:00) | not OTA2's bandwidth but another die for the retiming block. int2's fingers add instances, and the kit draws mismatch in instantiation order, so every block instantiated after int2 (the retiming flops) draws other values for the same seed, and DAC1's edge offsets per bit change. On tt sample 3 (parameters of that run, and of `signoff sim signoff/tumctsd.toml model --corner tt --samples 3` at commit 8bfeec4, with groups swapped by hand and run through `model/run.py`, 23:30), the old retiming edges in the new parameters give 75.88 dB and hd2 at -79.0 dBc, while the old OTA2 gain, unity gain and fitted coefficients in the new parameters give 75.54 dB | none; the die is another draw, and every sample stays above the 74 dB stretch row. The whole circuit keeps the model's instantiation order, so the top bench's seeds are still the model's dies |
 
 ## Benches and targets
