@@ -507,6 +507,10 @@ The same `.ci/run` on commit 7b2cdf7 (documents only after 2593fc7), started 202
 fresh clone with an empty HOME and CI=true, with nothing else on the machine, took 1,369 s
 (22.8 minutes) and ended SIGNOFF PASS for the three configurations, with the same values.csv: the
 top bench 19.6 minutes, all rows 92.5 run-minutes, the faults 148 s.
+The last one, on commit 1031e46 (the gain benches' shared fixture, and documents), started
+2026-12-23 00:34 the same way, took 1,245 s (20.8 minutes) and ended SIGNOFF PASS for the three
+configurations with the same values.csv and the same gain figures: the top bench 17.6 minutes, all
+rows 88.2 run-minutes, the faults 154 s.
 
 ### The cost of int2's extraction
 
