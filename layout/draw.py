@@ -59,6 +59,8 @@ DEVICE_CALLS = {
     "pfet": "sky130_fd_pr__pfet_01v8",
     "plvt": "sky130_fd_pr__pfet_01v8_lvt",
     "rpo35": "sky130_fd_pr__res_high_po_0p35",
+    "rpo69": "sky130_fd_pr__res_high_po_0p69",
+    "rpo141": "sky130_fd_pr__res_high_po_1p41",
     "rpo285": "sky130_fd_pr__res_high_po_2p85",
     "mim": "sky130_fd_pr__cap_mim_m3_1",
 }
