@@ -16,10 +16,12 @@ build/cal_sar.vvp: rtl/cal_sar.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-# both integrators' GDS under build/layout, their pictures, and the wire loads in circuits/int*_wires.spice
+# both integrators' and the quantizer's GDS under build/layout, their pictures, and the wire loads
+# in circuits/*_wires.spice
 layout:
 	$(PYTHON_EXE) layout/int1.py build/layout doc/int1_layout.png
 	$(PYTHON_EXE) layout/int2.py build/layout doc/int2_layout.png
+	$(PYTHON_EXE) layout/quantizer.py build/layout doc/quantizer_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -31,11 +33,14 @@ signoff: build layout
 	status=0; \
 	signoff run signoff/int1.toml > build/signoff_int1.log 2>&1 & int1=$$!; \
 	signoff run signoff/int2.toml > build/signoff_int2.log 2>&1 & int2=$$!; \
+	signoff run signoff/quantizer.toml > build/signoff_quantizer.log 2>&1 & quantizer=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$int1 || status=$$?; \
 	wait $$int2 || status=$$?; \
+	wait $$quantizer || status=$$?; \
 	echo; echo "signoff run signoff/int1.toml:"; cat build/signoff_int1.log; \
 	echo; echo "signoff run signoff/int2.toml:"; cat build/signoff_int2.log; \
+	echo; echo "signoff run signoff/quantizer.toml:"; cat build/signoff_quantizer.log; \
 	exit $$status
 
 # cal_sar's testbench and reset test, and its OpenROAD flow (logs under build/rtl and build/flow)

@@ -14,6 +14,8 @@ vclk clksrc 0 pulse(0 {vdd} 20.0n 100p 100p 7.7125n 15.625n)
 rclk clksrc clk 50
 
 * bias and ladder
+.include $ROOT/circuits/quantizer_wires.spice
+
 xbias vbn vbp vdd 0 bias
 xladder vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
 
@@ -58,6 +60,8 @@ xcomp4 inp4 inn4 t4 t4 ckc cq4 cqb4 vbn vddc 0 comparator
 xcomp5 inp5 inn5 t5 t3 ckc cq5 cqb5 vbn vddc 0 comparator
 xcomp6 inp6 inn6 t6 t2 ckc cq6 cqb6 vbn vddc 0 comparator
 xcomp7 inp7 inn7 t7 t1 ckc cq7 cqb7 vbn vddc 0 comparator
+* Each comparator has inputs of its own here, so the input wires hang on comparator 4's.
+xqwires inp4 inn4 t1 t2 t3 t4 t5 t6 t7 ckc vbn 0 quantizer_wires
 
 * retiming
 xretime clk cq1 cq2 cq3 cq4 cq5 cq6 cq7 cqb1 cqb2 cqb3 cqb4 cqb5 cqb6 cqb7 q1 q2 q3 q4 q5 q6 q7

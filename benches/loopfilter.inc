@@ -10,6 +10,8 @@ vrefn vrefn_s 0 0.4
 rrefp vrefp_s vrefp 10
 rrefn vrefn_s vrefn 10
 
+.include $ROOT/circuits/quantizer_wires.spice
+
 XBIAS vbn vbp vdd 0 bias
 XLADDER vrefp vrefn t1 t2 t3 t4 t5 t6 t7 vcm 0 ladder
 
@@ -52,3 +54,4 @@ XCMP4 yp yn t4 t4 ck q4 qb4 vbn vdd 0 comparator
 XCMP5 yp yn t5 t3 ck q5 qb5 vbn vdd 0 comparator
 XCMP6 yp yn t6 t2 ck q6 qb6 vbn vdd 0 comparator
 XCMP7 yp yn t7 t1 ck q7 qb7 vbn vdd 0 comparator
+XQWIRES yp yn t1 t2 t3 t4 t5 t6 t7 ck vbn 0 quantizer_wires

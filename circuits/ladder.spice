@@ -60,13 +60,4 @@ XCT5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCT6 t6 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCT7 t7 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* wire load, estimated
-C_t1 t1 vss 5f
-C_t2 t2 vss 5f
-C_t3 t3 vss 5f
-C_t4 t4 vss 5f
-C_t5 t5 vss 5f
-C_t6 t6 vss 5f
-C_t7 t7 vss 5f
-
 .ends ladder

@@ -1,5 +1,7 @@
 * tumctsd: second-order CT sigma-delta modulator, whole circuit
 
+.include $ROOT/circuits/quantizer_wires.spice
+
 * The kit draws mismatch in the order in which devices are instantiated. The blocks stand in the
 * order of the model's decks (benches/model/cells.inc), with the retiming block after them as in
 * the model's retime deck, so that a mismatch seed draws the same die here as in the model.
@@ -28,6 +30,7 @@ XCMP4 yp yn t4 t4 ckc c4 cb4 vbn vdd vss comparator
 XCMP5 yp yn t5 t3 ckc c5 cb5 vbn vdd vss comparator
 XCMP6 yp yn t6 t2 ckc c6 cb6 vbn vdd vss comparator
 XCMP7 yp yn t7 t1 ckc c7 cb7 vbn vdd vss comparator
+XQWIRES yp yn t1 t2 t3 t4 t5 t6 t7 ckc vbn vss quantizer_wires
 
 * DAC2 driver and the second integrator
 XDAC2 q1 q2 q3 q4 q5 q6 q7 qb1 qb2 qb3 qb4 qb5 qb6 qb7

@@ -260,3 +260,53 @@ and the replica comparator's tail at the edge of triode are measured and not men
 moves by about 5 mV when the input's common mode is 18 mV off the ladder's, the decision at ss,
 -40 C takes 0.634 ns against 3 ns, and a lower tail Vdsat needs a bias line of its own (see the
 design notes, quantizer).
+
+The third set of cases came from a review of the sign-off cost and int1 repairs, and from a review of
+the plan to draw the quantizer and to rotate DAC1's units. H2 to H6 belong to the data-weighted
+averaging mode, which is not built yet, so they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H2
+     - Data-weighted averaging alone trades DAC1's static unit mismatch for its dynamic mismatch.
+       It lifts the worst model die (ff sample 3) from 75.9 to 78.6 dB but drops ss sample 5 from
+       79.4 to 74.0 dB, because the units' edge delays spread over 17 ps at ss.
+     - medium
+     - Listed. A rotation mode only together with per-unit edge matching of the retiming flops and
+       DAC1 drivers, shown in the model first.
+     - Listed (review_h2).
+   * - H3
+     - Rotating ahead of the shared retiming flops rotates DAC2 and DOUT too, so DOUT stops being a
+       thermometer code.
+     - high
+     - Listed. DAC2 follows DAC1 through the shared flops, and DOUT is either kept unrotated or
+       defined by its count of ones, with the ports table following.
+     - Listed (review_h3).
+   * - H4
+     - Under rotation, a rise-minus-fall skew common to every unit becomes second harmonic (75.3 dB
+       at 5 ps of skew against 79.8 dB in thermometer order).
+     - high
+     - Listed. The common skew judged at about 1 ps and the spread of the fourteen edges about their
+       mean at every corner and sample.
+     - Listed (review_h4).
+   * - H5
+     - The rotation as standard cells on transistors would add about 960 transistors inside the
+       loop, 30 to 50 minutes of the top bench.
+     - high
+     - Listed. The rotation as transmission-gate multiplexers on transistors and the pointer in
+       SystemVerilog through d_cosim and the OpenROAD flow.
+     - Listed (review_h5).
+   * - H6
+     - A pointer registered with the retimed code has no whole clock, and the mode input would
+       switch the mapping asynchronously.
+     - medium
+     - Listed. The pointer registered on the rising edge from the retimed count, and the mode input
+       through two synchronising flops.
+     - Listed (review_h6).

@@ -141,6 +141,7 @@ class Block:
         self.tracks = []
         self.rings = []
         self.resistors = []
+        self.joints = {}
 
     def place(self, kind, p, x, y, dummy=False):
         cell, strips, pads, m4, bbox = device(kind, dummy, **p)
@@ -189,16 +190,33 @@ def tracks_for(nets, y0):
     return {net: y0 + 0.5 + i * TRACK for i, net in enumerate(order)}, y0 + 0.2 + len(order) * TRACK
 
 
+def ordered_tracks(order, nets, y0):
+    """tracks_for with the nets of order first, in that order, where a net named again or one not
+    among nets is a shield; returns the tracks, the shields as (net, y) and the top"""
+    found, shields = {}, []
+    for i, net in enumerate(order):
+        ty = y0 + 0.5 + i * TRACK
+        if net in found or net not in nets:
+            shields.append((net, ty))
+        else:
+            found[net] = ty
+    rest, top = tracks_for([n for n in nets if n not in found], y0 + len(order) * TRACK)
+    found.update(rest)
+    return found, shields, top
+
+
 def row_width(kind, units, gap=0.5):
     return sum(device(kind, **p)[4].width() * 0.001 + gap for p, *_ in units) - gap
 
 
-def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
+def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None, below=(), above=()):
     """units are (size, gate, drain, source), and the row's top and right end are returned
 
-    a unit without drain and source is a dummy gate, tied to its gate net"""
+    a unit without drain and source is a dummy gate, tied to its gate net. below and above put the
+    source and drain tracks and the gate tracks first in the given order, where a net named again, or
+    one that those tracks don't carry, is a shield track across the row"""
     sd_nets = [n for _, g, d, s in units if d for n in (d, s)]
-    sd_y, y = tracks_for(sd_nets, y0)
+    sd_y, shields, y = ordered_tracks(below, sd_nets, y0)
     y += 0.6
     x = x0
     placed = []
@@ -210,8 +228,8 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
     if taps:
         strip(blk, top + 0.6, *taps, L_NSDM if kind[0] == "p" else L_PSDM)
         top += 1.0
-    gate_y, y_end = tracks_for([g for *_, g, _, _ in placed], top + 0.4)
-    reach = {}
+    gate_y, more, y_end = ordered_tracks(above, [g for *_, g, _, _ in placed], top + 0.4)
+    reach = {(net, ty): [x0, x - gap] for net, ty in shields + more}
     for strips, pads, bbox, g, d, s in placed:
         for i, b in enumerate(strips):
             net = s if i % 2 == 0 else d
@@ -233,12 +251,19 @@ def mos_row(blk, kind, y0, units, x0=0.0, gap=0.5, taps=None):
     return y_end, x
 
 
-def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
+def res_row(blk, y0, units, x0=0.0, order=(), pairs=(), chain=False):
     """units are (kind, segment, start, end, strips), the strips joined at top and bottom in turn
 
     order puts tracks first in the given order, where a net named again is a shield track across the
-    row; the two tracks of each pair are drawn over the same span"""
-    nets = list(order) + [n for _, _, a, b, _ in units for n in (a, b)]
+    row; the two tracks of each pair are drawn over the same span. A unit of an odd number of strips
+    ends on a top pad, which an m3 line over the unit takes down to its track. With chain, a unit
+    that starts on the net on which the unit before it ends is joined to it in m1 and carries on its
+    turns. Such a net gets no track from the joint, and blk.joints keeps the joint's centre."""
+    joined = [chain and i > 0 and units[i - 1][3] == unit[2] for i, unit in enumerate(units)]
+    joined.append(False)
+    nets = list(order)
+    for i, (_, _, a, b, _) in enumerate(units):
+        nets += ([] if joined[i] else [a]) + ([] if joined[i + 1] else [b])
     sd_y, shields = {}, []
     for i, net in enumerate(order):
         ty = y0 + 0.5 + i * TRACK
@@ -252,7 +277,10 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
     x = x0
     reach = {}
     top = y
-    for kind, p, start, end, count in units:
+    # level of the pad on which the unit before ended, True for the top
+    level, last_pad = False, None
+    for index, (kind, p, start, end, count) in enumerate(units):
+        first = level if joined[index] else False
         ends = []
         for i in range(count):
             _, pads, _, bbox = blk.place(kind, p, x, y)
@@ -268,18 +296,35 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
             if i == 0:
                 left = bbox.left * 0.001
         blk.resistors.append((start, end, left, x))
-        for i, net in ((0, start), (count - 1, end)):
-            low = ends[i][0]
-            cx = low.center().x * 0.001
-            box(blk.cell, L_M1, low.left * 0.001, low.top * 0.001 - 0.2, low.right * 0.001, sd_y[net])
-            blk.via1(cx, sd_y[net])
+        level = first != (count % 2 == 1)
+        links = [] if joined[index] else [(0, start, False)]
+        links += [] if joined[index + 1] else [(count - 1, end, level)]
+        for i, net, high in links:
+            pad = ends[i][1 if high else 0]
+            cx = pad.center().x * 0.001
+            if high:
+                py = pad.top * 0.001 - 0.3
+                blk.via1(cx, py)
+                box(blk.cell, L_M2, cx - 0.2, py - 0.8, cx + 0.2, py + 0.2)
+                box(blk.cell, L_VIA2, cx - 0.1, py - 0.7, cx + 0.1, py - 0.5)
+                box(blk.cell, L_VIA2, cx - 0.1, sd_y[net] - 0.1, cx + 0.1, sd_y[net] + 0.1)
+                box(blk.cell, L_M3, cx - 0.2, sd_y[net] - 0.2, cx + 0.2, py - 0.4)
+            else:
+                box(blk.cell, L_M1, pad.left * 0.001, pad.top * 0.001 - 0.2, pad.right * 0.001, sd_y[net])
+                blk.via1(cx, sd_y[net])
             reach.setdefault((net, sd_y[net]), []).append(cx)
-        for i in range(count - 1):
-            (low1, high1), (low2, high2) = ends[i], ends[i + 1]
-            if i % 2 == 0:
+        joints = [(ends[i], ends[i + 1], (i % 2 == 0) != first) for i in range(count - 1)]
+        if joined[index]:
+            pads = [last_pad, ends[0][1 if first else 0]]
+            joints.insert(0, ([pads[0]] * 2, [pads[1]] * 2, first))
+            middle = sum(b.center().x for b in pads) * 0.0005
+            blk.joints[start] = (middle, pads[0].top * 0.001 - 0.2 if first else pads[0].bottom * 0.001 + 0.2)
+        for (low1, high1), (low2, high2), high in joints:
+            if high:
                 box(blk.cell, L_M1, high1.left * 0.001, high1.top * 0.001 - 0.4, high2.right * 0.001, high1.top * 0.001)
             else:
                 box(blk.cell, L_M1, low1.left * 0.001, low1.bottom * 0.001, low2.right * 0.001, low1.bottom * 0.001 + 0.4)
+        last_pad = ends[-1][1 if level else 0]
     for a, b in pairs:
         ends = reach[(a, sd_y[a])] + reach[(b, sd_y[b])] + [blk.spine[a], blk.spine[b]]
         for net in (a, b):
@@ -291,12 +336,18 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=()):
     return top + 0.4, x
 
 
-def cap_row(blk, y0, caps, x0=0.0, gap=1.5):
-    """caps are (size, top plate, bottom plate)"""
-    # bottom-plate nets first, with vss between the two sides
-    bottoms = sorted({b for _, _, b in caps} - {"vss"})
-    nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
-    sd_y, y = tracks_for(nets, y0)
+def cap_row(blk, y0, caps, x0=0.0, gap=1.5, tracks=None):
+    """caps are (size, top plate, bottom plate)
+
+    tracks, {net: y}, puts the plates on tracks that the caller laid out below y0, so that rows side
+    by side can share them"""
+    if tracks:
+        sd_y, y = tracks, y0
+    else:
+        # bottom-plate nets first, with vss between the two sides
+        bottoms = sorted({b for _, _, b in caps} - {"vss"})
+        nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
+        sd_y, y = tracks_for(nets, y0)
     y += 1.6
     x = x0
     reach = {}
@@ -614,13 +665,14 @@ class Assembly:
         box(self.cell, layer, x1, y1, x2, y2)
         self.drawn.setdefault(net, []).append((layer, db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))))
 
-    def route(self, net, points):
+    def route(self, net, points, width=0.4):
+        """width is that of the m4 runs, which can be wider for a supply"""
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
             self.length[net] = self.length.get(net, 0.0) + abs(x2 - x1) + abs(y2 - y1)
             if x1 == x2:
                 self.draw(net, L_M3, x1 - 0.2, min(y1, y2) - 0.2, x1 + 0.2, max(y1, y2) + 0.2)
             else:
-                self.draw(net, L_M4, min(x1, x2) - 0.2, y1 - 0.2, max(x1, x2) + 0.2, y1 + 0.2)
+                self.draw(net, L_M4, min(x1, x2) - 0.2, y1 - width / 2, max(x1, x2) + 0.2, y1 + width / 2)
                 for x in (x1, x2):
                     self.draw(net, L_M3, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)
                     self.draw(net, L_M4, x - 0.25, y1 - 0.25, x + 0.25, y1 + 0.25)

@@ -9,6 +9,7 @@
 
 .include $ROOT/circuits/integrator1.spice
 .include $ROOT/circuits/integrator2.spice
+.include $ROOT/circuits/quantizer_wires.spice
 
 .subckt model_cells vdd vrefp vrefn vcm
 + cp1 cp2 cp3 cp4 cp5 cp6 cp7 cn1 cn2 cn3 cn4 cn5 cn6 cn7 ck
@@ -35,6 +36,8 @@ xcmp4 cp4 cn4 t4 t4 ck c4 cb4 vbn vdd 0 comparator
 xcmp5 cp5 cn5 t5 t3 ck c5 cb5 vbn vdd 0 comparator
 xcmp6 cp6 cn6 t6 t2 ck c6 cb6 vbn vdd 0 comparator
 xcmp7 cp7 cn7 t7 t1 ck c7 cb7 vbn vdd 0 comparator
+* The input wires hang on the second integrator's outputs, which drive the comparators in the loop.
+xqwires yp yn t1 t2 t3 t4 t5 t6 t7 ck vbn 0 quantizer_wires
 
 * DAC2 and the second integrator
 xdac2 e1 e2 e3 e4 e5 e6 e7 eb1 eb2 eb3 eb4 eb5 eb6 eb7

@@ -147,6 +147,23 @@ names a corner, on 2026-12-22 between 21:55 and 22:30.
 | With int2 extracted, OTA2's loop unity-gain frequency fell to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, from 159, 153 and 173 MHz on the schematic, below the plan's 2 fs at ss | wiring capacitance. rc2's extraction puts 229 and 222 fF on outp and outn (MIM bottom plates and one track a side in every row of the array), 72 and 74 fF on sp and sn and about 105 fF on zp and zn, against estimates of 5 to 15 fF; ota2_core's puts about 100 fF on each output. With rc2 extracted alone and its capacitors kept a group at a time, loop2 gave 137 to 142.5 MHz with those of outp and outn only, 145.8 with sp and sn only, 150.3 with zp and zn only and 135 to 145 with the bank's inner nets only, against 170 to 175.6 with none. 100 fF added on each output of OTA2's schematic cost 9% and 16 fF on its inputs 2.6% | not mended. The phase margins rose (63.1, 61.5 and 64.5 deg, CMFB loops 58.2 deg or more) and the model, which takes OTA2's unity gain from the transistors, gives 79.54 dB at tt on its nominal die against 79.40 dB before int2 was drawn (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24, and the same command at 15:19). The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, inside the 5% limit. Joining the bank's bottom plates column by column, or a wider feed-forward pair, would win the bandwidth back if a later change needs it |
 | The model's worst die (sample 3) fell from 76.07, 76.63 and 75.87 dB to 75.53, 75.32 and 75.57 dB at tt, ss and ff, with hd2 from -78.8 to -77.8 dBc at tt (the .ci/run started 2026-12-22 23:02, against the one of 17:00) | not OTA2's bandwidth but another die for the retiming block. int2's fingers add instances, and the kit draws mismatch in instantiation order, so every block instantiated after int2 (the retiming flops) draws other values for the same seed, and DAC1's edge offsets per bit change. On tt sample 3 (parameters of that run, and of `signoff sim signoff/tumctsd.toml model --corner tt --samples 3` at commit 8bfeec4, with groups swapped by hand and run through `model/run.py`, 23:30), the old retiming edges in the new parameters give 75.88 dB and hd2 at -79.0 dBc, while the old OTA2 gain, unity gain and fitted coefficients in the new parameters give 75.54 dB | none; the die is another draw, and every sample stays above the 74 dB stretch row. The whole circuit keeps the model's instantiation order, so the top bench's seeds are still the model's dies |
 
+## Quantizer layout
+
+The comparator is drawn once by `layout/comparator.py` and placed seven times in a row by
+`layout/quantizer.py`, above the ladder, with the helpers of `layout/draw.py`. The figures below are
+from `signoff sim` of the comp and model benches on signoff/tumctsd.toml or scratch copies of it, and
+of the decision bench on signoff/quantizer.toml, with hand runs of the decks that signoff wrote where
+a row says so, on 2026-12-23 between 01:20 and 03:35.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The comparator's schematic could not be drawn in common centroid | the preamp's four inputs were single 12 um devices and the StrongARM's pairs single 6 and 3 um devices, and halves of them fall into other model bins (the design review, H7) | every finger is its own instance in the bin of the device it replaced: the inputs 2 x 7 um (L 0.5), ML 2 x 5 um, MN and MP 2 x 3 um (L 0.3). The decision at 5 mV went from 0.538 to 0.575 ns at tt and from 0.633 to 0.674 ns at ss, because MN and MP doubled (3 um is their bin's smallest finger) and add capacitance on the latch nodes while MC's current stays. The tap kickback rose from 5.7 to 9.3 mV peak to peak at tt, mostly by ML's larger gates. The model at tt went from 79.54 to 79.09 dB, inside its spread over the tone's phase (78.6 to 80.4 dB) |
+| The first extracted comparator never switched at +/-5 mV | with every spine on one side, o1 carried 4.7 fF more wiring than o2, and the clock coupled 1.03 fF into pa against 0.12 fF into pb | the two halves are mirror images about the cell's axis, each side's tracks ordered and shielded, and the clock, supplies and vbn run across both halves |
+| The extracted comparator's offset was 0.65 to 1.05 mV, against none on the schematic | within a row the lower track of a pair crosses more drops; making the coupling capacitors symmetric by hand removed the offset | the side that comes first alternates from row to row, which leaves 0.10 to 0.15 mV at tt, ss and ff (staircase offset decks on comparators 1 and 4) |
+| The extracted comparator decided in 1.00 ns at tt and 1.21 ns at ss | wiring on the latch nodes (about 26 fF on o1 and o2, 19 fF on x1 and x2, 12.6 fF on q and qb) | the o and q spines next to the devices and the SR pfets beside the SR nfets. The rest remains, within the 3 ns of the comp row |
+| The drawn quantizer turned 5 mV decisions the wrong way at ss: 9 of 14 decisions came a clock late and comparator 7 not at all (decision bench) | the preamp was still settling from the step before. With 24 fF of drawn wiring on pa and pb, the 35 kOhm loads gave a time constant near 1.7 ns, and a hand run of the deck showed comparator 2's preamp output at +12 mV 0.1 ns before the edge, still on its way from +0.70 V to about -25 mV, 7 ns after the input stepped by one quantizer step. The taps sat at their nominal voltages, and 24 fF added to yp to balance it against yn changed nothing | the loads went to about 21 kOhm (four 10.45 um strips each), for a preamp gain near 3. In hand runs of the extracted deck, 0.85 times the old loads still failed four decisions and 0.7 times failed comparator 7's (its input pair sits at 0.675 V, where its tail is in triode at ss); 0.7 times with tails 1.5 times wider did worse, because the lower latch common mode slowed the latch. At 0.6 times every decision lands, 1.49 ns at worst. The comp row at ss went to 1.196 ns, and the model's loop delay at tt to 0.617 T (0.652 T with the old loads, 0.599 T on the fingered schematic) |
+| yp and yn carry 46 and 76 fF of drawn wiring (70.8 and 95.0 fF in the extraction of the quantizer) | the comparator's inn spine sits at the second preamp row, about 29 um above inp's, so each of yn's drops is longer, and it runs beside its tn drop | none. Both lines run as a pair along the row, and the decision bench above showed no change with the two balanced |
+
 ## Benches and targets
 
 | Failure | Cause | Fix |
