@@ -6,7 +6,7 @@ CONFIG := signoff/tumctsd.toml
 CORNER ?= tt
 SCRATCH := build/scratch
 
-.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch top-duty model-duty powerup crossings datasheet clean
+.PHONY: all build layout unit check signoff rtl flow model model-check top top-mismatch top-duty long model-duty powerup crossings datasheet clean
 
 all: build
 
@@ -98,6 +98,26 @@ model-duty:
 			$(PYTHON) model/run.py $$params --duty $$duty || status=1; \
 		done; \
 	done; \
+	exit $$status
+
+# The whole circuit at tt on the top bench's input over 2048 samples, 32 bins in band, beside the
+# model on the same record with its tt parameters: the PSD in band and by octave from 1 to 32 MHz.
+# One record's octave levels scatter by 1 to 2 dB with the tone's starting phase, so the model's
+# same record at 64 phases is printed beside them. Both simulations run at once, and the
+# comparison is printed even when one of them reports a missed figure.
+LONG := build/signoff/top_long
+
+long: build layout
+	$(PYTHON) scripts/scratch_config.py long $(SCRATCH)/long.toml
+	status=0; \
+	signoff sim $(SCRATCH)/long.toml top_long --corner tt --out $(LONG) > build/top_long.log 2>&1 & top=$$!; \
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/signoff/model_tt || status=$$?; \
+	wait $$top || status=$$?; \
+	cat build/top_long.log; \
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) model/run.py build/signoff/model_tt/spec/model/tt/model_params.json \
+		--clocks 2048 --tone-bin 10 --top-record build/top_long_model.counts --phases 64 || status=1; \
+	$(PYTHON) benches/measure.py bands $(LONG)/spec/top_long/tt/top_long_dout.dat.counts build/top_long_model.counts \
+		--tone-bin 10 --band-bin 32 --spread build/top_long_model.counts.phases || status=1; \
 	exit $$status
 
 # power-up from a supply ramp at ss, to a calibrated and decimated output

@@ -23,18 +23,7 @@ vrst rst_src 0 pulse(0 {vdd} {release} 200p 200p 10u 20u)
 rrst rst_src rst_n 50
 crst rst_n 0 5f
 
-* calibration logic
-* One threshold for the input bridge, because a band between two thresholds gives X, and Icarus
-* counts 1 to X to 0 as two falling edges. The 1 ns output delay is longer than any time step, so
-* d_cosim never cuts back a step it has taken. The replica retimes every control, so neither
-* setting enters the charge window.
-aadc [cal_clk rst_n comp] [clk_d rst_n_d comp_d] bridge_in
-asar [clk_d rst_n_d comp_d] [code4_d code3_d code2_d code1_d code0_d done_d reset_d charge_d strobe_d hold_d] sar
-adac [code4_d code3_d code2_d code1_d code0_d done_d reset_d charge_d strobe_d hold_d] [code4 code3 code2 code1 code0 done_a rep_reset rep_charge rep_strobe int_reset] bridge_out
-.model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/cal_sar.vvp"] delay=1n
-.model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-xdone done_a 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
+.include $ROOT/benches/cal_logic.inc
 cdone cal_done 0 10f
 
 * replica, retiming and code drivers

@@ -94,6 +94,78 @@ def sndr(levels, tone_bin, band_bin):
     return 10 * np.log10(signal / noise), 10 * np.log10(signal / full_scale), harmonics
 
 
+def band_levels(levels, tone_bin, band_bin):
+    """Power (dBFS) in band and in each octave above it, of a coherent record of levels.
+
+    The band is bins 2 to band_bin without the tone's three bins and those of its harmonics that
+    fall in it. Octave m holds the bins above band_bin 2^m up to band_bin 2^(m+1), so with
+    band_bin at 1 MHz the octaves are 1-2, 2-4, ... MHz, up to the one that reaches Nyquist.
+    Returns (name, bins, dBFS) rows, in band first, against a full-scale sine's power.
+    """
+    levels = np.asarray(levels, dtype=float)
+    count = levels.size
+    if count < 64 or not np.all(np.isfinite(levels)):
+        raise MeasurementError("record too short or not numbers")
+    if not 3 <= tone_bin <= band_bin - 2 or 2 * band_bin > count // 2:
+        raise MeasurementError(f"tone bin {tone_bin} is not inside the band of {band_bin} bins")
+
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
+    power = np.abs(np.fft.rfft(levels * window)) ** 2
+    full_scale = 1.5 * (count / 4) ** 2
+
+    removed = [order * tone_bin + offset for order in range(1, band_bin // tone_bin + 1) for offset in (-1, 0, 1)]
+    groups = [("in band", np.setdiff1d(np.arange(2, band_bin + 1), removed))]
+    low = band_bin
+    while low < count // 2:
+        high = min(2 * low, count // 2)
+        groups.append((f"{low / band_bin:g}-{high / band_bin:g}", np.arange(low + 1, high + 1)))
+        low = high
+
+    rows = []
+    for name, bins in groups:
+        total = power[bins].sum()
+        if total <= 0:
+            raise MeasurementError(f"no power {name}")
+        rows.append((name, bins.size, 10 * np.log10(total / full_scale)))
+    return rows
+
+
+def compare_bands(levels, reference, tone_bin, band_bin):
+    """band_levels of two records of equal length side by side: (name, bins, dBFS, reference
+    dBFS, difference dB), the difference being the first record's level less the reference's."""
+    if np.size(levels) != np.size(reference):
+        raise MeasurementError(f"records of {np.size(levels)} and {np.size(reference)} samples")
+    ours = band_levels(levels, tone_bin, band_bin)
+    theirs = band_levels(reference, tone_bin, band_bin)
+    return [(name, bins, level, other, level - other)
+            for (name, bins, level), (_, _, other) in zip(ours, theirs)]
+
+
+def band_spread(records, tone_bin, band_bin):
+    """Mean and standard deviation (dB) of each band_levels row over records, an array with one
+    record a column."""
+    records = np.asarray(records, dtype=float)
+    if records.ndim != 2 or records.shape[1] < 2:
+        raise MeasurementError("a spread needs two records or more, one a column")
+    levels = np.array([[level for _, _, level in band_levels(column, tone_bin, band_bin)] for column in records.T])
+    return levels.mean(axis=0), levels.std(axis=0)
+
+
+def read_counts(path, records=1):
+    """Quantizer counts of 0 to 7, one sample a line and one record a column, as a .counts file
+    holds them. records=None takes any number of columns."""
+    try:
+        counts = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if counts.size == 0 or np.any(counts != np.round(counts)) or np.any(counts < 0) or np.any(counts > 7):
+        raise MeasurementError(f"{path}: not counts of 0 to 7")
+    if records is not None and counts.shape[1] != records:
+        raise MeasurementError(f"{path}: {counts.shape[1]} records where {records} was expected")
+    counts = counts.astype(int)
+    return counts[:, 0] if records == 1 else counts
+
+
 def counts_from_bits(bits, threshold):
     """Count of high bits in each row, which is what the unit DACs sum, and the number of rows
     whose code is not a clean thermometer (a bubble)."""
@@ -167,6 +239,14 @@ def main(argv):
     levels_command.add_argument("--full-scale", type=float, default=1.0)
     levels_command.add_argument("--prefix", default="", help="put before every figure name")
 
+    bands_command = commands.add_parser("bands", help="PSD in band and by octave, of two count records")
+    bands_command.add_argument("counts", help="transistors' counts, one a line")
+    bands_command.add_argument("reference", help="the model's counts on the same record")
+    bands_command.add_argument("--tone-bin", type=int, required=True)
+    bands_command.add_argument("--band-bin", type=int, required=True)
+    bands_command.add_argument("--spread", metavar="COUNTS",
+                               help="the model's same record at other starting phases of the tone, one a column")
+
     args = parser.parse_args(argv)
 
     if args.command == "margins":
@@ -188,6 +268,29 @@ def main(argv):
         print_figure("hd2_dbc", harmonics[0])
         print_figure("hd3_dbc", harmonics[1])
         np.savetxt(path + ".counts", counts, fmt="%d")
+
+    elif args.command == "bands":
+        counts = read_counts(args.counts)
+        reference = read_counts(args.reference)
+        rows = compare_bands((2 * counts - 7) / 7, (2 * reference - 7) / 7, args.tone_bin, args.band_bin)
+        spread = None
+        if args.spread:
+            records = read_counts(args.spread, records=None)
+            if records.shape[0] != counts.size:
+                raise MeasurementError(f"{args.spread}: records of {records.shape[0]} samples, not {counts.size}")
+            spread = band_spread((2 * records - 7) / 7, args.tone_bin, args.band_bin)
+
+        # octaves in multiples of the band's edge, MHz for this modulator
+        header = f"{'band':>8} {'bins':>5} {'transistors':>12} {'model':>8} {'difference':>11}"
+        print(header + (f" {'phases mean':>12} {'std':>6}" if spread else ""))
+        for index, (name, bins, level, other, difference) in enumerate(rows):
+            line = f"{name:>8} {bins:5d} {level:12.2f} {other:8.2f} {difference:11.2f}"
+            print(line + (f" {spread[0][index]:12.2f} {spread[1][index]:6.2f}" if spread else ""))
+        for index, (name, _, level, other, difference) in enumerate(rows):
+            key = "in_band" if name == "in band" else "octave_" + name.replace("-", "_")
+            print_figure(f"{key}_diff_db", difference)
+            if spread:
+                print_figure(f"{key}_sigmas", (level - spread[0][index]) / spread[1][index])
 
     elif args.command == "dc":
         path = bench_file(args.file)

@@ -1,14 +1,11 @@
 """Command benches of the model: python3 model/bench.py model|pulse, inside a signoff run."""
 
 import argparse
-import math
 import os
 import sys
-from dataclasses import replace
 
 import blocks
 import extract
-import loop
 import modulator
 import parameters
 from modulator import measure
@@ -17,12 +14,6 @@ AMPLITUDE_DBFS = -2.5
 CLOCKS = 16384
 TONE_BIN = 83
 
-# The top bench's record: its sine starts at 0 s, calibration releases the integrators at
-# 556 ns (cal_at at tt), and the 1024-sample record starts at 1.265625 us.
-TOP_AMPLITUDE_V = 2 * 0.37494
-TOP_TONE_HZ = 312.5e3
-TOP_RELEASE_S = 556e-9
-TOP_RECORD_S = 1.265625e-6
 TOP_CLOCKS = 1024
 
 
@@ -59,18 +50,14 @@ def model_bench(runner, clocks):
 
 def top_record_sndr(params):
     """SNDR of the top bench's own record and tone, with no noise or jitter as in its transient."""
-    quiet = replace(params, noise_density=0.0, jitter_rms=0.0)
-    settle = round((TOP_RECORD_S - TOP_RELEASE_S) / loop.T)
-    counts = modulator.simulate(quiet, TOP_AMPLITUDE_V, TOP_TONE_HZ, TOP_CLOCKS, settle=settle,
-                                phase=2 * math.pi * TOP_TONE_HZ * TOP_RELEASE_S)
-    tone_bin = round(TOP_TONE_HZ / loop.FS * TOP_CLOCKS)
+    counts, tone_bin = modulator.top_record(params, TOP_CLOCKS)
     sndr, _, _ = measure.sndr(modulator.dac_level(counts), tone_bin, TOP_CLOCKS // 64)
     return sndr
 
 
 def pulse_bench(runner):
     name, seed = sample_name()
-    result = extract.extract(runner, name, seed, with_retime=False, with_swing=False)
+    result = extract.extract(runner, name, seed, with_retime=False, with_swing=False, with_cal=False)
     parameters.save(result["params"], runner.path("pulse_params.json"))
     report(result)
 
@@ -83,8 +70,8 @@ def pulse_bench(runner):
 def report(result):
     params = result["params"]
     c = params.coefficients
-    print(f"info: bank code {result['code']}, fit of the DAC2 and input pulses within "
-          f"{100 * result['fit_error']:.2f}% of their peaks")
+    print(f"info: bank code {result['code']} ({result['dac1'].code} nearest the nominal RC), fit of the DAC2 "
+          f"and input pulses within {100 * result['fit_error']:.2f}% of their peaks")
     print(f"info: k1 {c.k1:.4f} k_b {c.k_b:.4f} k_c {c.k_c:.4f} k_z {c.k_z:.4f} k_fb {c.k_fb:.5f} "
           f"delay {c.delay:.4f} T lag1 {c.lag1:.4f} T")
     print(f"info: OTA1 {params.ota1_gain:.0f} V/V {params.ota1_ugf_hz / 1e6:.1f} MHz, "

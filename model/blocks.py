@@ -109,6 +109,23 @@ def same_die(decks):
     return {name: next(iter(values.values())) for name, values in seen.items()}
 
 
+def inline_includes(deck):
+    """The deck with each `.include $ROOT/...` line replaced by that file's text. ngspice reads
+    $ROOT from the environment in an include's path but not in a string inside the included file,
+    such as the co-simulation's sim_args."""
+    lines = []
+    for line in deck.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = ROOT / words[1][len("$ROOT/"):]
+            if not path.is_file():
+                raise SimulationError(f"{path}: no such file")
+            lines.append(path.read_text().rstrip("\n"))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 class Runner:
     """Writes each block deck into the run folder around signoff's header and netlist, and runs it."""
 
@@ -138,7 +155,7 @@ class Runner:
 
         The compatibility mode changes the order of the mismatch draws, so a deck without it can't
         share the others' die."""
-        body = (DECKS / template).read_text().replace("$ROOT", str(ROOT))
+        body = inline_includes((DECKS / template).read_text()).replace("$ROOT", str(ROOT))
         title, _, rest = body.partition("\n")
         header = self.nominal_header() if nominal else self.header
         lines = [title, f".include {header}", f".include {self.netlist}"]

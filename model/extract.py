@@ -96,6 +96,19 @@ def dac1_block(runner):
     return Dac1Block(weights, r_in1, c1, code, driver_delay, lag1)
 
 
+# bank code
+
+def calibration_block(runner):
+    """Bank code that cal_sar settles on against the replica of the model's own die. The whole
+    circuit converts at that code, which can lie a code or two from the one nearest the nominal
+    RC."""
+    log = runner.run("model/cal.sp", "cal")
+    code = blocks.figures(log, "cal_code")["cal_code"]
+    if code != round(code) or not 0 <= code < 32:
+        raise blocks.SimulationError(f"calibration ended on {code!r}, not a bank code")
+    return int(code)
+
+
 # integrator loops and noise
 
 @dataclass
@@ -358,14 +371,14 @@ def edge_error_pct(params, response, edges=4):
 
 # everything together
 
-def extract(runner, name, seed, with_retime=True, code=None, jobs=1, with_swing=True):
+def extract(runner, name, seed, with_retime=True, code=None, jobs=1, with_swing=True, with_cal=True):
     # The retiming deck is the longest and needs nothing from the others, so with two jobs it runs
     # beside them.
     retime = runner.start("retime.sp", "retime") if with_retime and jobs > 1 else None
     try:
         dac1 = dac1_block(runner)
         if code is None:
-            code = dac1.code
+            code = calibration_block(runner) if with_cal else dac1.code
         loops = loop_block(runner, code)
         responses = pulse_responses(runner, code)
         sampling_lag, thresholds = sampling_block(runner)

@@ -3,7 +3,7 @@
 import bisect
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -403,6 +403,27 @@ def record_spread(params, amplitude_dbfs, clocks, tone_bin, phases, settle=512):
         phase = 2 * np.pi * index / phases
         rows.append((phase, *record_sndr(params, amplitude_dbfs, clocks, tone_bin, settle, phase=phase)))
     return np.array(rows)
+
+
+# The top bench's record: its sine starts at 0 s, calibration releases the integrators at
+# 556 ns (cal_at at tt), and the record starts at 1.265625 us.
+TOP_AMPLITUDE_V = 2 * 0.37494
+TOP_TONE_HZ = 312.5e3
+TOP_RELEASE_S = 556e-9
+TOP_RECORD_S = 1.265625e-6
+
+
+def top_record(params, clocks, shift=0.0):
+    """Counts of the top bench's record of `clocks` samples, with no noise or jitter as in its
+    transient, and the tone started shift (rad) later in its cycle. Returns (counts, tone_bin)."""
+    tone_bin = TOP_TONE_HZ / loop.FS * clocks
+    if tone_bin != round(tone_bin):
+        raise measure.MeasurementError(f"the top bench's tone is not coherent on {clocks} samples")
+    quiet = replace(params, noise_density=0.0, jitter_rms=0.0)
+    settle = round((TOP_RECORD_S - TOP_RELEASE_S) / loop.T)
+    counts = simulate(quiet, TOP_AMPLITUDE_V, TOP_TONE_HZ, clocks, settle=settle,
+                      phase=2 * math.pi * TOP_TONE_HZ * TOP_RELEASE_S + shift)
+    return counts, round(tone_bin)
 
 
 def sndr_vs_amplitude(params, amplitudes_dbfs, clocks=16384, tone_bin=83, settle=512):

@@ -72,6 +72,10 @@ def main(argv):
     parser.add_argument("--phases", type=int, metavar="N",
                         help="also run the record at N starting phases of the tone and print the "
                              "spread of its figures")
+    parser.add_argument("--top-record", metavar="COUNTS",
+                        help="also run the top bench's own record of --clocks samples, with no noise or "
+                             "jitter, and write its counts there; with --phases, the same record at those "
+                             "starting phases goes to COUNTS.phases, one a column")
     args = parser.parse_args(argv)
 
     params = parameters.load(args.params)
@@ -102,6 +106,16 @@ def main(argv):
             for label, value in (("min", rows[:, column].min()), ("median", np.median(rows[:, column])),
                                  ("max", rows[:, column].max())):
                 measure.print_figure(f"{name}_{label}", value)
+
+    if args.top_record:
+        counts, tone_bin = modulator.top_record(params, args.clocks)
+        value, _, _ = measure.sndr(modulator.dac_level(counts), tone_bin, args.clocks // 64)
+        measure.print_figure("top_record_sndr_db", value)
+        np.savetxt(args.top_record, counts, fmt="%d")
+        if args.phases is not None:
+            shifts = 2 * np.pi * np.arange(args.phases) / args.phases
+            records = [modulator.top_record(params, args.clocks, shift)[0] for shift in shifts]
+            np.savetxt(args.top_record + ".phases", np.column_stack(records), fmt="%d")
 
     if args.plot_spectrum:
         plot_spectrum(params, args.amplitude, args.clocks, args.tone_bin, args.plot_spectrum)

@@ -43,6 +43,14 @@ POWERUP = {
 }
 
 
+LONG = {
+    "name": "top_long",
+    "deck": "benches/top_long.sp",
+    "post": "python3 benches/measure.py sndr top_long_dout.dat --first 1.265625e-6 --count 2048 --tone-bin 10 --band-bin 32",
+    "minutes": 150,
+}
+
+
 def value(item):
     if isinstance(item, bool):
         return "true" if item else "false"
@@ -99,6 +107,10 @@ def powerup():
     return text
 
 
+def long():
+    return f'include = "{CONFIG}"\n\n' + table("[[bench]]", LONG)
+
+
 def mismatch(bench, samples):
     """The project's configuration cut down to one bench whose every row takes samples.
 
@@ -123,7 +135,7 @@ def mismatch(bench, samples):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="scratch_config.py")
-    parser.add_argument("kind", choices=["crossings", "powerup", "mismatch"])
+    parser.add_argument("kind", choices=["crossings", "powerup", "mismatch", "long"])
     parser.add_argument("out")
     parser.add_argument("--bench", default="top")
     parser.add_argument("--samples", type=int, default=2)
@@ -133,6 +145,8 @@ def main(argv):
         text = crossings()
     elif args.kind == "powerup":
         text = powerup()
+    elif args.kind == "long":
+        text = long()
     else:
         text = mismatch(args.bench, args.samples)
 

@@ -103,16 +103,21 @@ def dac1_log(weights, codes_c1, per_100mv=-1e-5):
     return "\n".join(lines)
 
 
-def test_dac1_block_reads_weights_code_and_line_lag(tmp_path):
-    weights = [1.0, 1.0, 1.01, 1.0, 1.0, 0.99, 1.0]
-    # R_in1 is 10 kOhm less the source's 50 Ohm, so code 12 gives exactly the nominal RC
-    c1 = [loop.C1 * (1 + 0.02 * (k - 12)) for k in range(32)]
+def write_dac1_step(folder):
+    """dac1_step.dat of a driver 0.15 ns late and a unit line of 2 ns."""
     time = np.linspace(0, 62e-9, 12401)
     voltage = (first_order_step(time, extract.DAC1_UP + 0.15e-9, 1e-12, -1, 1)
                - 2 * (time > extract.DAC1_DOWN) * first_order_step(time, extract.DAC1_DOWN + 0.15e-9, 1e-12, 0, 1))
     current = (first_order_step(time, extract.DAC1_UP + 0.15e-9, 2e-9, -1e-4, 1e-4)
                - (time > extract.DAC1_DOWN) * first_order_step(time, extract.DAC1_DOWN + 0.15e-9, 2e-9, 0, 2e-4))
-    write_columns(tmp_path / "dac1_step.dat", time, voltage, current)
+    write_columns(folder / "dac1_step.dat", time, voltage, current)
+
+
+def test_dac1_block_reads_weights_code_and_line_lag(tmp_path):
+    weights = [1.0, 1.0, 1.01, 1.0, 1.0, 0.99, 1.0]
+    # R_in1 is 10 kOhm less the source's 50 Ohm, so code 12 gives exactly the nominal RC
+    c1 = [loop.C1 * (1 + 0.02 * (k - 12)) for k in range(32)]
+    write_dac1_step(tmp_path)
     runner = CannedRunner(tmp_path, {"dac1": dac1_log(weights, c1)})
     block = extract.dac1_block(runner)
     assert block.weights == pytest.approx(weights, rel=1e-9)
@@ -313,3 +318,54 @@ def test_whole_circuit_draws_the_model_decks_die():
     cells = blocks.instance_order((ROOT / "benches" / "model" / "cells.inc").read_text(), "model_cells")
     whole = blocks.instance_order((ROOT / "circuits" / "tumctsd.spice").read_text(), "tumctsd")
     assert whole == cells + ["retime", "replica"]
+
+
+# bank code from the calibration
+
+def test_calibration_block_reads_the_code():
+    runner = CannedRunner(".", {"cal": "cal_done_ns = 556.02\ncal_code = 12\n"})
+    assert extract.calibration_block(runner) == 12
+
+
+@pytest.mark.parametrize("log", ["cal_done_ns = 556.02\n", "cal_code = 12.5\n", "cal_code = 32\n",
+                                 "cal_code = -1\n", "cal_code = nan\n"])
+def test_calibration_block_refuses_a_missing_or_impossible_code(log):
+    with pytest.raises(blocks.SimulationError):
+        extract.calibration_block(CannedRunner(".", {"cal": log}))
+
+
+def test_extract_takes_the_calibrated_code_over_the_nominal_one(tmp_path, monkeypatch):
+    # dac1's C1 puts code 12 nearest the nominal RC, and calibration lands on 14
+    seen = []
+
+    def stop(runner, code):
+        seen.append(code)
+        raise blocks.SimulationError("stop after the code")
+
+    c1 = [loop.C1 * (1 + 0.02 * (k - 12)) for k in range(32)]
+    write_dac1_step(tmp_path)
+    monkeypatch.setattr(extract, "loop_block", stop)
+    logs = {"dac1": dac1_log([1.0] * 7, c1), "cal": "cal_code = 14\n"}
+    for with_cal, expected in ((True, 14), (False, 12)):
+        with pytest.raises(blocks.SimulationError, match="stop"):
+            extract.extract(CannedRunner(tmp_path, logs), "tt", 1, with_retime=False, with_cal=with_cal)
+        assert seen.pop() == expected
+
+
+def test_inline_includes_takes_project_files_in_and_leaves_others():
+    deck = "* title\n.include $ROOT/benches/cal_logic.inc\n.include /opt/other.spice\nr1 a 0 1k\n"
+    text = blocks.inline_includes(deck)
+    assert 'sim_args=["$ROOT/build/cal_sar.vvp"]' in text
+    assert ".include /opt/other.spice" in text and "$ROOT/benches/cal_logic.inc" not in text
+    assert text.splitlines()[0] == "* title" and text.splitlines()[-1] == "r1 a 0 1k"
+    with pytest.raises(blocks.SimulationError, match="no such file"):
+        blocks.inline_includes(".include $ROOT/benches/missing.inc\n")
+
+
+def test_calibration_deck_draws_the_whole_circuits_die():
+    # the loop's cells, the retiming block and the replica, in the whole circuit's order
+    deck = (ROOT / "benches" / "model" / "cal.sp").read_text().split(".control")[0]
+    order = blocks.instance_order(".subckt deck\n" + deck + "\n.ends deck\n", "deck")
+    whole = blocks.instance_order((ROOT / "circuits" / "tumctsd.spice").read_text(), "tumctsd")
+    assert order == ["model_cells", "retime", "replica"]
+    assert order[1:] == whole[-2:]

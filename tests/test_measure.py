@@ -245,3 +245,121 @@ def test_decimate_weights():
     assert measure.decimate([1.0] * 50 + [3.0] * 50, 0, 100) == pytest.approx(2.0, abs=1e-9)
     with pytest.raises(measure.MeasurementError):
         measure.decimate([1.0] * 20, 10, 20)
+
+
+# PSD in band and by octave
+
+def bands_record(count=2048, octave_amplitudes=(1e-2, 2e-2, 4e-2, 8e-2, 1.6e-1), in_band=1e-3):
+    """The top bench's tone at bin 10 with its second and third harmonics, one small tone in
+    band, and one tone inside each octave from 1 to 32 MHz (band edge at bin 32)."""
+    bins = [10, 20, 30, 15, 48, 96, 200, 400, 800]
+    amplitudes = [0.75, 0.1, 0.05, in_band, *octave_amplitudes]
+    return tone(bins, amplitudes, count=count)
+
+
+def test_band_levels_read_each_tone_in_its_octave():
+    rows = measure.band_levels(bands_record(), 10, 32)
+    assert [(name, bins) for name, bins, _ in rows] == [
+        ("in band", 22), ("1-2", 32), ("2-4", 64), ("4-8", 128), ("8-16", 256), ("16-32", 512)]
+    levels = [level for _, _, level in rows]
+    expected = 20 * np.log10([1e-3, 1e-2, 2e-2, 4e-2, 8e-2, 1.6e-1])
+    assert levels == pytest.approx(expected, abs=0.01)
+
+
+def test_band_levels_of_white_noise():
+    generator = np.random.default_rng(3)
+    sigma = 1e-3
+    levels = tone([10], [0.75], count=4096) + sigma * generator.standard_normal(4096)
+    rows = dict((name, (bins, level)) for name, bins, level in measure.band_levels(levels, 10, 64))
+
+    # a white sequence of variance sigma^2 puts sigma^2 / (N/2) a bin, against 1/2 for a full-scale sine
+    for name in ("in band", "4-8", "16-32"):
+        bins, level = rows[name]
+        assert level == pytest.approx(10 * np.log10(2 * sigma**2 * bins / 2048), abs=1.0)
+
+
+def test_band_levels_leave_the_tone_and_in_band_harmonics_out():
+    quiet = measure.band_levels(bands_record(), 10, 32)[0][2]
+    loud = measure.band_levels(bands_record() + tone([20, 30], [0.2, 0.2], count=2048), 10, 32)[0][2]
+    assert loud == pytest.approx(quiet, abs=1e-6)
+
+
+def test_compare_bands_subtracts_the_reference_in_either_order():
+    small = bands_record(octave_amplitudes=(1e-2, 1e-2, 1e-2, 1e-2, 1e-2))
+    large = bands_record(octave_amplitudes=(2e-2, 1e-2, 1e-2, 1e-2, 5e-3), in_band=3e-3)
+    forward = measure.compare_bands(large, small, 10, 32)
+    backward = measure.compare_bands(small, large, 10, 32)
+    assert [row[4] for row in forward] == pytest.approx([9.54, 6.02, 0, 0, 0, -6.02], abs=0.01)
+    assert [row[4] for row in backward] == pytest.approx([-9.54, -6.02, 0, 0, 0, 6.02], abs=0.01)
+    assert forward[1][2] - forward[1][3] == pytest.approx(6.02, abs=0.01)
+
+
+def test_band_levels_reject_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.band_levels(np.zeros(2048), 10, 32)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_levels(bands_record(), 40, 32)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_levels([0.1, np.nan] * 1024, 10, 32)
+    with pytest.raises(measure.MeasurementError):
+        measure.compare_bands(bands_record(), bands_record()[:1024], 10, 32)
+
+
+@pytest.mark.parametrize("name", ["counts_garbled.txt", "counts_out_of_range.txt", "missing.txt"])
+def test_read_counts_rejects_bad_files(name):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_counts(CASES / name)
+
+
+def test_bands_command_prints_the_table_and_differences(tmp_path, capsys):
+    generator = np.random.default_rng(5)
+    counts = generator.integers(0, 8, 2048)
+    quieter = np.clip(counts, 3, 4)
+    np.savetxt(tmp_path / "t.counts", counts, fmt="%d")
+    np.savetxt(tmp_path / "m.counts", quieter, fmt="%d")
+    measure.main(["bands", str(tmp_path / "t.counts"), str(tmp_path / "m.counts"), "--tone-bin", "10",
+                  "--band-bin", "32"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[:2] == ["in", "band"]
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert list(figures) == ["in_band_diff_db", "octave_1_2_diff_db", "octave_2_4_diff_db",
+                             "octave_4_8_diff_db", "octave_8_16_diff_db", "octave_16_32_diff_db"]
+    # uniform counts 0..7 against counts 3 and 4 alone: a variance of 5.25 against 0.25
+    assert all(float(value) == pytest.approx(10 * np.log10(5.25 / 0.25), abs=1.5) for value in figures.values())
+
+
+def test_band_spread_gives_mean_and_deviation_in_db():
+    # one tone per octave at amplitudes a and 2a in two records: levels 6.02 dB apart
+    low = bands_record(octave_amplitudes=(1e-2,) * 5)
+    high = bands_record(octave_amplitudes=(2e-2,) * 5, in_band=2e-3)
+    mean, deviation = measure.band_spread(np.column_stack([low, high]), 10, 32)
+    assert mean == pytest.approx(20 * np.log10([1e-3] + [1e-2] * 5) + 3.01, abs=0.01)
+    assert deviation == pytest.approx([3.01] * 6, abs=0.01)
+    with pytest.raises(measure.MeasurementError):
+        measure.band_spread(low[:, None], 10, 32)
+
+
+def test_read_counts_takes_records_as_columns(tmp_path):
+    counts = np.column_stack([np.arange(8), np.arange(8)[::-1], np.full(8, 3)])
+    np.savetxt(tmp_path / "r.phases", counts, fmt="%d")
+    assert measure.read_counts(tmp_path / "r.phases", records=None).shape == (8, 3)
+    with pytest.raises(measure.MeasurementError, match="3 records"):
+        measure.read_counts(tmp_path / "r.phases")
+
+
+def test_bands_command_places_the_transistors_in_the_spread(tmp_path, capsys):
+    generator = np.random.default_rng(9)
+    np.savetxt(tmp_path / "t.counts", generator.integers(0, 8, 2048), fmt="%d")
+    np.savetxt(tmp_path / "m.counts", generator.integers(2, 6, 2048), fmt="%d")
+    np.savetxt(tmp_path / "m.phases", generator.integers(2, 6, (2048, 8)), fmt="%d")
+    measure.main(["bands", str(tmp_path / "t.counts"), str(tmp_path / "m.counts"), "--tone-bin", "10",
+                  "--band-bin", "32", "--spread", str(tmp_path / "m.phases")])
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    # uniform 0..7 against uniform 2..5: a variance of 5.25 against 1.25, far above the spread
+    assert float(figures["octave_16_32_diff_db"]) == pytest.approx(10 * np.log10(5.25 / 1.25), abs=0.6)
+    assert float(figures["octave_16_32_sigmas"]) > 5
+    np.savetxt(tmp_path / "short.phases", generator.integers(2, 6, (1024, 8)), fmt="%d")
+    with pytest.raises(measure.MeasurementError):
+        measure.main(["bands", str(tmp_path / "t.counts"), str(tmp_path / "m.counts"), "--tone-bin", "10",
+                      "--band-bin", "32", "--spread", str(tmp_path / "short.phases")])

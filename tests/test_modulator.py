@@ -433,3 +433,58 @@ def test_run_prints_the_spread_in_order(tmp_path):
     for name in ("sndr_db", "hd2_dbc", "hd3_dbc"):
         low, middle, high = (float(figures[f"{name}_{label}"]) for label in ("min", "median", "max"))
         assert low < middle < high
+
+
+# the top bench's record
+
+def test_top_record_is_quiet_and_coherent():
+    params = parameters.load(CASES / "nominal_params.json")
+    noisy = replace(params, noise_density=1e-6, jitter_rms=50e-12)
+    counts, tone_bin = modulator.top_record(params, 2048)
+    assert tone_bin == 10
+    assert counts.size == 2048
+    assert np.array_equal(modulator.top_record(noisy, 2048)[0], counts)
+    assert modulator.top_record(params, 1024)[1] == 5
+
+
+def test_top_record_starts_the_tone_at_the_release():
+    # the sine starts at 0 s in the transient, so its phase at the release is 2 pi f 556 ns
+    params = parameters.load(CASES / "nominal_params.json")
+    counts, _ = modulator.top_record(params, 2048)
+    settle = round((modulator.TOP_RECORD_S - modulator.TOP_RELEASE_S) / loop.T)
+    phase = 2 * math.pi * modulator.TOP_TONE_HZ * modulator.TOP_RELEASE_S
+    quiet = replace(params, noise_density=0.0, jitter_rms=0.0)
+    same = modulator.simulate(quiet, modulator.TOP_AMPLITUDE_V, modulator.TOP_TONE_HZ, 2048, settle=settle, phase=phase)
+    other = modulator.simulate(quiet, modulator.TOP_AMPLITUDE_V, modulator.TOP_TONE_HZ, 2048, settle=settle)
+    assert settle == 45
+    assert np.array_equal(counts, same)
+    assert not np.array_equal(counts, other)
+
+
+def test_top_record_needs_a_coherent_length():
+    params = parameters.load(CASES / "nominal_params.json")
+    with pytest.raises(measure.MeasurementError, match="coherent"):
+        modulator.top_record(params, 1000)
+
+
+def test_run_writes_the_top_record(tmp_path):
+    path = tmp_path / "model.counts"
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(CASES / "nominal_params.json"),
+                             "--clocks", "2048", "--tone-bin", "10", "--top-record", str(path)],
+                            capture_output=True, text=True, check=True)
+    assert "top_record_sndr_db = " in result.stdout
+    counts = measure.read_counts(path)
+    params = parameters.load(CASES / "nominal_params.json")
+    assert np.array_equal(counts, modulator.top_record(params, 2048)[0])
+
+
+def test_run_writes_the_top_record_at_each_phase(tmp_path):
+    path = tmp_path / "model.counts"
+    subprocess.run([sys.executable, str(ROOT / "model" / "run.py"), str(CASES / "nominal_params.json"),
+                    "--clocks", "1024", "--tone-bin", "5", "--top-record", str(path), "--phases", "4"],
+                   capture_output=True, text=True, check=True)
+    records = measure.read_counts(str(path) + ".phases", records=4)
+    params = parameters.load(CASES / "nominal_params.json")
+    assert np.array_equal(records[:, 0], measure.read_counts(path))
+    assert np.array_equal(records[:, 1], modulator.top_record(params, 1024, math.pi / 2)[0])
+    assert not np.array_equal(records[:, 1], records[:, 0])

@@ -141,6 +141,7 @@ Other targets:
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
 | `make model-check` | the model bench at tt on mismatch samples 1 and 2, each sample's retiming deck beside its other decks; the planted DAC1 unit fault is judged by it |
+| `make long` | the whole circuit at tt on the top bench's input over 2048 samples, beside the model on the same record and its spread over 64 tone phases: the PSD in band and by octave from 1 to 32 MHz (about 45 CPU-minutes) |
 | `make powerup` | the whole circuit from a supply ramp at ss to a calibrated output |
 | `make rtl`, `make flow` | cal_sar's testbench and reset test in Icarus, and cal_sar through the OpenROAD flow with its DRC and slack |
 | `make crossings` | each block's shortest bench at ss and ff with 1.71 V and 85 C, and with the passives against the transistors |
