@@ -26,7 +26,7 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, the short ones for the drawn integrators alongside the long one. Each
+# Every configuration, the short ones for the drawn blocks alongside the long one. Each
 # run's failure fails the target.
 signoff: build layout
 	mkdir -p build

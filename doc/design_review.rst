@@ -263,7 +263,8 @@ design notes, quantizer).
 
 The third set of cases came from a review of the sign-off cost and int1 repairs, and from a review of
 the plan to draw the quantizer and to rotate DAC1's units. H2 to H6 belong to the data-weighted
-averaging mode, which is not built yet, so they stand in ``signoff/pending``.
+averaging mode, which is not built yet, so they stand in ``signoff/pending``. H7 is built with the
+drawn quantizer, and H1 was measured on a long record.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,23 @@ averaging mode, which is not built yet, so they stand in ``signoff/pending``.
      - Severity
      - Fix
      - Covered by
+   * - H7
+     - The quantizer could not be drawn in common centroid with the schematic's single fingers, and
+       splitting them in the layout alone would have moved fingers into other model bins.
+     - medium
+     - The comparator's schematic lists every drawn finger in the bin of the device it replaced
+       (inputs 2 x 7 um, ML 2 x 5 um, MN and MP 2 x 3 um), and the comparator is drawn with those
+       fingers: the preamp pairs in common centroid with end dummies, the StrongARM mirror-symmetric
+       with its pairs interdigitated, and the latch behind its own rings. The tap wires are short and
+       kept off the clock rather than equal. On the fingered schematic the comp row went from 0.633
+       to 0.674 ns at ss and the model at tt from 79.54 to 79.09 dB. The extraction needed lower
+       preamp loads (about 21 kOhm, see the design notes, quantizer layout), and the comp row then
+       gave 1.196 ns at ss (``signoff sim signoff/tumctsd.toml comp --corner tt,ss,ff``,
+       2026-12-23 03:22), the drawn quantizer's decision 1.49 ns at ss after a full step, and the
+       model's thresholds at tt within 0.25 mV of their taps.
+     - comp and model rows on the extracted comparator and ladder, the quantizer's own row
+       (quantizer_decision) with DRC and LVS in ``signoff/quantizer.toml``, and its layout fault, in
+       ``.ci/run``.
    * - H2
      - Data-weighted averaging alone trades DAC1's static unit mismatch for its dynamic mismatch.
        It lifts the worst model die (ff sample 3) from 75.9 to 78.6 dB but drops ss sample 5 from

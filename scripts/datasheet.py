@@ -30,7 +30,8 @@ MARKERS = {"tt": "o", "ss": "s", "ff": "^"}
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by Magic", re.M)
 COMMAND_SOURCES = {"model": "model", "rtl": "RTL in Icarus", "flow": "routed sky130hd"}
-DRAWN_BLOCKS = {"int1": {"ota1_core", "ota1_cmfb", "rc1"}, "int2": {"ota2_core", "ota2_cmfb", "rc2"}}
+DRAWN_BLOCKS = {"int1": {"ota1_core", "ota1_cmfb", "rc1"}, "int2": {"ota2_core", "ota2_cmfb", "rc2"},
+                "quantizer": {"comparator", "ladder"}}
 
 
 class DatasheetError(Exception):
@@ -213,7 +214,7 @@ def source_label(bench, folders, config):
                 names.append(block)
                 cells = cells - leaves
         names += sorted(cells)
-        labels.add("extracted " + " and ".join(names))
+        labels.add("extracted " + (", ".join(names[:-1]) + " and " if len(names) > 1 else "") + names[-1])
     return ", ".join(sorted(labels))
 
 
@@ -455,11 +456,12 @@ def curves(spec, values, config, run, out_dir, skip):
             if table:
                 sections += ["", table]
         sections.append("")
-    for block, number, leaves in (("int1", "first", "ota1_core, ota1_cmfb and rc1"),
-                                  ("int2", "second", "ota2_core, ota2_cmfb and rc2")):
-        sections.append(f"### Layout of the {number} integrator")
+    for block, title, leaves in (("int1", "first integrator", "ota1_core, ota1_cmfb and rc1"),
+                                 ("int2", "second integrator", "ota2_core, ota2_cmfb and rc2"),
+                                 ("quantizer", "quantizer", "seven comparators above the ladder")):
+        sections.append(f"### Layout of the {title}")
         sections.append("")
-        sections.append(f"![{number.capitalize()} integrator layout]({block}_layout.png)")
+        sections.append(f"![{title.capitalize()} layout]({block}_layout.png)")
         sections.append("")
         sections.append(f"The drawn {block} ({leaves}), as `make layout` draws it.")
         sections.append("")

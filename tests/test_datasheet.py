@@ -154,7 +154,10 @@ def test_table_takes_the_worst_value_and_the_netlist(tmp_path):
 def test_source_names_each_drawn_integrator(tmp_path):
     both = "".join(f"* {cell}, extracted by Magic\n" for cell in
                    ("rc1", "ota1_core", "ota1_cmfb", "rc2", "ota2_core", "ota2_cmfb"))
+    every = both + "* comparator, extracted by Magic\n* ladder, extracted by Magic\n"
     cases = (("both", both, "extracted int1 and int2"),
+             ("every", every, "extracted int1, int2 and quantizer"),
+             ("comparator", "* comparator, extracted by Magic\n", "extracted comparator"),
              ("part", "* rc2, extracted by Magic\n* ota1_core, extracted by Magic\n", "extracted ota1_core and rc2"),
              ("none", "* comparator\n", "schematic"))
     for name, text, label in cases:

@@ -87,6 +87,19 @@ the same block decks run by hand on the netlist that signoff wrote.
 | Moving the retime deck's step limit from 10 to 20 ps moved the model's SNDR at tt from 79.30 to 79.61 dB and its top-record figure from 83.79 to 82.01 dB | the loop delay moved by 1.7 ps (1.9e-4 T). One 16,384-clock record is that sensitive: a delay 1e-4 T either way gives 79.18 to 79.98 dB (model bench at tt and the model run by hand on its parameters, 2026-12-22) | taken, because every other parameter moved by less than 1e-5 and the retime bench's edge_skew_ps by 0.008 ps. A 200 ps step limit in the pulse decks was tried and not taken, because it moved the DAC2 response by 0.15% of its peak for 10 s of CPU |
 | The top bench's mismatch seed 1 carried a second harmonic near -85 dBc on two tone phases (-86.4 and -84.3 dBc, `make top-mismatch` and a hand run, 2026-12-22), where the model's sample 1 gives -97.5 dBc | the two were different dies: the whole circuit instantiated its blocks in another order than the model's decks, and the kit draws mismatch in instantiation order (one DAC1 unit segment 17,382.56 Ohm in the top bench, 17,390.66 Ohm in the model). On the top bench's own die the harmonic comes from DAC1's units: with those units as ideal resistors it fell to -92.2 dBc, and to -91.6 dBc with the kit's end capacitances kept, while ideal DAC2 units left it at -85.5 dBc (hand runs of the seed-1 deck, 2026-12-22 16:08 and 16:28) | the whole circuit instantiates its blocks in the model's order (held by a unit test in `tests/test_extract.py`, which the old order fails), and both decks then print the same die parameters to twelve digits. On the same dies the top bench gave hd2 at -93.3, -95.0 and -77.7 dBc for samples 1, 2 and 3, each inside the model's spread for that record (sample 3, the model's worst, -80.1 to -77.2 dBc), in `make top-mismatch` and a three-sample scratch run, 2026-12-22 17:00 and 17:32 |
 
+
+The rows below came up on 2026-12-23 while the long record was compared with the model (the design
+review, H1). The transistor records are `make long` and hand runs of its deck with the tone's phase
+moved by 90 and 180 degrees, on the circuit before the quantizer was drawn, between 01:22 and 03:49.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| On the top bench's record at tt the transistors' noise stood 3.3 dB over the model's at 1 to 2 and 2 to 4 MHz and 1.7 dB under it at 4 to 8 MHz | mostly the record's own spread. One record's octave levels move with the tone's starting phase by 1.4, 1.0 and 0.6 dB (standard deviation) from 1 to 8 MHz on 2048 samples, and by 2.0, 1.4 and 1.1 dB on 1024. The top bench's record is the first half of the long record | `make long` prints each band beside the model's spread over 64 phases of the same record, and three transistor records are compared against it |
+| The transistors' NTF, measured as V/E bin by bin with e = v - G y at the sampling instants, stood 0.5 to 0.75 dB over the model's from 1 to 4 MHz and 0.9 dB under it at 12 to 16 MHz | the model bench took bank code 10, nearest its R_in1 C1 to 32 ns, while calibration on transistors lands on code 12 at tt, so C1 and C2 were 3.1% larger than modeled. The quantizer was read off the loop too (thresholds within 2.5 mV of the model's, 2.3 to 2.6 mV of tap kickback left from the last decision, 0.9 mV of preamp residue per level of the last DAC step) and moves the model by 0.25 dB or less in any octave | the model bench calibrates its own die against the replica (benches/model/cal.sp) and extracts at the code it lands on. The NTF then agrees within 0.3 dB from 1 to 32 MHz, and the model's SNDR at tt moved from 79.54 to 79.46 dB |
+| The model's calibration deck found no Icarus module ("mismatched XSPICE/co-simulator input counts: 3/0") and calibration never finished | ngspice reads `$ROOT` from the environment in an include's path, but not in a string inside the included file | the block runner inlines each `.include $ROOT/...` of a deck. The model at code 10 came out the same to the last digit |
+| Replaying the model's loop filter open loop on the transistors' counts drifted by volts within 100 clocks | the double integration carries small path-gain differences and the initial state without bound | the loop is compared as V/E per bin instead |
+| Calibration lands on code 12 at tt (cal bench 32.41 ns, +1.29%), where code 11 would give about 32.0 ns scaled by C1 (not simulated), and the model's R_in1 C1 at code 12 is 32.80 ns | the two measures of RC differ by 1.2%, and the search lands one code high; not looked into | not mended. The model follows whatever code calibration picks |
+
 ## Calibration logic
 
 These came up on 2026-12-21 in the Icarus testbenches of cal_sar. The logic itself needed no change.

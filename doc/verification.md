@@ -3,19 +3,23 @@
 Every figure of the specification is judged by `signoff run signoff/tumctsd.toml`, which runs the
 benches below at the corners of the locked limits (tt at 1.8 V and 27 C, ss at 1.71 V and -40 C with
 high passives, ff at 1.89 V and 85 C with low passives) and five fixed-seed mismatch samples where a
-row asks for them. Both integrators are drawn. The leaf cells of the first (ota1_core, ota1_cmfb
-and rc1 with its banks) are drawn and wired by `layout/int1.py`, those of the second (ota2_core,
-ota2_cmfb and rc2 with its banks) by `layout/int2.py`, with the helpers of `layout/draw.py`.
-`signoff run signoff/int1.toml` and `signoff run signoff/int2.toml` check each integrator for DRC and
-LVS, leaf cells and assembly, and every bench that holds an integrator simulates its leaf cells'
-extraction (capacitance only) with the loads of the wires between them, which the layout scripts
-write into circuits/int1_wires.spice and circuits/int2_wires.spice. Every other block is a schematic
-with estimated wire loads. `make check` runs the three configurations, and `.ci/run` calls it.
+row asks for them. Both integrators and the quantizer are drawn. The leaf cells of the first
+integrator (ota1_core, ota1_cmfb and rc1 with its banks) are drawn and wired by `layout/int1.py`,
+those of the second (ota2_core, ota2_cmfb and rc2 with its banks) by `layout/int2.py`, and the
+quantizer's (the comparator, placed seven times, and the ladder) by `layout/quantizer.py` with
+`layout/comparator.py`, all with the helpers of `layout/draw.py`. `signoff run signoff/int1.toml`,
+`signoff/int2.toml` and `signoff/quantizer.toml` check each drawn block for DRC and LVS, leaf cells
+and assembly. Every bench that holds one of these blocks simulates its leaf cells' extraction
+(capacitance only) with the loads of the wires between them, which the layout scripts write into
+circuits/int1_wires.spice, circuits/int2_wires.spice and circuits/quantizer_wires.spice. Every other
+block (bias, retiming, DAC drivers, replica and its comparator) is a schematic with estimated wire
+loads. `make check` runs the four configurations, and `.ci/run` calls it.
 
-Five planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
+Six planted faults must each turn a met row into a missed one: `tests/faults/ota1_feedforward_uncrossed.patch`
 (ota1_pm), the layout slip `tests/faults/rc1_bank_bit0_same_side.patch` (LVS of rc1), the layout slip
 `tests/faults/rc2_dac2_unit_wrong_side.patch` (LVS of rc2 and int2, in signoff/int2.toml), the layout
-slip `tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the
+slip `tests/faults/quantizer_cmp3_taps_swapped.patch` (LVS of the quantizer, in
+signoff/quantizer.toml), the layout slip `tests/faults/rc1_dac1_unit_short.patch` (sndr_peak, through the model's DAC1 weights) and the
 logic slip `tests/faults/cal_sar_comp_inverted.patch` (rtl_bench). The DAC1 unit fault is a command fault:
 signoff runs `make model-check`, which is `signoff sim` of the model bench at tt with two mismatch
 samples, on the faulty copy, where it must print 'row sndr_peak, missed', and on a clean copy, where
@@ -26,7 +30,7 @@ runs at a time beside the other faults.
 
 | Bench | What it runs | Rows |
 |---|---|---|
-| model | block decks of benches/model at each corner and seed, then the model for 16,384 clocks at -2.5 dBFS, 324.2 kHz (see Model below) | sndr_peak, sndr_peak_stretch |
+| model | calibration of the sample's die against the replica, block decks of benches/model at the code it lands on, at each corner and seed, then the model for 16,384 clocks at -2.5 dBFS, 324.2 kHz (see Model below) | sndr_peak, sndr_peak_stretch |
 | pulse | the same block decks but the retiming and swing ones, nominal models, and one DAC1 pulse against the model | model_agreement |
 | top | whole circuit: reset, calibration, then 1024 samples of a -2.5 dBFS sine at 312.5 kHz (bin 5) | tran_sndr, power |
 | loop1 | both integrators at DAC code 4 with the input balanced, resonator closed, quantizer as load; double injection at int1's stability probes and at each CMFB probe; bank codes 0 and 31 | ota1_gain, ota1_ugf, ota1_pm, ota1_cm_pm |
@@ -34,6 +38,7 @@ runs at a time beside the other faults.
 | noise | .noise of the same netlist at bank code 13, input-referred at the quantizer input, 1 kHz to 1 MHz | noise_in |
 | passives | the drawn resistor geometries and one DAC1 unit line with the kit's models | none, so `signoff run` leaves it out and `signoff sim` runs it |
 | comp | ladder, seven comparators and the retiming flops, +5 mV and -5 mV around each threshold | comp_delay |
+| decision (quantizer.toml) | the drawn quantizer alone, its input walked up through every threshold at +5 mV and down at -5 mV, one full step between decisions, 500 Ohm a side | quantizer_decision (own row, at most 3 ns at ss) |
 | retime | every bit toggled up and down through the comparators, flops and DAC drivers into both integrators; charge-equivalent DAC1 edge of each bit | dac_edge_skew |
 | startup | supply ramps from zero over 10 us and over 100 ns, VCM from the ladder, the OTAs as load; settling counted from each ramp's end | bias_startup |
 | cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 at the chosen code, time step at most 250 ps | rc_cal, cal_time, rc_sweep |
@@ -149,7 +154,8 @@ third harmonics fall in band and count.
 
 | Parameter | Block run | Deck |
 |---|---|---|
-| bank code, k1 = T/(R_in1 C1) | operating point of rc1 (extracted) and dac_drv, and C1 at every code by AC; the code nearest the nominal R_in1 C1 | dac1.sp |
+| bank code | cal_sar in Icarus through d_cosim against the sample's replica, after the loop's cells and the retiming block, in the whole circuit's order | cal.sp |
+| k1 = T/(R_in1 C1) | operating point of rc1 (extracted) and dac_drv, and C1 at the code that calibration chose, by AC | dac1.sp |
 | DAC1 unit weights | operating point with each bit flipped alone, against the input path's current | dac1.sp |
 | DAC1 line lag | all seven units stepped into held summing nodes, charge-equivalent edge of the current against that of dp - dn | dac1.sp |
 | OTA gains and unity-gain frequencies | double injection at each integrator's probes, as in the loop benches | loops.sp |
