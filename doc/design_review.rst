@@ -275,6 +275,22 @@ drawn quantizer, and H1 was measured on a long record.
      - Severity
      - Fix
      - Covered by
+   * - H1
+     - On the top bench's record at tt the transistors' shaped noise stood 3.3 dB over the model's
+       at 1 to 4 MHz and 1.7 dB under it at 4 to 8 MHz, a different shape that pointed at the loop.
+     - medium
+     - Measured on 2,048-sample records (``make long``). Most of the gap is one record's spread
+       (1.4 to 2.0 dB of standard deviation at 1 to 2 MHz over the tone's phase). The rest was the
+       model's bank code: the model bench took code 10, nearest its own RC, while calibration on
+       transistors lands on 12 at tt, so the transistors' NTF stood 0.5 to 0.75 dB over the model's
+       from 1 to 4 MHz. The quantizer was read off the loop and ruled out (thresholds within 2.5 mV,
+       tap kickback and preamp residue worth 0.25 dB or less). The model bench now calibrates each
+       die against its replica and extracts at that code, and the NTFs agree within 0.3 dB. On the
+       circuit with the quantizer drawn, every band of the transistors' record lies within 0.9
+       standard deviations of the model's spread, in band -0.55 dB against the model's same record
+       (``make long``, started 2026-12-23 03:51; see the verification record, long record).
+     - ``make long`` outside CI, recorded; the model bench's calibration deck in every model run of
+       ``.ci/run``; the band comparison's tests in ``tests/test_measure.py``.
    * - H7
      - The quantizer could not be drawn in common centroid with the schematic's single fingers, and
        splitting them in the layout alone would have moved fingers into other model bins.

@@ -21,59 +21,72 @@ capacitor banks of both integrators.
 
 ## Results
 
-Figures from `.ci/run` (which runs `signoff run` on the three configurations) in a fresh clone with
-an empty HOME, started 2026-12-22 23:37 at commit 2593fc7, unless the row names another run. It
-ended SIGNOFF PASS for every configuration, with the planted faults caught, in 25.1 minutes on
-eight cores. Both integrators are drawn: their leaf cells (ota1_core, ota1_cmfb and rc1, and
-ota2_core, ota2_cmfb and rc2, each rc with its banks) and the wires between them, which
-signoff/int1.toml and signoff/int2.toml check by DRC and LVS as one cell each. Every bench that holds
-an integrator simulates its leaf cells' extraction with the wires' loads from the layout script
-("extracted int1 and int2" where a bench holds both, "extracted int1" where it holds only the first).
-Every other block is a transistor schematic with estimated wire loads. The worst value over the
-corners and samples is given.
+Figures from `.ci/run` (which runs `signoff run` on the four configurations) in a fresh clone with
+an empty HOME, started 2026-12-23 03:58 at commit 7e7c996, unless the row names another run. It
+ended SIGNOFF PASS for every configuration, with the planted faults caught, in 37.1 minutes on
+eight cores that were shared with a long transient for most of the run. Both integrators and the
+quantizer are drawn: their leaf cells (ota1_core, ota1_cmfb and rc1, ota2_core, ota2_cmfb and rc2,
+each rc with its banks, and the comparator and the ladder) and the wires between them, which
+signoff/int1.toml, signoff/int2.toml and signoff/quantizer.toml check by DRC and LVS as one cell
+each. Every bench that holds one of these blocks simulates its leaf cells' extraction with the
+wires' loads from the layout script ("extracted int1, int2 and quantizer" where a bench holds all
+three, and so on). The bias, retiming, DAC drivers and replica are transistor schematics with
+estimated wire loads. The worst value over the corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 82.1 dB | tt | extracted int1 and int2 |
-| Power, supply and references, while converting | at most 7 mW | 2.84 mW | tt | extracted int1 and int2 |
-| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1 and int2 |
-| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.31% | tt, ss, ff | extracted int1 and int2 |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1 and int2 |
-| RC error after calibration | at most 5% | 2.65% (ff), 0.76% (ss), 1.57% (tt) | tt, ss, ff, 5 seeds each | extracted int1 |
-| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.77% | tt | extracted int1 |
-| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 |
-| OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted int1 and int2 |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 127.2 MHz | tt, ss, ff, bank codes 0 and 31 | extracted int1 and int2 |
-| OTA1 loop phase margin | at least 55 deg | 67.9 deg | as above | extracted int1 and int2 |
-| OTA1 CMFB phase margins | at least 45 deg | 66.2 deg | as above | extracted int1 and int2 |
-| OTA2 loop phase margin | at least 45 deg | 61.5 deg | as above | extracted int1 and int2 |
-| OTA2 CMFB phase margins | at least 45 deg | 58.2 deg | as above | extracted int1 and int2 |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 80.9 dB | tt | extracted int1, int2 and quantizer |
+| Power, supply and references, while converting | at most 7 mW | 3.01 mW | tt | extracted int1, int2 and quantizer |
+| Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1, int2 and quantizer |
+| Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.32% | tt, ss, ff | extracted int1, int2 and quantizer |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1, int2 and quantizer |
+| RC error after calibration | at most 5% | 2.76% (ff), 0.82% (ss), 1.60% (tt) | tt, ss, ff, 5 seeds each | extracted int1 and ladder |
+| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.77% | tt | extracted int1 and ladder |
+| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 and ladder |
+| OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted int1, int2 and quantizer |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 127.1 MHz | tt, ss, ff, bank codes 0 and 31 | extracted int1, int2 and quantizer |
+| OTA1 loop phase margin | at least 55 deg | 67.9 deg | as above | extracted int1, int2 and quantizer |
+| OTA1 CMFB phase margins | at least 45 deg | 66.2 deg | as above | extracted int1, int2 and quantizer |
+| OTA2 loop phase margin | at least 45 deg | 61.6 deg | as above | extracted int1, int2 and quantizer |
+| OTA2 CMFB phase margins | at least 45 deg | 58.4 deg | as above | extracted int1, int2 and quantizer |
 | OTA2 DC gain in its integrator (`signoff run signoff/int2.toml`) | at least 50 dB (own row) | 54.7 dB | tt, ss, ff | extracted int2 |
-| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 0.633 ns | ss | schematic |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.91 ps | tt, ss, ff | extracted int1 and int2 |
-| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | extracted int1 and int2 |
-| First and second integrator DRC (KLayout deck and Magic) and LVS, leaf cells and each assembly with its wires | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 75.3 dB (ss), 75.5 dB (tt), 75.6 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1 and int2 |
-| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.68% (ss), 2.43% (tt), 1.37% (ff) | tt, ss, ff | model and extracted int1 and int2 |
+| Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 1.196 ns | ss | extracted quantizer |
+| Drawn quantizer alone, decision at 5 mV one full step after the last (`signoff run signoff/quantizer.toml`) | at most 3 ns (own row) | 1.49 ns | ss | extracted quantizer |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.87 ps | tt, ss, ff | extracted int1, int2 and quantizer |
+| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | extracted int1, int2 and ladder |
+| Integrator and quantizer DRC (KLayout deck and Magic) and LVS, leaf cells and each assembly with its wires | no error, match | clean, matched | | layout |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 74.5 dB (ss), 75.1 dB (tt), 75.5 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1, int2 and quantizer at the die's own calibration code |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.72% (ss), 2.50% (tt), 1.42% (ff) | tt, ss, ff | model and extracted int1, int2 and quantizer |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
 
-With int2 extracted, OTA2's loop unity-gain frequency is 82.5 MHz at ss (85.6 at tt, 92.5 at ff),
-about half of the schematic's 153 MHz at ss (loop2 at commit 8bfeec4, 2026-12-22 22:10), because of
-the drawn wiring on its outputs and summing nodes. No row of the specification bounds it, and the
-model, which takes it from the transistors, gave 79.54 dB at tt on its nominal die against 79.40 dB
-before int2 was drawn (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24 and
-15:19). The worst model die lost about 0.5 dB because the retiming block, which
-is instantiated after int2, now draws other mismatch values for the same seed. The design notes give
-both mechanisms.
+With int2 and the quantizer extracted, OTA2's loop unity-gain frequency is 78.0 MHz at ss (80.9 at
+tt, 89.1 at ff), about half of the schematic's 153 MHz at ss (loop2 at commit 8bfeec4, 2026-12-22
+22:10), because of the drawn wiring on its outputs and summing nodes (82.5 MHz at ss before the
+quantizer was drawn). No row of the specification bounds it, and the model takes it from the
+transistors. The drawn comparator needed lower preamp loads (about 21 kOhm against 35 kOhm), because
+with its drawn wiring the preamp was still settling from a full quantizer step when the clock rose
+at ss, which turned 5 mV decisions the wrong way; the design notes give the measurement. The model's
+worst die (sample 3) is 0.1 to 0.8 dB lower than before the quantizer was drawn, mostly because the
+retiming block, which is instantiated after the comparators, draws other mismatch values for the
+same seed.
+
+The model bench now calibrates each die against its own replica and takes its block parameters at
+the code that calibration chose, as the circuit does. It used to take the code nearest its nominal
+RC (10 at tt, where calibration on transistors lands on 12), which made its NTF differ from the
+transistors' by 0.5 to 0.9 dB out of band; that, with one record's spread, was the gap between the
+transistors' and the model's shaped noise that the design review found (H1). On a 2,048-sample
+record of the circuit with the quantizer drawn, every band from in band to 32 MHz lies within 0.9
+standard deviations of the model's spread over the tone's phase, and in band the model's same record
+is 0.55 dB noisier than the transistors' (`make long`, started 2026-12-23 03:51).
 
 The tumctsd datasheet in doc/ gives every figure at every corner, with its curves. The spectrum of the top bench's record at tt in that run is below (`scripts/plot_psd.py`).
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-The verification record says which figures moved against the run before int2 was drawn
-(2026-12-22 17:00) and why. The worst model seed is still sample 3, a die whose DAC1 units give a
-second harmonic near -78 dBc at every corner.
+The verification record says which figures moved against the run before the quantizer was drawn
+(2026-12-23 00:34) and why. The worst model seed is still sample 3, a die whose DAC1 units give a
+second harmonic near -77 dBc at every corner.
 
 Longer runs are make targets outside CI, and the verification record gives their figures. With both
 integrators extracted (`signoff sim signoff/tumctsd.toml top` at ss and ff, started 2026-12-22 23:14
@@ -128,8 +141,8 @@ scipy, matplotlib and pytest, and a Python with the klayout module for the layou
 ```
 make model    # the model at typical with its block parameters from transistors: prints SNDR, writes
               # build/model_spectrum_tt.png and build/model_sweep_tt.png (about 5 minutes)
-make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml, signoff/int2.toml
-              # and signoff/tumctsd.toml
+make check    # what CI runs: layout, unit tests, then signoff run on signoff/int1.toml, signoff/int2.toml,
+              # signoff/quantizer.toml and signoff/tumctsd.toml
 ```
 
 Other targets:
@@ -137,7 +150,7 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make top` | the whole circuit on transistors at typical: SNDR and power, and doc/psd_top_tt.png |
-| `make layout` | both integrators' GDS under build/layout, doc/int1_layout.png and doc/int2_layout.png, and the wires' loads in circuits/int1_wires.spice and int2_wires.spice |
+| `make layout` | both integrators' and the quantizer's GDS under build/layout, doc/int1_layout.png, doc/int2_layout.png and doc/quantizer_layout.png, and the wires' loads in circuits/int1_wires.spice, int2_wires.spice and quantizer_wires.spice |
 | `make top CORNER=ss` | the top bench at any corner of the configuration |
 | `make top-mismatch` | the top bench at tt with mismatch seeds 1 and 2 |
 | `make model-check` | the model bench at tt on mismatch samples 1 and 2, each sample's retiming deck beside its other decks; the planted DAC1 unit fault is judged by it |

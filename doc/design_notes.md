@@ -175,6 +175,11 @@ a row says so, on 2026-12-23 between 01:20 and 03:35.
 | The extracted comparator's offset was 0.65 to 1.05 mV, against none on the schematic | within a row the lower track of a pair crosses more drops; making the coupling capacitors symmetric by hand removed the offset | the side that comes first alternates from row to row, which leaves 0.10 to 0.15 mV at tt, ss and ff (staircase offset decks on comparators 1 and 4) |
 | The extracted comparator decided in 1.00 ns at tt and 1.21 ns at ss | wiring on the latch nodes (about 26 fF on o1 and o2, 19 fF on x1 and x2, 12.6 fF on q and qb) | the o and q spines next to the devices and the SR pfets beside the SR nfets. The rest remains, within the 3 ns of the comp row |
 | The drawn quantizer turned 5 mV decisions the wrong way at ss: 9 of 14 decisions came a clock late and comparator 7 not at all (decision bench) | the preamp was still settling from the step before. With 24 fF of drawn wiring on pa and pb, the 35 kOhm loads gave a time constant near 1.7 ns, and a hand run of the deck showed comparator 2's preamp output at +12 mV 0.1 ns before the edge, still on its way from +0.70 V to about -25 mV, 7 ns after the input stepped by one quantizer step. The taps sat at their nominal voltages, and 24 fF added to yp to balance it against yn changed nothing | the loads went to about 21 kOhm (four 10.45 um strips each), for a preamp gain near 3. In hand runs of the extracted deck, 0.85 times the old loads still failed four decisions and 0.7 times failed comparator 7's (its input pair sits at 0.675 V, where its tail is in triode at ss); 0.7 times with tails 1.5 times wider did worse, because the lower latch common mode slowed the latch. At 0.6 times every decision lands, 1.49 ns at worst. The comp row at ss went to 1.196 ns, and the model's loop delay at tt to 0.617 T (0.652 T with the old loads, 0.599 T on the fingered schematic) |
+| The model's worst die (sample 3) fell from 75.32, 75.53 and 75.57 dB to 74.52, 75.10 and 75.47 dB at ss, tt and ff (the .ci/run started 2026-12-23 03:58, against the one of 2026-12-23 00:34) | mostly another die for the retiming block again, whose mismatch draws follow the comparators' new fingers. On ss sample 3, putting the old run's DAC1 edge times back into the new parameters gives 75.66 dB, the old coefficients (bank code 1 where calibration now picks 2, and the loop delay 0.611 against 0.637 T) 75.06 dB, the old OTA figures 74.74 dB and the old thresholds 74.56 dB (model/run.py on the two runs' parameter files, 2026-12-23 04:38) | none. It is 0.5 dB above the 74 dB stretch row |
+| res_row could not draw the ladder's one-strip units | both ends of a unit with an odd strip count landed on its bottom pad | an odd count ends on its top pad, reached by an m3 line down to its track, and a chain option joins consecutive units that share a net in m1, with no track. int1's and int2's GDS came out unchanged (XOR of every layer and the labels) |
+| The first ladder failed DRC (m3.2 spacing, then via2.1a_b) | the capacitors' drops into the shared track band landed beside the tap lines, and then a dummy's line overlapped a capacitor's via2 | the eight capacitors stand in two groups with the tap lines between them, and the string is offset 2 um so that the lines of XRCM and the end dummy fall between the drops |
+| On the first assembly yp and yn carried 99.5 and 99.7 fF, 15.9 fF of it between them and 15.8 fF from yp to vbn, and ckc 111 fF (extraction of the quantizer with an earlier comparator) | sidewall coupling between buses 0.4 um apart | 1.2 um gaps around yp, yn and ckc, and a vss bus on either side of the pair. yp went to 87.8 fF, yp to yn to 9.2 fF and ckc to 105 fF on that comparator |
+| The assembly moves comparator 7's threshold at ss by +0.5 mV (1.0 mV for the comparators alone, 1.5 mV in the drawn quantizer, staircase in 0.5 mV steps), and its rise at 5 mV slows from 1.05 to 1.49 ns | the tap drops run down the spine columns beside the preamp's inner spines (tn to pa from 0.61 to 1.53 fF, tn to sb from 0.50 to 1.22 fF, tp to sa from 0.61 to 1.40 fF). Removing only these couplings from the extracted netlist gives 1.0 mV and 0.88 ns, while the wires as grounded loads, 24 fF more on yp or the extracted ladder change nothing | none, because 0.5 mV is small against the 75 mV step a side. Port spines carried down to the comparator's bottom edge would keep these drops inside the leaf, with both sides equal |
 | yp and yn carry 46 and 76 fF of drawn wiring (70.8 and 95.0 fF in the extraction of the quantizer) | the comparator's inn spine sits at the second preamp row, about 29 um above inp's, so each of yn's drops is longer, and it runs beside its tn drop | none. Both lines run as a pair along the row, and the decision bench above showed no change with the two balanced |
 
 ## Benches and targets

@@ -79,67 +79,74 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-22 23:37 on the eight-core machine, at commit 2593fc7, with nothing else running.
-Both integrators are the extraction in every bench that holds them, with their wires' loads from the
-layout scripts; the cal bench holds int1 only. The run took 1,506 s.
+2026-12-23 03:58 on the eight-core machine, at commit 7e7c996, with `make long` running beside it.
+Both integrators and the quantizer are the extraction in every bench that holds them, with their
+wires' loads from the layout scripts; the cal and startup benches hold the ladder but no comparator,
+and the cal bench holds int1 only. The run took 2,227 s.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 75.53 | 75.32 | 75.57 |
-| model, highest sndr_db of 5 seeds | 79.37 | 79.75 | 78.70 |
-| model, highest hd2_dbc and hd3_dbc of 5 seeds | -77.8, -91.3 | -77.7, -88.3 | -78.1, -89.1 |
-| pulse, error_pct | 2.43 | 2.68 | 1.37 |
-| top, sndr_db | 82.06 | | |
-| top, power_mw | 2.843 | | |
-| top, hd2_dbc and hd3_dbc | -92.3, -83.2 | | |
-| top, peak OTA1 and OTA2 swing (V) | 0.28, 0.39 | | |
+| model, lowest sndr_db of 5 seeds | 75.10 | 74.52 | 75.47 |
+| model, highest sndr_db of 5 seeds | 78.55 | 79.71 | 78.78 |
+| model, highest hd2_dbc and hd3_dbc of 5 seeds | -78.0, -88.4 | -76.6, -89.2 | -78.2, -87.0 |
+| pulse, error_pct | 2.50 | 2.72 | 1.42 |
+| top, sndr_db | 80.88 | | |
+| top, power_mw | 3.009 | | |
+| top, hd2_dbc and hd3_dbc | -92.1, -82.5 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.29, 0.40 | | |
 | noise, vn_in_uv | 38.9 | 34.3 | 39.5 |
 | loop1, gain_db | 58.8 | 59.4 | 57.9 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 135.1 | 127.2 | 156.4 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 135.0 | 127.1 | 156.4 |
 | loop1, lowest pm_deg | 70.4 | 72.8 | 67.9 |
-| loop1, lowest cm_pm_deg | 66.4 | 69.1 | 66.2 |
+| loop1, lowest cm_pm_deg | 66.3 | 68.8 | 66.2 |
 | loop2, gain_db | 55.7 | 56.2 | 54.9 |
-| loop2, lowest ugf_mhz (codes 0 and 31) | 85.6 | 82.5 | 92.5 |
-| loop2, lowest pm_deg | 63.1 | 61.5 | 64.5 |
-| loop2, lowest cm_pm_deg | 58.2 | 65.1 | 59.7 |
-| comp, slowest delay_ns of 14 | | 0.633 | |
-| retime, edge_skew_ps | 1.13 | 1.91 | 0.72 |
+| loop2, lowest ugf_mhz (codes 0 and 31) | 80.9 | 78.0 | 89.1 |
+| loop2, lowest pm_deg | 63.1 | 61.6 | 64.3 |
+| loop2, lowest cm_pm_deg | 58.4 | 65.1 | 58.8 |
+| comp, slowest delay_ns of 14 | | 1.196 | |
+| retime, edge_skew_ps | 1.16 | 1.87 | 0.76 |
 | startup, settle_us after the 10 us and the 100 ns ramp | -0.21, 0.49 | -0.19, 0.67 | -0.23, 0.46 |
-| cal, worst rc_error_pct of 5 seeds (codes) | 1.57 (12) | 0.76 (2) | 2.65 (26, 27) |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.60 (12) | 0.82 (2) | 2.76 (26, 27) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
 | rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.29, 1.76, 0.75, 1.25, 1.77 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.308, 0.174 | 0.286, 0.196 | 0.319, 0.196 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.36 | 0.25, 0.40 | 0.22, 0.39 |
-| steps, overload_dc_error_pct | 0.297 | 0.308 | 0.308 |
-| steps, peak OTA1 and OTA2 swing during overload (V) | 0.80, 0.88 | 0.81, 0.84 | 0.75, 0.94 |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.308, 0.174 | 0.297, 0.174 | 0.319, 0.185 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.37 | 0.25, 0.38 | 0.22, 0.41 |
+| steps, overload_dc_error_pct | 0.308 | 0.308 | 0.319 |
+| steps, peak OTA1 and OTA2 swing during overload (V) | 0.80, 0.89 | 0.81, 0.84 | 0.75, 0.95 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 55.2 | 55.8 | 54.3 |
 | int2 gain bench, gain_db (`signoff run signoff/int2.toml`) | 55.6 | 56.1 | 54.7 |
+| quantizer decision bench, slowest decision_ns of 14 (`signoff run signoff/quantizer.toml`) | | 1.488 | |
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
 tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
-row too), and all three planted faults were caught (155 s). `signoff run signoff/int1.toml`
-and `signoff run signoff/int2.toml` in the same run ended SIGNOFF PASS: DRC clean in KLayout's deck
-and Magic, LVS matched for each assembly and its leaf cells, and each planted layout fault caught.
-The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,980 (rc1) and 174,770 um^2 (int1), and
-1,284 (ota2_cmfb), 31,623 (ota2_core), 50,764 (rc2) and 99,421 um^2 (int2).
+row too), and all three planted faults were caught (312 s). `signoff run` of signoff/int1.toml,
+signoff/int2.toml and signoff/quantizer.toml in the same run ended SIGNOFF PASS: DRC clean in
+KLayout's deck and Magic, LVS matched for each assembly and its leaf cells, and each planted layout
+fault caught. The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,980 (rc1) and 174,770
+um^2 (int1), 1,284 (ota2_cmfb), 31,623 (ota2_core), 50,764 (rc2) and 99,421 um^2 (int2), and 3,614
+(comparator), 7,344 (ladder) and 38,733 um^2 (quantizer).
 
-Against the run of 2026-12-22 17:00 (commit 6037afa), before int2 was drawn:
+Against the run of 2026-12-23 00:34 (commit 1031e46), before the quantizer was drawn:
 
-- OTA2's loop unity-gain frequency fell from about 159, 153 and 173 MHz (int2 as a schematic,
-  `signoff sim` of loop2 at tt, ss and ff at commit 8bfeec4's circuit, 2026-12-22 between 21:50 and
-  22:20) to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, by the wiring capacitance of the extraction, and its phase margins rose (lowest
-  61.5 deg against 59.3 deg before, CMFB loops 58.2 against 55.4 deg). loop1's lowest UGF fell
-  by 2.0 to 2.4 MHz and its lowest margin by 0.6 deg.
-- The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, and
-  the fitted coefficients moved to follow the slower second integrator (on tt sample 3, k_z from
-  0.84 in `signoff sim signoff/tumctsd.toml model --corner tt --samples 3` at commit 8bfeec4,
-  2026-12-22 23:27, to 1.08 in this run, and k_b and k_c by 7%).
-- The model's worst seed is still sample 3 at every corner, 0.3 to 1.3 dB lower (75.32 dB at ss),
-  because the retiming block, instantiated after int2, draws other values for the same seed (see the
-  design notes).
-- The top bench's record gave 82.06 dB (79.73 dB before), one draw from a spread of about 77 to
-  89 dB over the tone's phase at tt (see one record's spread, under the runs outside CI).
+- The comparator decides in 1.196 ns at ss against 0.633 ns, mostly by the drawn wiring on its
+  latch nodes, and the model's loop delay on the nominal die at tt rose from 0.594 to 0.617 T with
+  the preamp's longer lag (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 01:21
+  on the circuit before and 03:30 on this one; see the design notes, quantizer layout).
+- OTA2's loop unity-gain frequency fell from 85.6, 82.5 and 92.5 MHz to 80.9, 78.0 and 89.1 MHz
+  at tt, ss and ff, with its phase margins within 0.2 deg of before. The quantizer's extraction
+  puts about 71 and 95 fF on yp and yn besides the comparators' inputs; which part of it sets the
+  fall was not measured.
+- The model's worst seed is still sample 3 at every corner, 0.1 to 0.8 dB lower (74.52 dB at ss),
+  mostly because the retiming block, instantiated after the quantizer, draws other values for the
+  same seed, and because the model now calibrates each die (see the design notes).
+- The top bench's record gave 80.88 dB (82.06 dB before), one draw from its spread over the tone's
+  phase (see one record's spread, under the runs outside CI), and 3.009 mW (2.843 mW). In the comp
+  bench at tt the seven comparators drew 384 uA on their extraction with the earlier 35 kOhm loads
+  (2026-12-23 02:15; the preamp's current is set by its tails), against 307 uA before and 331 uA on
+  the fingered schematic, by their larger latch and the drawn capacitance that they switch every clock, about
+  0.14 mW of the 0.17 mW.
+
 
 ## Model
 
@@ -299,6 +306,60 @@ circuit of commit 3cb57be):
 | top at ff | 82.67 dB SNDR (hd2 -97.2, hd3 -85.8 dBc), 3.909 mW, peak swings OTA1 0.282 V, OTA2 0.432 V |
 
 OTA2's peak swing at ss is 0.378 V, against 0.436 V before int2 was drawn.
+
+### Long record against the model
+
+`make long` runs the whole circuit at tt on the top bench's input over 2,048 samples after
+calibration (32 bins in band, the first 1,024 being the top bench's own record), runs the model
+bench at tt beside it, puts the model through the same record (same timing and tone phase, no noise
+or jitter, as in the transient) and through 64 other tone phases, and prints the PSD of both in band,
+with the tone and its harmonics taken out, and octave by octave from 1 to 32 MHz (levels in dBFS,
+difference transistors minus model, and the model's spread over the phases).
+
+On the circuit with the quantizer drawn (`make long` started 2026-12-23 03:51 at commit 7da883c's
+circuit, which is the circuit of 7e7c996, 54 minutes on the shared machine; the transistors gave
+80.80 dB on the record, the model 81.36 dB on the same record and 79.36 dB on its own 16,384-clock
+record, on the nominal die at its calibrated code 12):
+
+| Band | Bins | Transistors | Model, same record | Difference | Model over 64 phases, mean | Standard deviation |
+|---|---|---|---|---|---|---|
+| in band | 22 | -84.68 | -84.13 | -0.55 | -85.74 | 1.91 |
+| 1-2 MHz | 32 | -67.04 | -65.51 | -1.53 | -66.38 | 1.57 |
+| 2-4 MHz | 64 | -50.06 | -49.98 | -0.07 | -50.29 | 0.92 |
+| 4-8 MHz | 128 | -35.33 | -34.24 | -1.09 | -34.78 | 0.61 |
+| 8-16 MHz | 256 | -17.87 | -17.83 | -0.04 | -17.51 | 0.49 |
+| 16-32 MHz | 512 | -13.99 | -14.25 | +0.26 | -14.02 | 0.29 |
+
+Every band of the transistors lies within 0.9 standard deviations of the model's spread, and in band
+and at 1 to 2 MHz the model's same record carries more noise than the transistors, so the model is
+not optimistic there.
+
+Before the model calibrated its own die, on the circuit before the quantizer was drawn (commit
+c706691), the same comparison gave the table below. The transistor record is `signoff sim` of the
+long deck started 2026-12-23 01:22, and the model is that of `signoff sim signoff/tumctsd.toml model
+--corner tt --samples 0` at 01:23, which took bank code 10 while calibration on transistors lands on
+12. Two more transistor records with the tone started at 90 and 180 degrees (hand runs of the long
+deck, 02:11 to 02:45) were compared with the model's spread too.
+
+| Band | Transistors | Model at code 10, same record | Difference | Model at code 12, same record | Difference |
+|---|---|---|---|---|---|
+| in band | -87.04 | -87.57 | +0.53 | -85.19 | -1.84 |
+| 1-2 MHz | -64.11 | -66.33 | +2.22 | -66.61 | +2.50 |
+| 2-4 MHz | -49.69 | -49.57 | -0.11 | -49.23 | -0.46 |
+| 4-8 MHz | -35.03 | -33.94 | -1.09 | -35.65 | +0.62 |
+| 8-16 MHz | -18.76 | -17.88 | -0.89 | -19.19 | +0.43 |
+| 16-32 MHz | -13.57 | -14.40 | +0.83 | -13.98 | +0.41 |
+
+Averaged over the three transistor records, the transistors stood +1.04, +0.40, +0.43, +0.25, -0.75
+and +0.19 dB (in band, then each octave from 1 MHz) from the model's 64-phase mean at code 10, and
++1.00, -0.18, +0.48, -0.18, -0.02 and +0.23 dB at code 12. The in-band +1.0 dB is about one standard
+error of a three-record mean. The first 1,024 samples of that long record are the top bench's own
+record, where the review had found the 3.3 dB at 1 to 4 MHz (+4.67 and +2.42 dB against the model at
+code 10 on those samples alone), so most of the difference that the review saw is one record's
+spread. The loop itself, measured as the transistors' NTF (the output over the quantization error
+e = v - G y read at the sampling instants, bin by bin), stood 0.5 to 0.75 dB over the model's from 1
+to 4 MHz and 0.9 dB under it at 12 to 16 MHz with the model at code 10, and within 0.3 dB from 1 to
+32 MHz at code 12, which is the cause the design notes give.
 
 ### One record's spread
 
@@ -475,6 +536,43 @@ a run's wall-clock time stands for its CPU time. The minutes below come from the
 folder, from the command file to the last file written (`python3 scripts/run_minutes.py
 build/signoff/tumctsd/spec` on a finished run).
 
+### The run with the quantizer drawn
+
+`.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-23 03:58 at commit
+7e7c996, took 2,227 s (37.1 minutes) and ended SIGNOFF PASS for the four configurations. The
+machine was shared: `make long` (one ngspice process) ran beside it from start to end, and the same
+deck of the circuit before the quantizer took about 1.35 times the CPU on this machine that day that
+it took the day before (see the cost of the quantizer below).
+
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| model | 15 | 3.8 to 5.0 | 67.6 |
+| steps | 3 | 18.5 to 20.0 | 58.1 |
+| top | 1 | 30.8 | 30.8 |
+| cal (rc_cal, cal_time, rc_sweep) | 20 | 0.6 to 1.0 | 14.9 |
+| pulse | 3 | 1.3 to 1.6 | 4.2 |
+| loop2 | 3 | 0.6 to 0.9 | 2.3 |
+| retime | 3 | 0.6 to 0.9 | 2.3 |
+| loop1 | 3 | 0.6 to 0.8 | 2.1 |
+| flow | 1 | 1.7 | 1.7 |
+| comp | 1 | 0.9 | 0.9 |
+| startup | 3 | 0.1 to 0.2 | 0.5 |
+| noise | 3 | under 0.1 | 0.2 |
+| rtl | 1 | under 0.1 | 0.0 |
+| all rows | 60 | | 185.5 |
+| planted faults, after every row | | 5.2 (wall) | |
+
+The top bench ran from 69 s after the start to 31.9 minutes, every other row had finished 23.7
+minutes in, and the faults took 312 s after the top bench, most of it the DAC1 unit fault's two
+model samples, which now calibrate their die first. `signoff run` of signoff/int1.toml, int2.toml
+and quantizer.toml ran beside the main configuration in under two minutes each. The model bench's
+run-minutes nearly tripled: each sample now runs the calibration deck (about 45 s of CPU at tt on a
+quiet machine), and the model's fifteen samples and the three steps runs shared eight cores with
+`make long` and the other benches for the first 24 minutes. The top bench is still the whole
+critical path. A machine 2.7 times slower than this one on this day would take about 100 minutes
+(37.1 minutes times 2.7, an estimate, not a run), inside the 120-minute hard limit, and the
+specification's aim of 30 minutes is not met (signoff/pending, ci_time).
+
 ### The run with int2 drawn
 
 `.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-22 23:37 at commit
@@ -517,6 +615,38 @@ The last one, on commit 1031e46 (the gain benches' shared fixture, and documents
 2026-12-23 00:34 the same way, took 1,245 s (20.8 minutes) and ended SIGNOFF PASS for the three
 configurations with the same values.csv and the same gain figures: the top bench 17.6 minutes, all
 rows 88.2 run-minutes, the faults 154 s.
+
+### The cost of the quantizer's fingers and extraction
+
+The fingered comparator has 35 MOSFETs against 25 before, so the seven add 70 to the whole circuit,
+and its loads are eight resistor strips against two. Its extraction keeps the same devices and adds
+112 wiring capacitors a comparator, the ladder's 172, and the drawn wires' 11 loads. The modified
+nodal matrix grows from 5,990 to 6,424 equations with the fingers and to 6,426 with the extraction.
+
+The first 128 clocks of the top bench at tt (the deck that `signoff sim` wrote, cut at 2 us as
+above) were run for three circuits side by side on the eight-core machine, 2026-12-23: the drawn
+integrators with the comparator and ladder as they were before (commit c706691), the fingered
+comparator as a schematic with the present circuit otherwise (35 kOhm loads, no wire loads; a scratch
+configuration without the two new layout keys, 02:32), and the present circuit with both extracted.
+The machine was not quiet: one long transient ran beside every set, one or two more beside sets 1
+to 3, and five short model runs beside set 4. The same deck of the circuit before took 114.5 and
+112.7 s on the quiet machine of 2026-12-22 (see the cost of int2's extraction), so the machine itself
+gave about 1.35 times less on 2026-12-23.
+
+| Set | Started | Before (s of CPU) | Fingered schematic (s) | Extracted (s) |
+|---|---|---|---|---|
+| 1 | 03:37 | 187.9 | 179.4 | 199.7 |
+| 2 | 03:40 | 208.1 | 226.0 | 201.3 |
+| 3 | 03:44 | 188.1 | 227.6 | 213.9 |
+| 4 | 04:37 | 172.8 | | 189.8 |
+| 5 | 04:41 | 153.3 | | 181.5 |
+
+The three circuits take 9,467, 9,289 and 9,020 time points (41,992, 42,051 and 39,279 Newton
+iterations), so the lower loads of the present comparator shorten the path. Per time point the
+extraction costs 20.1 to 23.7 ms against 16.2 to 22.0 ms before, and the fingered schematic 19.3
+to 24.5 ms. On the two quietest sets (4 and 5) the extraction took 1.10 and 1.18 times the CPU of the
+circuit before, so we take the quantizer's cost to a whole-circuit clock as about 15%, with sets 1 to
+3 showing how far one set moves under load.
 
 ### The cost of int2's extraction
 
