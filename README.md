@@ -89,9 +89,10 @@ The verification record says which figures moved against the run before the quan
 second harmonic near -77 dBc at every corner.
 
 Longer runs are make targets outside CI, and the verification record gives their figures. With both
-integrators extracted (`signoff sim signoff/tumctsd.toml top` at ss and ff, started 2026-12-22 23:14
-on the circuit of commit 3cb57be), the top bench gave 78.8 dB with 2.15 mW at ss and 82.7 dB with
-3.91 mW at ff, and `make crossings` met every row at the four crossings. The duty-cycle ends and
+integrators and the quantizer extracted (`signoff sim signoff/tumctsd.toml top --corner ss,ff`,
+started 2026-12-23 04:52 on the circuit of commit 7e7c996), the top bench gave 85.0 dB with 2.30 mW
+at ss and 79.7 dB with 4.10 mW at ff, and `make crossings` (started the same minute) met every row
+at the four crossings. The duty-cycle ends and
 the mismatch seeds of the top bench were run before int2 was drawn: at tt, 45% and 55% duty gave
 80.7 and 81.2 dB (started 15:12 at commit d5d917b), and two mismatch seeds on the same dies as the
 model's samples 1 and 2 gave 81.3 and 82.5 dB (started 17:00 at commit 6037afa).

@@ -209,8 +209,9 @@ four clock edges after the pulse as a percentage of the largest transistor value
 
 ### Model against transistors at tt
 
-This comparison was made on the circuit of 2026-12-21, with the first layout of int1, and has not
-been repeated on the present one. There the CI record is that of the run started 2026-12-21 at
+This comparison was made on the circuit of 2026-12-21, with the first layout of int1. The long
+record under the runs outside CI repeats it on the present circuit over 2,048 samples, with the
+model at the code that calibration chose. There the CI record is that of the run started 2026-12-21 at
 21:13 (89.45 dB). The model bench of the present run prints top_record_sndr_db, the model's figure
 for the top bench's record, at 78.75 to 79.80 dB for the five tt mismatch samples at the model's
 bank code (10), against 85.25 dB on transistors with the nominal models at code 12.
@@ -294,7 +295,7 @@ mismatch, and the new order changes no device in them.
 | top at tt, 45% duty cycle | `make top-duty` | 15:13 | 80.68 dB SNDR (hd2 -95.0, hd3 -82.8 dBc), 2.846 mW, peak swings OTA1 0.298 V, OTA2 0.419 V |
 | top at tt, 55% duty cycle | `make top-duty` | 15:13 | 81.18 dB SNDR (hd2 -98.3, hd3 -83.3 dBc), 2.847 mW, peak swings OTA1 0.333 V, OTA2 0.498 V |
 | power-up at ss | `make powerup` | 15:47 | calibration done 32.1 clocks after RST_N rises (code 2), decimated error 0.32% at +0.5 V, no bubbles, peak swings OTA1 0.23 V, OTA2 0.33 V |
-| crossings | `make crossings JOBS=4` | 15:47 | every row met (the crossings table below is the later run, with int2 drawn) |
+| crossings | `make crossings JOBS=4` | 15:47 | every row met (the crossings table below is the latest run, with the quantizer drawn) |
 
 With both integrators drawn, the top bench ran at ss and ff beside the CI run of 23:02
 (`signoff sim signoff/tumctsd.toml top --corner ss` and `--corner ff`, started 2026-12-22 23:14 on the
@@ -306,6 +307,20 @@ circuit of commit 3cb57be):
 | top at ff | 82.67 dB SNDR (hd2 -97.2, hd3 -85.8 dBc), 3.909 mW, peak swings OTA1 0.282 V, OTA2 0.432 V |
 
 OTA2's peak swing at ss is 0.378 V, against 0.436 V before int2 was drawn.
+
+With the quantizer drawn too (`signoff sim signoff/tumctsd.toml top --corner ss,ff -j 2`, started
+2026-12-23 04:52 on the circuit of commit 7e7c996, beside `make crossings`):
+
+| Run | Result |
+|---|---|
+| top at ss | 84.95 dB SNDR (hd2 -95.7, hd3 -90.6 dBc), 2.296 mW, peak swings OTA1 0.293 V, OTA2 0.378 V |
+| top at ff | 79.70 dB SNDR (hd2 -92.1, hd3 -83.0 dBc), 4.100 mW, peak swings OTA1 0.280 V, OTA2 0.451 V |
+
+Each is one record of the spread over the tone's phase. OTA2 reached 0.451 V at ff, at the 0.45 V
+that its output stage is sized for (design review, G5). The power rose by 0.15 and 0.19 mW at ss and
+ff, as at tt, with the comparators' larger latch and drawn capacitance. The top bench at the
+duty-cycle ends and on mismatch seeds, and the power-up run, were not repeated with int2 or the
+quantizer drawn.
 
 ### Long record against the model
 
@@ -402,28 +417,28 @@ own DAC1 deck, so it sees such a die's units only when it draws the same die, wh
 
 ### Crossings
 
-`make crossings JOBS=3`, started 2026-12-22 23:14 with both integrators drawn (the circuit of commit
-3cb57be), each bench once on the nominal models. Every row is met at every crossing. The run of
-15:47 on the circuit before int2 was drawn met every row too.
+`make crossings JOBS=3`, started 2026-12-23 04:52 with both integrators and the quantizer drawn (the
+circuit of commit 7e7c996), each bench once on the nominal models. Every row is met at every
+crossing. The runs of 2026-12-22 23:14 (int2 drawn) and 15:47 (before) met every row too.
 
 | Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
 |---|---|---|---|---|
-| comp, slowest delay_ns of 14 | 0.819 | 0.651 | 0.663 | 0.449 |
-| retime, edge_skew_ps | 1.23 | 0.91 | 1.96 | 0.72 |
+| comp, slowest delay_ns of 14 | 1.249 | 0.959 | 1.192 | 0.800 |
+| retime, edge_skew_ps | 1.24 | 0.88 | 1.93 | 0.76 |
 | loop1, gain_db | 58.3 | 57.5 | 59.4 | 57.8 |
-| loop1, lowest ugf_mhz | 114.8 | 153.3 | 184.7 | 102.4 |
-| loop1, lowest pm_deg and cm_pm_deg | 72.6, 72.4 | 68.1, 67.2 | 67.9, 70.1 | 73.7, 65.7 |
+| loop1, lowest ugf_mhz | 114.8 | 153.3 | 184.6 | 102.4 |
+| loop1, lowest pm_deg and cm_pm_deg | 72.6, 72.4 | 68.1, 67.2 | 67.9, 69.9 | 73.7, 65.6 |
 | loop2, gain_db | 55.2 | 54.5 | 56.6 | 54.5 |
-| loop2, lowest ugf_mhz | 72.8 | 90.7 | 107.8 | 70.4 |
-| loop2, lowest pm_deg and cm_pm_deg | 62.6, 67.5 | 64.8, 62.2 | 63.0, 63.1 | 63.8, 58.2 |
+| loop2, lowest ugf_mhz | 69.7 | 87.6 | 101.7 | 66.7 |
+| loop2, lowest pm_deg and cm_pm_deg | 62.9, 67.3 | 65.0, 60.7 | 62.9, 63.1 | 64.0, 58.6 |
 | noise, vn_in_uv | 47.1 | 39.4 | 32.7 | 45.2 |
 | startup, latest settle_us of the two ramps | 0.58 | 0.47 | 0.48 | 0.53 |
 | cal, code and rc_error_pct | 0, 0.18 | 27, 2.51 | 31, 0.92 | 0, 0.10 |
 | cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
-| cal, skew_ns between charge start and strobe | 0.036 | 0.025 | 0.049 | 0.028 |
+| cal, skew_ns between charge start and strobe | 0.036 | 0.025 | 0.045 | 0.028 |
 
-OTA2's loop unity-gain frequency is lowest at the crossings with high passives (70.4 MHz at ff and
-72.8 MHz at ss, 85 C), where R_z and C2 are largest, and its phase margins stay above 58 deg there.
+OTA2's loop unity-gain frequency is lowest at the crossings with high passives (66.7 MHz at ff and
+69.7 MHz at ss, 85 C), where R_z and C2 are largest, and its phase margins stay above 58 deg there.
 
 ### Calibration range
 
