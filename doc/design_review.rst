@@ -300,11 +300,13 @@ drawn quantizer, and H1 was measured on a long record.
        fingers: the preamp pairs in common centroid with end dummies, the StrongARM mirror-symmetric
        with its pairs interdigitated, and the latch behind its own rings. The tap wires are short and
        kept off the clock rather than equal. On the fingered schematic the comp row went from 0.633
-       to 0.674 ns at ss and the model at tt from 79.54 to 79.09 dB. The extraction needed lower
+       to 0.674 ns at ss and the model at tt from 79.54 to 79.09 dB (``signoff sim`` of comp and
+       model, 2026-12-23 01:21 to 02:17). The extraction needed lower
        preamp loads (about 21 kOhm, see the design notes, quantizer layout), and the comp row then
        gave 1.196 ns at ss (``signoff sim signoff/tumctsd.toml comp --corner tt,ss,ff``,
-       2026-12-23 03:22), the drawn quantizer's decision 1.49 ns at ss after a full step, and the
-       model's thresholds at tt within 0.25 mV of their taps.
+       2026-12-23 03:22), the drawn quantizer's decision 1.49 ns at ss after a full step (``.ci/run`` started
+       2026-12-23 03:58), and the model's thresholds at tt within 0.25 mV of their taps
+       (``signoff sim signoff/tumctsd.toml model --corner tt --samples 0``, 03:30).
      - comp and model rows on the extracted comparator and ladder, the quantizer's own row
        (quantizer_decision) with DRC and LVS in ``signoff/quantizer.toml``, and its layout fault, in
        ``.ci/run``.

@@ -264,15 +264,7 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=(), chain=False):
     nets = list(order)
     for i, (_, _, a, b, _) in enumerate(units):
         nets += ([] if joined[i] else [a]) + ([] if joined[i + 1] else [b])
-    sd_y, shields = {}, []
-    for i, net in enumerate(order):
-        ty = y0 + 0.5 + i * TRACK
-        if net in sd_y:
-            shields.append((net, ty))
-        else:
-            sd_y[net] = ty
-    rest, y = tracks_for([n for n in nets if n not in sd_y], y0 + len(order) * TRACK)
-    sd_y.update(rest)
+    sd_y, shields, y = ordered_tracks(order, nets, y0)
     y += 0.6
     x = x0
     reach = {}

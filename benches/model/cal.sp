@@ -50,6 +50,7 @@ let done_at = 1
 meas tran done_at when v(cal_done)=$&half rise=1
 if done_at > 570e-9
   echo "error: calibration not done"
+  quit 1
 end
 meas tran bit4 find v(b4) at=575n
 meas tran bit3 find v(b3) at=575n

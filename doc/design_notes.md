@@ -166,7 +166,7 @@ The comparator is drawn once by `layout/comparator.py` and placed seven times in
 `layout/quantizer.py`, above the ladder, with the helpers of `layout/draw.py`. The figures below are
 from `signoff sim` of the comp and model benches on signoff/tumctsd.toml or scratch copies of it, and
 of the decision bench on signoff/quantizer.toml, with hand runs of the decks that signoff wrote where
-a row says so, on 2026-12-23 between 01:20 and 03:35.
+a row says so, on 2026-12-23 between 01:20 and 04:00 unless a row names its run.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -193,3 +193,5 @@ a row says so, on 2026-12-23 between 01:20 and 03:35.
 | `signoff sim --at res=low` was refused | the passives are a corner's setting, not a parameter | the crossings are extra corners of a configuration written under build/ |
 | A `signoff sim` of the cal bench at ss ran at five temperatures and no run at -40 C | the rc_sweep row's temperatures apply to every corner that `signoff sim` is given | `--at temp=-40` with `--corner ss`, and the crossings configuration leaves the swept row out |
 | The start-up bench's new 100 ns supply ramp read as never settled (29.9 us at every corner) | the trapezoidal rule rings after the ramp's corner: the ammeter currents alternated by about 1 uA from one 20 ns step to the next for 100 us, while their mean and every bias node had settled within 1 us | Gear integration in the start-up bench. The bias then settles 0.49, 0.62 and 0.45 us after the fast ramp's end at tt, ss and ff, and before the slow ramp's end (signoff sim of the startup bench at tt, ss and ff, 2026-12-22) |
+| The first run of the quantizer's decision deck measured 219 ns for comparator 1 and 0.24 ns for the others (schematic, ss, 2026-12-23 01:20) | the input PWL gave one point a step, so ngspice ramped the input across a whole clock and each comparator was clocked mid-ramp, far from its threshold | two points a step, 200 ps apart, 0.5 ns after each falling edge; every decision then landed at 0.33 to 0.56 ns on the schematic |
+| The first long transient stopped at once ("layout of rc1: there is no file build/layout/rc1.gds") | a fresh clone has no GDS | `make long` depends on layout, as `make top` does |
