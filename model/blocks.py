@@ -155,7 +155,7 @@ class Runner:
 
         The compatibility mode changes the order of the mismatch draws, so a deck without it can't
         share the others' die."""
-        body = inline_includes((DECKS / template).read_text()).replace("$ROOT", str(ROOT))
+        body = self.link_modules(inline_includes((DECKS / template).read_text())).replace("$ROOT", str(ROOT))
         title, _, rest = body.partition("\n")
         header = self.nominal_header() if nominal else self.header
         lines = [title, f".include {header}", f".include {self.netlist}"]
@@ -177,6 +177,22 @@ class Runner:
 
     def path(self, name):
         return self.folder / name
+
+    def link_modules(self, deck):
+        """The deck with each co-simulation module under $ROOT named by a link in the run folder.
+        ngspice lowercases a path inside a string, so a project path with capitals would not be
+        found, and the co-simulation then hangs instead of failing."""
+        def link(found):
+            target = ROOT / found[1]
+            if not target.is_file():
+                raise SimulationError(f"{target}: no such file")
+            name = Path(found[1]).name.lower()
+            path = self.folder / name
+            if path.is_symlink() or path.exists():
+                path.unlink()
+            path.symlink_to(target)
+            return f"./{name}"
+        return re.sub(r"\$ROOT/([^\"\s]+\.vvp)", link, deck)
 
     def nominal_header(self):
         """The run's header with the mismatch switched off."""

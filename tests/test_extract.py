@@ -369,3 +369,20 @@ def test_calibration_deck_draws_the_whole_circuits_die():
     whole = blocks.instance_order((ROOT / "circuits" / "tumctsd.spice").read_text(), "tumctsd")
     assert order == ["model_cells", "retime", "replica"]
     assert order[1:] == whole[-2:]
+
+
+# co-simulation modules
+
+def test_runner_links_a_module_under_the_root(tmp_path, monkeypatch):
+    root = tmp_path / "Project"
+    (root / "build").mkdir(parents=True)
+    (root / "build" / "cal_sar.vvp").write_text("module")
+    monkeypatch.setattr(blocks, "ROOT", root)
+    runner = object.__new__(blocks.Runner)
+    runner.folder = tmp_path / "Run"
+    runner.folder.mkdir()
+    deck = runner.link_modules('.model sar d_cosim sim_args=["$ROOT/build/cal_sar.vvp"] delay=1n\n')
+    assert 'sim_args=["./cal_sar.vvp"]' in deck
+    assert (tmp_path / "Run" / "cal_sar.vvp").resolve() == root / "build" / "cal_sar.vvp"
+    with pytest.raises(blocks.SimulationError):
+        runner.link_modules('sim_args=["$ROOT/build/missing.vvp"]')
