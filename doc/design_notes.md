@@ -97,6 +97,7 @@ moved by 90 and 180 degrees, on the circuit before the quantizer was drawn, betw
 | On the top bench's record at tt the transistors' noise stood 3.3 dB over the model's at 1 to 2 and 2 to 4 MHz and 1.7 dB under it at 4 to 8 MHz | mostly the record's own spread. One record's octave levels move with the tone's starting phase by 1.4, 1.0 and 0.6 dB (standard deviation) from 1 to 8 MHz on 2048 samples, and by 2.0, 1.4 and 1.1 dB on 1024. The top bench's record is the first half of the long record | `make long` prints each band beside the model's spread over 64 phases of the same record, and three transistor records are compared against it |
 | The transistors' NTF, measured as V/E bin by bin with e = v - G y at the sampling instants, stood 0.5 to 0.75 dB over the model's from 1 to 4 MHz and 0.9 dB under it at 12 to 16 MHz | the model bench took bank code 10, nearest its R_in1 C1 to 32 ns, while calibration on transistors lands on code 12 at tt, so C1 and C2 were 3.1% larger than modeled. The quantizer was read off the loop too (thresholds within 2.5 mV of the model's, 2.3 to 2.6 mV of tap kickback left from the last decision, 0.9 mV of preamp residue per level of the last DAC step) and moves the model by 0.25 dB or less in any octave | the model bench calibrates its own die against the replica (benches/model/cal.sp) and extracts at the code it lands on. The NTF then agrees within 0.3 dB from 1 to 32 MHz, and the model's SNDR at tt moved from 79.54 to 79.46 dB |
 | The model's calibration deck found no Icarus module ("mismatched XSPICE/co-simulator input counts: 3/0") and calibration never finished | ngspice reads `$ROOT` from the environment in an include's path, but not in a string inside the included file | the block runner inlines each `.include $ROOT/...` of a deck. The model at code 10 came out the same to the last digit |
+| In a .ci/run from a clone under /tmp/tmp.VZAsGfcdFk (2026-12-23 05:31), every model sample hung in its calibration deck with ngspice asleep on a futex, after "cal_sar.vvp: Unable to open input file" | ngspice lowercases the path inside sim_args, and the inlined `$ROOT` held capitals. The run of 03:58 had passed because its clone's path had none | the model runner links each co-simulation module into the run folder and names it there (./cal_sar.vvp), as signoff does for its own decks, and fails when the module is missing |
 | Replaying the model's loop filter open loop on the transistors' counts drifted by volts within 100 clocks | the double integration carries small path-gain differences and the initial state without bound | the loop is compared as V/E per bin instead |
 | Calibration lands on code 12 at tt (cal bench 32.41 ns, +1.29%), where code 11 would give about 32.0 ns scaled by C1 (not simulated), and the model's R_in1 C1 at code 12 is 32.80 ns | the two measures of RC differ by 1.2%, and the search lands one code high; not looked into | not mended. The model follows whatever code calibration picks |
 
