@@ -588,6 +588,16 @@ critical path. A machine 2.7 times slower than this one on this day would take a
 (37.1 minutes times 2.7, an estimate, not a run), inside the 120-minute hard limit, and the
 specification's aim of 30 minutes is not met (signoff/pending, ci_time).
 
+A second `.ci/run`, on commit 62b92f4 (the layout helper's track order, the calibration deck's
+exit on failure and the long deck's saves, after the review of the change), in a clone under
+/tmp/tmp.VZAsGfcdFk started 2026-12-23 05:31, hung in every model sample's calibration deck and was
+stopped 31 minutes in: ngspice lowercases the co-simulation module's path, which held capitals (see
+the design notes, model). The mend, commit 922b788, was checked by `signoff sim
+signoff/tumctsd.toml model --corner tt --samples 0` in a fresh clone under /tmp/CheckAN5Z
+(2026-12-23 06:04), where calibration landed on code 12 at 556 ns and the model gave 79.36 dB, as
+before. The whole `.ci/run` has not been
+run on it.
+
 ### The run with int2 drawn
 
 `.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-22 23:37 at commit
