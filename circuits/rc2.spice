@@ -50,16 +50,16 @@ XRZP2 zp1 zp vss sky130_fd_pr__res_high_po w=2.85 l=56.25
 XRZN1 sn zn1 vss sky130_fd_pr__res_high_po w=2.85 l=56.25
 XRZN2 zn1 zn vss sky130_fd_pr__res_high_po w=2.85 l=56.25
 
-* C2: fixed 0.76 pF plus the bank's 0.6 pF in 31 LSBs of 19.4 fF
-* Two plates a side, for a common-centroid array. The perimeter term makes them 13.63 um, not
-* 19.34/sqrt(2) (refitted at tt).
-XC2P1 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XC2P2 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XC2N1 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XC2N2 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.63 l=13.63
-XBANKP zp outn b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
-XBANKN zn outp b4 b3 b2 b1 b0 vdd vss bank w=2.96 sw=0.42
-* The wiring inside rc2 is drawn: it comes with the extraction, and a schematic run leaves it out.
+* C2: fixed 0.76 pF plus the bank's 0.6 pF in 31 LSBs of 19.35 fF, as the summing node sees them
+* Two plates a side, for a common-centroid array. The drawn wiring adds 33 fF across C2 and 0.46 fF
+* a unit, and OTA2's feed-forward pair 11.6 fF from gate to drain, so the plates are 13.22 um and
+* the units 2.92 um. A schematic run of int2, which has no wiring, reads C2 about 4% low.
+XC2P1 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.22 l=13.22
+XC2P2 zp outn sky130_fd_pr__cap_mim_m3_1 w=13.22 l=13.22
+XC2N1 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.22 l=13.22
+XC2N2 zn outp sky130_fd_pr__cap_mim_m3_1 w=13.22 l=13.22
+XBANKP zp outn b4 b3 b2 b1 b0 vdd vss bank w=2.92 sw=0.42
+XBANKN zn outp b4 b3 b2 b1 b0 vdd vss bank w=2.92 sw=0.42
 
 * reset across R_z and C2
 XMRSTP sp rst outn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

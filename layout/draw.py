@@ -135,9 +135,21 @@ def device(kind, dummy=False, **p):
 # routing: m2 tracks along rows, m3 spines between rows
 
 class Block:
+    """a leaf cell with one m3 spine a net, in the order of nets from left to right
+
+    A net named again gets another spine there, a shield between its neighbours, joined to every
+    track of that net."""
+
     def __init__(self, name, nets):
         self.cell = layout.create_cell(name)
-        self.spine = {net: -SPINE * (len(nets) - i) for i, net in enumerate(nets)}
+        self.spine = {}
+        self.shields = []
+        for i, net in enumerate(nets):
+            x = -SPINE * (len(nets) - i)
+            if net in self.spine:
+                self.shields.append((net, x))
+            else:
+                self.spine[net] = x
         self.tracks = []
         self.rings = []
         self.resistors = []
@@ -174,11 +186,16 @@ class Block:
                 xs.append(self.spine[net])
                 box(self.cell, L_VIA2, self.spine[net] - 0.1, y - 0.1, self.spine[net] + 0.1, y + 0.1)
                 drops.setdefault(net, []).append(y)
+            for shield, x in self.shields:
+                if shield == net:
+                    xs.append(x)
+                    box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                    drops.setdefault((net, x), []).append(y)
             box(self.cell, L_M2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
-        for net, ys in drops.items():
-            x = self.spine[net]
+        for key, ys in drops.items():
+            net, x = key if isinstance(key, tuple) else (key, self.spine[key])
             box(self.cell, L_M3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
-            if net in ports:
+            if key in ports:
                 label(self.cell, L_M3, net, x, (min(ys) + max(ys)) / 2)
 
 
@@ -328,18 +345,27 @@ def res_row(blk, y0, units, x0=0.0, order=(), pairs=(), chain=False):
     return top + 0.4, x
 
 
-def cap_row(blk, y0, caps, x0=0.0, gap=1.5, tracks=None):
+def cap_row(blk, y0, caps, x0=0.0, gap=1.5, tracks=None, shield=None):
     """caps are (size, top plate, bottom plate)
 
     tracks, {net: y}, puts the plates on tracks that the caller laid out below y0, so that rows side
-    by side can share them"""
+    by side can share them. shield names a quiet net whose tracks run across the row between every
+    two tracks of other nets."""
+    shields = []
     if tracks:
         sd_y, y = tracks, y0
     else:
         # bottom-plate nets first, with vss between the two sides
         bottoms = sorted({b for _, _, b in caps} - {"vss"})
         nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
-        sd_y, y = tracks_for(nets, y0)
+        if shield:
+            order = [shield]
+            for net in nets:
+                if net != shield and net not in order:
+                    order += [net, shield]
+            sd_y, shields, y = ordered_tracks(order, nets, y0)
+        else:
+            sd_y, y = tracks_for(nets, y0)
     y += 1.6
     x = x0
     reach = {}
@@ -353,6 +379,8 @@ def cap_row(blk, y0, caps, x0=0.0, gap=1.5, tracks=None):
             box(blk.cell, L_M4, cx - 0.2, plate.bottom * 0.001 + 0.4, cx + 0.2, sd_y[net])
             blk.via23(cx, sd_y[net])
             reach.setdefault((net, sd_y[net]), []).append(cx)
+    for net, ty in shields:
+        reach[(net, ty)] = [x0, x - gap]
     for (net, ty), xs in reach.items():
         blk.track(net, ty, xs)
     return upper + 1.6, x
@@ -481,11 +509,12 @@ def pfet_rows(blk, y, rows):
 
 # integrating capacitor and bank
 
-def bank_array(blk, y, unit, columns, plate, gap, virtual):
+def bank_array(blk, y, unit, columns, plate, gap, virtual, shield=None):
     """the integrating capacitor and both banks in common centroid, in a ring of dummies
 
     unit is a bank unit's side and plate a fixed plate's side, two plates a side in the middle row,
-    gap apart; virtual names each side's virtual ground, {"p": net, "n": net}"""
+    gap apart; virtual names each side's virtual ground, {"p": net, "n": net}; shield, where given,
+    runs between every two tracks of a row"""
     # Every unit pairs with its point reflection, which belongs to the same bit of the same side.
     # Bit 0 has one unit a side, so its two units face each other instead.
     size = dict(w=unit, l=unit)
@@ -510,22 +539,24 @@ def bank_array(blk, y, unit, columns, plate, gap, virtual):
             caps.append((size, f"t{side_bit[0]}{side_bit[1]}", bottom[side_bit[0]]) if side_bit else blank)
         return caps + [blank]
 
-    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0, shield=shield)
     for r in range(-rows_each, 0):
-        y, _ = cap_row(blk, y, unit_row(r), x0=1.0)
+        y, _ = cap_row(blk, y, unit_row(r), x0=1.0, shield=shield)
     fixed = dict(w=plate, l=plate)
     p, n = (fixed, virtual["p"], "outn"), (fixed, virtual["n"], "outp")
-    y, _ = cap_row(blk, y, [blank, p, n, n, p, blank], x0=1.0, gap=gap)
+    y, _ = cap_row(blk, y, [blank, p, n, n, p, blank], x0=1.0, gap=gap, shield=shield)
     for r in range(1, rows_each + 1):
-        y, _ = cap_row(blk, y, unit_row(r), x0=1.0)
-    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0)
+        y, _ = cap_row(blk, y, unit_row(r), x0=1.0, shield=shield)
+    y, _ = cap_row(blk, y, [blank] * (columns + 2), x0=1.0, shield=shield)
     return y
 
 
-def bank_switches(blk, y, width, virtual):
+def bank_switches(blk, y, width, virtual, shielded=False):
     """both banks' switches and inverters, and the reset switches, in an nfet and a pfet tap ring
 
-    width is bit 0's nfet switch width; a bank's switches join its top plates to virtual[side]"""
+    width is bit 0's nfet switch width; a bank's switches join its top plates to virtual[side].
+    shielded puts a track of the ring's net between every two source and drain tracks of the
+    switch rows."""
     nlvt, plvt, inverter = [], [], []
     for side, out in (("p", "outn"), ("n", "outp")):
         for k in range(5):
@@ -551,7 +582,14 @@ def bank_switches(blk, y, width, virtual):
         start = y + gap
         y = start + 0.4
         for kind, units in rows:
-            y, _ = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2))
+            below = ()
+            if shielded and kind.endswith("lvt"):
+                below = [net]
+                for _, _, d, s in units:
+                    for sd in (d, s):
+                        if sd and sd not in below:
+                            below += [sd, net]
+            y, _ = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2), below=below)
         ring(blk, net, -0.8, start, x2, y + 0.4)
     return y
 

@@ -62,11 +62,14 @@ def ota2_core():
 def rc2():
     dac = [f"d{s}{k}" for k in range(1, 8) for s in "pn"]
     # The nets that load OTA2 take the spines nearest the devices, which keeps their tracks short.
-    # A vss spine parts the two sides, and no spine faces the other side's summing node or R_z.
+    # A top plate's net sits on the virtual ground while its bit is on and on the output while it is
+    # off, so any coupling between two of the nets below that differ in state counts in C2. A vss
+    # spine stands between every two of them but the virtual grounds of one side.
     inverted = [f"n{s}{k}" for s in "pn" for k in range(5)]
-    blk = Block("rc2", dac + ["xp", "xn", "vdd", "rst"] + [f"b{k}" for k in range(5)] + inverted
-                + [f"tn{k}" for k in range(4, -1, -1)] + ["outp", "zn", "sn", "vss", "sp", "zp", "outn"]
-                + [f"tp{k}" for k in range(5)])
+    across = ([f"tn{k}" for k in range(4, -1, -1)] + ["outp", "zn sn", "sp zp", "outn"]
+              + [f"tp{k}" for k in range(5)])
+    spines = [net for group in across for net in ("vss", *group.split())]
+    blk = Block("rc2", dac + ["xp", "xn", "vdd", "rst"] + [f"b{k}" for k in range(5)] + inverted + spines)
 
     # R2, R_z and DAC2 units in common centroid
     # Each bit's p and n unit sit at the same distance either side of the row's centre, and R2 and
@@ -92,11 +95,12 @@ def rc2():
     y, right = res_row(blk, 0.4, units, x0=1.0, order=order, pairs=pairs)
 
     # C2 and both banks, common centroid, in a ring of dummies
-    # The fixed plates' gap makes their row as wide as the unit rows.
-    y = bank_array(blk, y, 2.96, 11, 13.63, 1.81, {"p": "zp", "n": "zn"})
+    # The fixed plates' gap makes their row as wide as the unit rows. These rows and the switch rows
+    # shield their tracks from each other as the spines are.
+    y = bank_array(blk, y, 2.92, 11, 13.22, 2.05, {"p": "zp", "n": "zn"}, shield="vss")
 
     # bank switches and reset
-    y = bank_switches(blk, y, 0.42, {"p": "zp", "n": "zn"})
+    y = bank_switches(blk, y, 0.42, {"p": "zp", "n": "zn"}, shielded=True)
 
     blk.finish(["xp", "xn", "sp", "sn", "outp", "outn"] + [f"dp{k}" for k in range(1, 8)]
                + [f"dn{k}" for k in range(1, 8)] + [f"b{k}" for k in range(4, -1, -1)] + ["rst", "vdd", "vss"])
