@@ -162,15 +162,16 @@ def band_rms(frequency, density):
     return float(np.sqrt(segments.sum()))
 
 
-def nominal_rc_ns(deck):
-    """Nominal RC (ns) that the cal deck measures its error against."""
+def nominal_rc_ns(deck, figure="rc"):
+    """Nominal RC (ns) that the cal deck measures an integrator's error against: figure is rc for
+    int1 and rc2 for int2."""
     deck = Path(deck)
     if not deck.is_file():
         raise DatasheetError(f"{deck} is missing")
-    found = re.findall(r"rc_error_pct\s*=\s*abs\(\s*rc_ns\s*/\s*([0-9.eE+-]+)\s*-\s*1\s*\)",
-                       deck.read_text(errors="replace"))
+    pattern = rf"(?<![\w]){figure}_error_pct\s*=\s*abs\(\s*{figure}_ns\s*/\s*([0-9.eE+-]+)\s*-\s*1\s*\)"
+    found = re.findall(pattern, deck.read_text(errors="replace"))
     if len(found) != 1:
-        raise DatasheetError(f"{deck}: no single rc_error_pct = abs(rc_ns/NOMINAL - 1)*100 line")
+        raise DatasheetError(f"{deck}: no single {figure}_error_pct = abs({figure}_ns/NOMINAL - 1)*100 line")
     return float(found[0])
 
 
@@ -390,8 +391,9 @@ def draw_loop_gain(spec, values, config, out):
 def draw_calibration(spec, values, config, out):
     figure, (axes,) = new_figure()
     folders, corners_seen = [], []
-    groups = [("rc_cal", "samples"), ("rc_sweep", "temperatures")]
-    for row_name, kind in groups:
+    groups = [("rc_cal", "samples", "rc", "int1"), ("rc_sweep", "temperatures", "rc", "int1"),
+              ("rc2_cal", "samples", "rc2", "int2")]
+    for row_name, kind, figure_name, block in groups:
         entries = [item for item in values if item["row"] == row_name]
         if not entries:
             raise DatasheetError(f"values.csv: no {row_name} row")
@@ -400,19 +402,21 @@ def draw_calibration(spec, values, config, out):
             folder = run_folder(spec, "cal", item["where"])
             folders.append(folder)
             log = folder / "run.log"
-            code, rc_ns, logged = need(log_figures(log), log, "code", "rc_ns", "rc_error_pct")
+            code, rc_ns, logged = need(log_figures(log), log, "code", f"{figure_name}_ns", f"{figure_name}_error_pct")
             if abs(logged - item["value"]) > 1e-3 * max(1.0, logged):
-                raise DatasheetError(f"{log}: rc_error_pct = {logged}, values.csv {item['value']}")
+                raise DatasheetError(f"{log}: {figure_name}_error_pct = {logged}, values.csv {item['value']}")
             if code != int(code) or not 0 <= code <= 31:
                 raise DatasheetError(f"{log}: code = {code} is not a bank code")
-            error = signed_rc_error_pct(rc_ns, nominal_rc_ns(folder / "run.sp"), logged, str(log))
+            nominal = nominal_rc_ns(folder / "run.sp", figure_name)
+            error = signed_rc_error_pct(rc_ns, nominal, logged, str(log))
             by_corner.setdefault(item["where"].split()[0], []).append((code, error))
         for corner, points in by_corner.items():
             codes, errors = zip(*points)
             filled = kind == "samples"
-            axes.plot(codes, errors, MARKERS.get(corner, "o"), color=COLORS.get(corner),
+            marker = MARKERS.get(corner, "o") if block == "int1" else "x"
+            axes.plot(codes, errors, marker, color=COLORS.get(corner),
                       markerfacecolor=COLORS.get(corner) if filled else "none",
-                      label=f"{corner}, {len(points)} {kind}")
+                      label=f"{block} {corner}, {len(points)} {kind}")
             corners_seen.append(corner)
     for limit in (-5, 5):
         axes.axhline(limit, color="grey", linestyle="--", linewidth=0.8)
@@ -426,8 +430,9 @@ def draw_calibration(spec, values, config, out):
     save(figure, out)
     return ("The RC error after calibration against the bank code that the search chose, " +
             source_label("cal", folders, config) + ". The code shows where the process and temperature put "
-            "the RC. Filled markers are the mismatch samples at each corner, open ones the temperature "
-            "sweep at tt (27 to 65 C). The error is signed (positive for a long RC).")
+            "the RC. Filled markers are int1's mismatch samples at each corner, open ones its temperature "
+            "sweep at tt (27 to 65 C), and crosses int2 on the same dies. The error is signed (positive "
+            "for a long RC).")
 
 
 DRAWINGS = {

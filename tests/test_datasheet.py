@@ -43,6 +43,17 @@ def test_band_rms_rejects_bad_spectra():
 
 def test_cal_deck_nominal_is_read():
     assert datasheet.nominal_rc_ns(ROOT / "benches" / "cal.sp") == 32
+    assert datasheet.nominal_rc_ns(ROOT / "benches" / "cal.sp", "rc2") == 14.09
+
+
+def test_each_integrator_reads_its_own_line(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("let rc2_error_pct = abs(rc2_ns/14.09 - 1)*100\nlet rc_error_pct = abs(rc_ns/32 - 1)*100\n")
+    assert datasheet.nominal_rc_ns(deck) == 32
+    assert datasheet.nominal_rc_ns(deck, "rc2") == 14.09
+    deck.write_text("let rc2_error_pct = abs(rc2_ns/14.09 - 1)*100\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.nominal_rc_ns(deck)
 
 
 def test_signed_error_keeps_the_sign():
