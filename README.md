@@ -125,7 +125,7 @@ the specification not built yet.
 | INP, INN | in | CM 0.9 V, 1.0 V peak differential full scale | signal, into the 10 kOhm input resistors |
 | VREFP, VREFN | in | 1.4 V, 0.4 V | DAC and ladder references from the board, decoupled on chip |
 | CLK | in | 64 MHz | sampling clock |
-| RST_N | in | active low | holds the loop in reset; calibration runs after release. It must stay low for at least 5 us after the supply and references are valid, so that the bias has started before calibration. |
+| RST_N | in | active low | holds the loop in reset; calibration runs after release. It must stay low for at least 5 us after the supply and references are valid, so that the bias has started before calibration. Assert it again to recalibrate after a change of temperature. |
 | DOUT[6:0] | out | thermometer | quantizer code, changes after the falling CLK edge |
 | CAL_DONE | out | | high once the banks are set; the loop runs from then on |
 | CAL_CODE[4:0] | out | | bank code chosen by calibration |

@@ -28,7 +28,7 @@ The decimation filter is not part of the IP.
 | INP, INN | in | 0.9 V common mode, 1.0 V peak differential full scale | signal, into the 10 kOhm input resistors |
 | VREFP, VREFN | in | 1.4 V, 0.4 V | DAC and ladder references, decoupled on chip |
 | CLK | in | 64 MHz | sampling clock |
-| RST_N | in | active low | holds the loop in reset, and calibration runs after its release |
+| RST_N | in | active low | holds the loop in reset, and calibration runs after its release; assert it again to recalibrate after a change of temperature |
 | DOUT[6:0] | out | thermometer | quantizer code, changes after the falling CLK edge |
 | CAL_DONE | out | | high once the banks are set |
 | CAL_CODE[4:0] | out | | bank code chosen by calibration |
@@ -50,6 +50,10 @@ A full-scale output level of +1 or -1 is the thermometer count 7 or 0, and a cou
 level (2 N - 7)/7. After RST_N rises, calibration takes about 33 clocks, and DOUT is valid from a few
 clocks after CAL_DONE. An input beyond full scale saturates the quantizer, and the loop recovers
 without a reset once the input returns.
+
+The bank code is held until RST_N is asserted again, so the RC then follows the temperature
+coefficient of res_high_po (1.95% over 38 K at tt). To keep the RC within 5% of nominal, RST_N must
+be pulsed again after the temperature has moved by more than 40 K since the last calibration.
 
 ## Clock
 
