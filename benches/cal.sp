@@ -43,8 +43,7 @@ XR2N2 r2n vcm 0 sky130_fd_pr__res_high_po w=2.85 l=60.50
 .include $ROOT/circuits/integrator1.spice
 
 * int2 with its DAC ends at VCM, R_fb and the quantizer in its reset phase as loads
-* It stands after every other block, so that a mismatch sample draws the same int1 and replica
-* as the model's calibration deck.
+* It stands after every other block, so that int1 and the replica keep their mismatch draws.
 vxp xp_src 0 pwl(0 0.9 {tstep} 0.9 {tstep+100p} 0.95)
 rxp xp_src xp 50
 vxn xn_src 0 pwl(0 0.9 {tstep} 0.9 {tstep+100p} 0.85)

@@ -23,6 +23,8 @@ CROSSING_ROWS = [
      "about": "RC error after calibration at a crossing, nominal models"},
     {"name": "crossing_cal_time", "figure": "cal.cal_clocks", "max": 64, "unit": "clocks",
      "about": "Calibration time at a crossing, nominal models"},
+    {"name": "crossing_rc2_cal", "figure": "cal.rc2_error_pct", "max": 5, "unit": "%",
+     "about": "Second integrator's RC error after calibration at a crossing, nominal models"},
 ]
 
 POWERUP = {
