@@ -310,6 +310,11 @@ drawn quantizer, and H1 was measured on a long record.
      - comp and model rows on the extracted comparator and ladder, the quantizer's own row
        (quantizer_decision) with DRC and LVS in ``signoff/quantizer.toml``, and its layout fault, in
        ``.ci/run``.
+   * - H8
+     - int2's drawn wiring put 35 to 91 fF across C2, so its RC sat 5 to 8% high.
+     - high
+     - vss shields between switched nets, then C2 resized.
+     - rc2_cal row in ``.ci/run``.
    * - H2
      - Data-weighted averaging alone trades DAC1's static unit mismatch for its dynamic mismatch.
        It lifts the worst model die (ff sample 3) from 75.9 to 78.6 dB but drops ss sample 5 from

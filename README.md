@@ -22,9 +22,10 @@ capacitor banks of both integrators.
 ## Results
 
 Figures from `.ci/run` (which runs `signoff run` on the four configurations) in a fresh clone with
-an empty HOME, started 2026-12-23 03:58 at commit 7e7c996, unless the row names another run. It
-ended SIGNOFF PASS for every configuration, with the planted faults caught, in 37.1 minutes on
-eight cores that were shared with a long transient for most of the run. Both integrators and the
+an empty HOME, started 2026-12-23 19:22 at commit 4e47971, unless the row names another run. It
+ended SIGNOFF PASS for every configuration, with the planted faults caught, in 62.4 minutes on
+eight cores of a machine that ran the same deck about 1.6 to 2.3 times slower than on the days
+before (see the verification record, CPU time). Both integrators and the
 quantizer are drawn: their leaf cells (ota1_core, ota1_cmfb and rc1, ota2_core, ota2_cmfb and rc2,
 each rc with its banks, and the comparator and the ladder) and the wires between them, which
 signoff/int1.toml, signoff/int2.toml and signoff/quantizer.toml check by DRC and LVS as one cell
@@ -35,41 +36,45 @@ estimated wire loads. The worst value over the corners and samples is given.
 
 | Figure | Limit | Result | Corners | From |
 |---|---|---|---|---|
-| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 80.9 dB | tt | extracted int1, int2 and quantizer |
-| Power, supply and references, while converting | at most 7 mW | 3.01 mW | tt | extracted int1, int2 and quantizer |
+| SNDR, whole circuit, 1024 samples, -2.5 dBFS at 312.5 kHz | at least 70 dB | 81.7 dB | tt | extracted int1, int2 and quantizer |
+| Power, supply and references, while converting | at most 7 mW | 3.02 mW | tt | extracted int1, int2 and quantizer |
 | Decimated output against DC input, +0.5 V and -0.3 V | at most 1% of full scale | 0.32% | tt, ss, ff | extracted int1, int2 and quantizer |
 | Decimated output 64 clocks after +1.3 V and -1.3 V overload | at most 1% of full scale (own row) | 0.32% | tt, ss, ff | extracted int1, int2 and quantizer |
-| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 39.5 uV | tt, ss, ff | extracted int1, int2 and quantizer |
-| RC error after calibration | at most 5% | 2.76% (ff), 0.82% (ss), 1.60% (tt) | tt, ss, ff, 5 seeds each | extracted int1 and ladder |
-| RC error across one bank LSB (27 to 65 C) | at most 5% (own row) | 1.77% | tt | extracted int1 and ladder |
-| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1 and ladder |
+| In-band input-referred noise, 1 MHz (.noise estimate) | at most 70 uV | 38.9 uV | tt, ss, ff | extracted int1, int2 and quantizer |
+| RC error after calibration, first integrator | at most 5% | 2.77% (ff), 0.88% (ss), 1.64% (tt) | tt, ss, ff, 5 seeds each | extracted int1, int2 and quantizer |
+| RC error after calibration, second integrator, at the same code (own row) | at most 5% | 2.17% (ff), 1.20% (ss), 0.53% (tt) | tt, ss, ff, 5 seeds each | extracted int1, int2 and quantizer |
+| RC error across one bank LSB (27 to 65 C), first integrator | at most 5% (own row) | 1.77% | tt | extracted int1, int2 and quantizer |
+| Calibration time | at most 64 clocks | 32.3 clocks | tt, ss, ff, 5 seeds each | extracted int1, int2 and quantizer |
 | OTA1 DC gain in its integrator | at least 50 dB | 57.9 dB | tt, ss, ff | extracted int1, int2 and quantizer |
-| OTA1 loop unity-gain frequency | at least 64 MHz | 127.1 MHz | tt, ss, ff, bank codes 0 and 31 | extracted int1, int2 and quantizer |
+| OTA1 loop unity-gain frequency | at least 64 MHz | 126.7 MHz | tt, ss, ff, bank codes 0 and 31 | extracted int1, int2 and quantizer |
 | OTA1 loop phase margin | at least 55 deg | 67.9 deg | as above | extracted int1, int2 and quantizer |
-| OTA1 CMFB phase margins | at least 45 deg | 66.2 deg | as above | extracted int1, int2 and quantizer |
-| OTA2 loop phase margin | at least 45 deg | 61.6 deg | as above | extracted int1, int2 and quantizer |
-| OTA2 CMFB phase margins | at least 45 deg | 58.4 deg | as above | extracted int1, int2 and quantizer |
+| OTA1 CMFB phase margins | at least 45 deg | 65.8 deg | as above | extracted int1, int2 and quantizer |
+| OTA2 loop phase margin | at least 45 deg | 66.0 deg | as above | extracted int1, int2 and quantizer |
+| OTA2 CMFB phase margins | at least 45 deg | 54.0 deg | as above | extracted int1, int2 and quantizer |
 | OTA2 DC gain in its integrator (`signoff run signoff/int2.toml`) | at least 50 dB (own row) | 54.7 dB | tt, ss, ff | extracted int2 |
 | Comparator decision at 5 mV overdrive, all seven, both signs | at most 3 ns | 1.196 ns | ss | extracted quantizer |
 | Drawn quantizer alone, decision at 5 mV one full step after the last (`signoff run signoff/quantizer.toml`) | at most 3 ns (own row) | 1.49 ns | ss | extracted quantizer |
-| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.87 ps | tt, ss, ff | extracted int1, int2 and quantizer |
-| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.67 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | extracted int1, int2 and ladder |
+| Up/down difference of the DAC1 edge, every bit | at most 5 ps (own row) | 1.88 ps | tt, ss, ff | extracted int1, int2 and quantizer |
+| Bias start-up, from the end of a 10 us and of a 100 ns supply ramp | at most 5 us | 0.66 us (100 ns ramp, ss); before the end of the 10 us ramp | tt, ss, ff | extracted int1, int2 and ladder |
 | Integrator and quantizer DRC (KLayout deck and Magic) and LVS, leaf cells and each assembly with its wires | no error, match | clean, matched | | layout |
-| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 74.5 dB (ss), 75.1 dB (tt), 75.5 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1, int2 and quantizer at the die's own calibration code |
-| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.72% (ss), 2.50% (tt), 1.42% (ff) | tt, ss, ff | model and extracted int1, int2 and quantizer |
+| Peak SNDR over 1 MHz at -2.5 dBFS, 16,384 clocks, worst mismatch seed | at least 70 dB (74 dB stretch) | 75.0 dB (ss), 75.3 dB (tt), 75.7 dB (ff) | tt, ss, ff, 5 seeds each | model, parameters from extracted int1, int2 and quantizer at the die's own calibration code |
+| Model against transistors, one first-DAC pulse, four clock edges | at most 5% of peak | 2.77% (ss), 2.80% (tt), 1.96% (ff) | tt, ss, ff | model and extracted int1, int2 and quantizer |
 | Calibration logic: RTL bench mismatches, outputs unknown after reset | none | 0, 0 (31 cases) | | RTL in Icarus |
 | Calibration logic through the OpenROAD flow: violations, worst setup and hold slack with 5% derate | none, at least 0 ns | 0, 2.10 ns, 0.18 ns | ss, ff Liberty | routed sky130hd |
 
-With int2 and the quantizer extracted, OTA2's loop unity-gain frequency is 78.0 MHz at ss (80.9 at
-tt, 89.1 at ff), about half of the schematic's 153 MHz at ss (loop2 at commit 8bfeec4, 2026-12-22
-22:10), because of the drawn wiring on its outputs and summing nodes (82.5 MHz at ss before the
-quantizer was drawn). No row of the specification bounds it, and the model takes it from the
-transistors. The drawn comparator needed lower preamp loads (about 21 kOhm against 35 kOhm), because
-with its drawn wiring the preamp was still settling from a full quantizer step when the clock rose
-at ss, which turned 5 mV decisions the wrong way; the design notes give the measurement. The model's
-worst die (sample 3) is 0.1 to 0.8 dB lower than before the quantizer was drawn, mostly because the
-retiming block, which is instantiated after the comparators, draws other mismatch values for the
-same seed.
+The second integrator's bank is set by the same search as the first's, so its RC is held to the
+same 5%. Its drawn top-plate nets, which sit on the virtual ground while their bit is on and on the
+output while it is off, are parted from each other and from the outputs and summing nodes by vss
+shields, and C2's plates and units are sized for the wiring and OTA2's feed-forward pair that
+remain across C2 (see the design notes, second integrator layout). In rc2's extraction the
+shielded layout carries 53 and 72 fF more on OTA2's outputs, 12 and 14 fF more on its summing nodes
+and 40 and 33 fF more between R_z and C2, and OTA2's loop unity-gain frequency is 65.9 MHz at ss
+(67.7 at tt, 73.8 at ff), against 78.0 MHz at ss before and the schematic's 153 MHz (loop2 at
+commit 8bfeec4, 2026-12-22 22:10), with the phase margins at 66.0 deg or more. How much of the fall
+the added load sets and how much the 5% smaller C2 was not measured. No row of the specification bounds it, and the model takes it from the transistors. The
+drawn comparator needed lower preamp loads (about 21 kOhm against 35 kOhm), because with its drawn
+wiring the preamp was still settling from a full quantizer step when the clock rose at ss, which
+turned 5 mV decisions the wrong way; the design notes give the measurement.
 
 The model bench now calibrates each die against its own replica and takes its block parameters at
 the code that calibration chose, as the circuit does. It used to take the code nearest its nominal
@@ -84,15 +89,17 @@ The tumctsd datasheet in doc/ gives every figure at every corner, with its curve
 
 ![Output spectrum at tt](doc/psd_top_tt.png)
 
-The verification record says which figures moved against the run before the quantizer was drawn
-(2026-12-23 00:34) and why. The worst model seed is still sample 3, a die whose DAC1 units give a
+The verification record says which figures moved against the run before rc2's shields
+(2026-12-23 03:58) and why. The worst model seed is still sample 3, a die whose DAC1 units give a
 second harmonic near -77 dBc at every corner.
 
 Longer runs are make targets outside CI, and the verification record gives their figures. With both
-integrators and the quantizer extracted (`signoff sim signoff/tumctsd.toml top --corner ss,ff`,
-started 2026-12-23 04:52 on the circuit of commit 7e7c996), the top bench gave 85.0 dB with 2.30 mW
-at ss and 79.7 dB with 4.10 mW at ff, and `make crossings` (started the same minute) met every row
-at the four crossings. The duty-cycle ends and
+integrators and the quantizer extracted, before rc2's shields (`signoff sim signoff/tumctsd.toml top
+--corner ss,ff`, started 2026-12-23 04:52 on the circuit of commit 7e7c996), the top bench gave
+85.0 dB with 2.30 mW at ss and 79.7 dB with 4.10 mW at ff, and `make crossings` (started the same
+minute) met every row at the four crossings. With the shields, the cal, loop2 and noise benches
+were run again at the crossings; the top bench at ss and ff, the other crossings and `make long`
+were not. The duty-cycle ends and
 the mismatch seeds of the top bench were run before int2 was drawn: at tt, 45% and 55% duty gave
 80.7 and 81.2 dB (started 15:12 at commit d5d917b), and two mismatch seeds on the same dies as the
 model's samples 1 and 2 gave 81.3 and 82.5 dB (started 17:00 at commit 6037afa).
@@ -165,10 +172,12 @@ Other targets:
 
 `make top` takes about 20 to 70 minutes on one core, depending on the machine. `make check` runs every
 bench at every corner of the specification and the planted faults. On eight cores its last run took
-25.1 minutes (1,506 s, started 2026-12-22 23:37): the top bench ran 22.5 minutes from the start,
-every other row had finished 13.4 minutes in, and the faults took 2.6 minutes after the top bench.
-The verification record gives the CPU time of every bench. The project's CI allows 2 hours, and the
-specification aims at 30 minutes.
+62.4 minutes (3,745 s, started 2026-12-23 19:22, on a day when the machine ran the same deck 2.3
+times slower than on 2026-12-22): the top bench ran 51.8 minutes from the start, every other row
+had finished 44.5 minutes in, and the faults took 9.3 minutes after the top bench. The verification
+record gives the CPU time of every bench. The project's CI allows 2 hours and is kept inside one
+hour on this machine, which that run missed, and the specification aims at 30 minutes; both stand
+in signoff/pending (ci_time).
 
 ## Layout of the repository
 

@@ -41,7 +41,7 @@ runs at a time beside the other faults.
 | decision (quantizer.toml) | the drawn quantizer alone, its input walked up through every threshold at +5 mV and down at -5 mV, one full step between decisions, 500 Ohm a side | quantizer_decision (own row, at most 3 ns at ss) |
 | retime | every bit toggled up and down through the comparators, flops and DAC drivers into both integrators; charge-equivalent DAC1 edge of each bit | dac_edge_skew |
 | startup | supply ramps from zero over 10 us and over 100 ns, VCM from the ladder, the OTAs as load; settling counted from each ramp's end | bias_startup |
-| cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 at the chosen code, time step at most 250 ps | rc_cal, cal_time, rc_sweep |
+| cal | cal_sar in Icarus through d_cosim against the replica, then a step into int1 and one into int2 at the chosen code, int2 loaded by R_fb and the quantizer in its reset phase, time step at most 250 ps | rc_cal, cal_time, rc_sweep, rc2_cal (own row, int2's RC within 5% of R2 C_nom2 = 14.09 ns at every corner and sample) |
 | steps | whole circuit: calibration, then +0.5 V and -0.3 V DC, sinc2-decimated over 100 samples each; from 5.25 us +1.3 V then -1.3 V for 50 clocks each, back to +0.5 V, decimated from 64 clocks after the return | tran_dc_error, overload_recovery |
 | gain (int1.toml) | ota1 in its integrator on the extraction, DC gain | ota1_gain |
 | gain (int2.toml) | ota2 in its integrator on the extraction, loaded by the resonator resistors, DC gain | ota2_gain (own row, at least 50 dB) |
@@ -67,6 +67,15 @@ current had settled before the supply reached its final value, so the bench list
 
 rc_sweep runs the cal bench at tt at 27, 36.5, 46, 55.5 and 65 C. res_high_po's temperature
 coefficient moves the RC by 1.95% over those 38 K, which is one bank LSB at the typical code.
+The bank code is held until the next reset, so the same rate sets how far the temperature may move
+after calibration. The worst error after calibration at a corner is 2.77% (rc_cal at ff), which
+leaves 2.23% of the 5%, or 43 K at 1.95% over 38 K. The datasheet asks for a new reset after 40 K.
+
+The cal bench integrates each integrator's input voltage, less the summing node's voltage times one
+plus the conductance ratio of the other resistors on it (1.0056 for int1's DAC1 units and R_fb, 0.545
+for int2's DAC2 units), and divides by the output's change. int1's window runs from 5 to 45 ns after
+the input step. int2's starts 20 ns after it, because R_z steps OTA2's output at once and it rings
+for about 12 ns.
 
 The whole-circuit benches have no device noise, because ngspice's devices are silent in transient.
 Their clock has no jitter. The noise figure is a .noise estimate of the linear loop filter, because
@@ -79,74 +88,78 @@ answers and garbled inputs.
 ## Results
 
 Figures from `.ci/run` in a fresh clone with an empty HOME and the shared folder beside it, started
-2026-12-23 03:58 on the eight-core machine, at commit 7e7c996, with `make long` running beside it.
-Both integrators and the quantizer are the extraction in every bench that holds them, with their
-wires' loads from the layout scripts; the cal and startup benches hold the ladder but no comparator,
-and the cal bench holds int1 only. The run took 2,227 s.
+2026-12-23 19:22 on the eight-core machine, at commit 4e47971, with nothing else running. Both
+integrators and the quantizer are the extraction in every bench that holds them, with their wires'
+loads from the layout scripts; the startup bench holds the ladder but no comparator, and the cal
+bench holds int1, int2 and the quantizer in its reset phase. The run took 3,745 s.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| model, lowest sndr_db of 5 seeds | 75.10 | 74.52 | 75.47 |
-| model, highest sndr_db of 5 seeds | 78.55 | 79.71 | 78.78 |
-| model, highest hd2_dbc and hd3_dbc of 5 seeds | -78.0, -88.4 | -76.6, -89.2 | -78.2, -87.0 |
-| pulse, error_pct | 2.50 | 2.72 | 1.42 |
-| top, sndr_db | 80.88 | | |
-| top, power_mw | 3.009 | | |
-| top, hd2_dbc and hd3_dbc | -92.1, -82.5 | | |
-| top, peak OTA1 and OTA2 swing (V) | 0.29, 0.40 | | |
-| noise, vn_in_uv | 38.9 | 34.3 | 39.5 |
+| model, lowest sndr_db of 5 seeds | 75.31 | 75.03 | 75.67 |
+| model, highest sndr_db of 5 seeds | 79.78 | 79.44 | 78.97 |
+| model, highest hd2_dbc and hd3_dbc of 5 seeds | -77.8, -92.5 | -76.8, -89.5 | -78.4, -91.0 |
+| pulse, error_pct | 2.80 | 2.77 | 1.96 |
+| top, sndr_db | 81.74 | | |
+| top, power_mw | 3.015 | | |
+| top, hd2_dbc and hd3_dbc | -92.0, -91.4 | | |
+| top, peak OTA1 and OTA2 swing (V) | 0.30, 0.45 | | |
+| noise, vn_in_uv | 37.7 | 36.0 | 38.9 |
 | loop1, gain_db | 58.8 | 59.4 | 57.9 |
-| loop1, lowest ugf_mhz (codes 0 and 31) | 135.0 | 127.1 | 156.4 |
+| loop1, lowest ugf_mhz (codes 0 and 31) | 134.6 | 126.7 | 156.0 |
 | loop1, lowest pm_deg | 70.4 | 72.8 | 67.9 |
-| loop1, lowest cm_pm_deg | 66.3 | 68.8 | 66.2 |
+| loop1, lowest cm_pm_deg | 66.1 | 68.6 | 65.8 |
 | loop2, gain_db | 55.7 | 56.2 | 54.9 |
-| loop2, lowest ugf_mhz (codes 0 and 31) | 80.9 | 78.0 | 89.1 |
-| loop2, lowest pm_deg | 63.1 | 61.6 | 64.3 |
-| loop2, lowest cm_pm_deg | 58.4 | 65.1 | 58.8 |
+| loop2, lowest ugf_mhz (codes 0 and 31) | 67.7 | 65.9 | 73.8 |
+| loop2, lowest pm_deg | 66.9 | 66.0 | 67.7 |
+| loop2, lowest cm_pm_deg | 55.1 | 62.1 | 54.0 |
 | comp, slowest delay_ns of 14 | | 1.196 | |
-| retime, edge_skew_ps | 1.16 | 1.87 | 0.76 |
-| startup, settle_us after the 10 us and the 100 ns ramp | -0.21, 0.49 | -0.19, 0.67 | -0.23, 0.46 |
-| cal, worst rc_error_pct of 5 seeds (codes) | 1.60 (12) | 0.82 (2) | 2.76 (26, 27) |
+| retime, edge_skew_ps | 1.15 | 1.88 | 0.76 |
+| startup, settle_us after the 10 us and the 100 ns ramp | -0.21, 0.49 | -0.19, 0.66 | -0.23, 0.46 |
+| cal, worst rc_error_pct of 5 seeds (codes) | 1.64 (12) | 0.88 (2) | 2.77 (26, 27) |
+| cal, worst rc2_error_pct of 5 seeds, signed range | 0.53 (-0.53 to -0.10) | 1.20 (-1.20 to -0.50) | 2.17 (-2.17 to -0.59) |
 | cal, cal_clocks | 32.33 | 32.34 | 32.33 |
-| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.29, 1.76, 0.75, 1.25, 1.77 (12, 12, 11, 11, 11) | | |
-| steps, dc_error_pct at +0.5 V and -0.3 V | 0.308, 0.174 | 0.297, 0.174 | 0.319, 0.185 |
-| steps, peak OTA1 and OTA2 swing (V) | 0.22, 0.37 | 0.25, 0.38 | 0.22, 0.41 |
-| steps, overload_dc_error_pct | 0.308 | 0.308 | 0.319 |
-| steps, peak OTA1 and OTA2 swing during overload (V) | 0.80, 0.89 | 0.81, 0.84 | 0.75, 0.95 |
+| rc_sweep, rc_error_pct at 27, 36.5, 46, 55.5, 65 C (codes) | 1.30, 1.77, 0.75, 1.25, 1.77 (12, 12, 11, 11, 11) | | |
+| rc_sweep, rc2_error_pct at the same temperatures (not a row) | 0.08, 0.42, 1.01, 0.48, 0.08 | | |
+| steps, dc_error_pct at +0.5 V and -0.3 V | 0.308, 0.185 | 0.308, 0.196 | 0.319, 0.196 |
+| steps, peak OTA1 and OTA2 swing (V) | 0.23, 0.40 | 0.32, 0.59 | 0.22, 0.43 |
+| steps, overload_dc_error_pct | 0.319 | 0.308 | 0.319 |
+| steps, peak OTA1 and OTA2 swing during overload (V) | 0.81, 0.89 | 0.81, 0.84 | 0.75, 0.95 |
 | int1 gain bench, gain_db (`signoff run signoff/int1.toml`) | 55.2 | 55.8 | 54.3 |
 | int2 gain bench, gain_db (`signoff run signoff/int2.toml`) | 55.6 | 56.1 | 54.7 |
 | quantizer decision bench, slowest decision_ns of 14 (`signoff run signoff/quantizer.toml`) | | 1.488 | |
 | rtl, failures and reset_unknowns | 0, 0 | | |
 | flow, violations, setup_slack_ns, hold_slack_ns (slow and fast Liberty) | 0, 2.104, 0.179 | | |
 
-tumctsd ended SIGNOFF PASS: every one of its 24 spec items passed (every locked row, the stretch
-row too), and all three planted faults were caught (312 s). `signoff run` of signoff/int1.toml,
-signoff/int2.toml and signoff/quantizer.toml in the same run ended SIGNOFF PASS: DRC clean in
-KLayout's deck and Magic, LVS matched for each assembly and its leaf cells, and each planted layout
-fault caught. The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,980 (rc1) and 174,770
-um^2 (int1), 1,284 (ota2_cmfb), 31,623 (ota2_core), 50,764 (rc2) and 99,421 um^2 (int2), and 3,614
-(comparator), 7,344 (ladder) and 38,733 um^2 (quantizer).
+tumctsd ended SIGNOFF PASS: every one of its 25 spec items passed (every locked row, the stretch
+row too, and the own rows), and all three planted faults were caught (556 s). `signoff run` of
+signoff/int1.toml, signoff/int2.toml and signoff/quantizer.toml in the same run ended SIGNOFF
+PASS: DRC clean in KLayout's deck and Magic, LVS matched for each assembly and its leaf cells, and
+each planted layout fault caught. The cell areas are 1,124 (ota1_cmfb), 26,805 (ota1_core), 139,976
+(rc1) and 174,775 um^2 (int1), 1,284 (ota2_cmfb), 31,623 (ota2_core), 65,639 (rc2) and 106,093
+um^2 (int2), and 3,614 (comparator), 7,344 (ladder) and 38,733 um^2 (quantizer). rc2 grew from
+50,764 um^2 with its shield spines and tracks.
 
-Against the run of 2026-12-23 00:34 (commit 1031e46), before the quantizer was drawn:
+Against the run of 2026-12-23 03:58 (commit 7e7c996), before rc2's shields and the rc2_cal row:
 
-- The comparator decides in 1.196 ns at ss against 0.633 ns, mostly by the drawn wiring on its
-  latch nodes, and the model's loop delay on the nominal die at tt rose from 0.594 to 0.617 T with
-  the preamp's longer lag (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 01:21
-  on the circuit before and 03:30 on this one; see the design notes, quantizer layout).
-- OTA2's loop unity-gain frequency fell from 85.6, 82.5 and 92.5 MHz to 80.9, 78.0 and 89.1 MHz
-  at tt, ss and ff, with its phase margins within 0.2 deg of before. The quantizer's extraction
-  puts about 71 and 95 fF on yp and yn besides the comparators' inputs; which part of it sets the
-  fall was not measured.
-- The model's worst seed is still sample 3 at every corner, 0.1 to 0.8 dB lower (74.52 dB at ss),
-  mostly because the retiming block, instantiated after the quantizer, draws other values for the
-  same seed, and because the model now calibrates each die (see the design notes).
-- The top bench's record gave 80.88 dB (82.06 dB before), one draw from its spread over the tone's
-  phase (see one record's spread, under the runs outside CI), and 3.009 mW (2.843 mW). In the comp
-  bench at tt the seven comparators drew 384 uA on their extraction with the earlier 35 kOhm loads
-  (2026-12-23 02:15; the preamp's current is set by its tails), against 307 uA before and 331 uA on
-  the fingered schematic, by their larger latch and the drawn capacitance that they switch every clock, about
-  0.14 mW of the 0.17 mW.
+- int2's RC at the calibrated code is 0.10 to 2.17% below nominal over the corners and samples. On
+  the layout before, the same bench gave 5.27 to 7.57% above (`signoff sim signoff/tumctsd.toml cal
+  --corner tt,ss,ff`, started 2026-12-23 19:04; see the design notes, second integrator layout).
+  int1's codes are the same and its errors within 0.06% of RC, because int2 and its load stand
+  after int1 and the replica in the deck and leave their mismatch draws alone.
+- OTA2's loop unity-gain frequency fell from 80.9, 78.0 and 89.1 MHz to 67.7, 65.9 and 73.8 MHz,
+  and its phase margins rose from 61.6 to 66.0 deg or more, while its CMFB margins fell to 54.0 deg
+  at ff (58.4 before). rc2's extraction now carries 53 and 72 fF more on outp and outn, 12 and 14 fF
+  on sp and sn and 40 and 33 fF on zp and zn, and C2 is 5% smaller; which of them sets the fall was
+  not measured.
+- The model's worst seed is still sample 3 at every corner, 0.2 to 0.5 dB higher (75.03 dB at ss),
+  and the pulse agreement moved from 2.50, 2.72 and 1.42% to 2.80, 2.77 and 1.96% at tt, ss and ff.
+- The top bench's record gave 81.74 dB (80.88 dB before), one draw from its spread over the tone's
+  phase, and 3.015 mW (3.009 mW).
+- The steps bench's peak OTA2 swing at ss rose from 0.38 to 0.59 V. It comes 31 ns after the
+  input's 0.8 V step from +0.5 to -0.3 V at 2.994 us, and the decimated error at both levels is
+  within 0.02% of before. Which change moved the peak was not measured.
 
+The crossings of the cal bench with the rc2_cal row are under the runs outside CI.
 
 ## Model
 
@@ -440,6 +453,25 @@ crossing. The runs of 2026-12-22 23:14 (int2 drawn) and 15:47 (before) met every
 OTA2's loop unity-gain frequency is lowest at the crossings with high passives (66.7 MHz at ff and
 69.7 MHz at ss, 85 C), where R_z and C2 are largest, and its phase margins stay above 58 deg there.
 
+With rc2's shields (commit 3fa53e0 and the crossings' rc2 row), the cal, loop2 and noise benches
+were run again at the crossings on the nominal models (`signoff sim build/scratch/crossings.toml cal
+--corner ss_hot,ff_low_supply,ss_low_passives,ff_high_passives --samples 0`, started 2026-12-23
+20:50, and the same with `loop2 noise`, 20:53). Every row is met. The other benches of `make
+crossings` were not run again.
+
+| Figure | ss, 85 C, 1.71 V | ff, 85 C, 1.71 V | ss transistors, low passives | ff transistors, high passives |
+|---|---|---|---|---|
+| cal, code and rc_error_pct | 0, 0.16 | 27, 2.51 | 31, 0.93 | 0, 0.10 |
+| cal, rc2_error_pct (signed) | 0.00 | 0.67 (-0.67) | 2.31 (-2.31) | 0.55 (+0.55) |
+| cal, cal_clocks | 32.34 | 32.33 | 32.34 | 32.33 |
+| loop2, gain_db | 55.2 | 54.5 | 56.6 | 54.5 |
+| loop2, lowest ugf_mhz | 58.9 | 72.6 | 85.0 | 56.0 |
+| loop2, lowest pm_deg and cm_pm_deg | 66.8, 63.2 | 68.5, 55.8 | 67.2, 59.0 | 67.6, 56.1 |
+| noise, vn_in_uv | 45.1 | 38.8 | 29.2 | 47.2 |
+
+OTA2's loop unity-gain frequency falls to 56.0 MHz at ff with high passives and 58.9 MHz at ss,
+85 C, with its phase margins at 66.8 deg or more there.
+
 ### Calibration range
 
 The bank spans 0.6 C_nom (0.76 to 1.36 C_nom), as the specification sets it. The RC that it must
@@ -550,6 +582,49 @@ Each ngspice run takes one core, and signoff runs up to eight at once on the eig
 a run's wall-clock time stands for its CPU time. The minutes below come from the files of each run
 folder, from the command file to the last file written (`python3 scripts/run_minutes.py
 build/signoff/tumctsd/spec` on a finished run).
+
+### The run with int2's RC row
+
+`.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-23 19:22 at commit
+4e47971, took 3,745 s (62.4 minutes) and ended SIGNOFF PASS for the four configurations, with
+nothing else running on the machine. That is over the hour that CI must stay inside on this
+machine, and it stands in signoff/pending (ci_time).
+
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| model | 15 | 7.7 to 9.6 | 129.8 |
+| steps | 3 | 29.8 to 32.8 | 94.5 |
+| cal (rc_cal, cal_time, rc_sweep, rc2_cal) | 20 | 2.4 to 3.2 | 55.2 |
+| top | 1 | 51.8 | 51.8 |
+| pulse | 3 | 2.8 to 3.1 | 8.6 |
+| loop2 | 3 | 1.4 to 1.8 | 4.6 |
+| loop1 | 3 | 1.4 to 1.7 | 4.4 |
+| retime | 3 | 1.0 to 1.6 | 3.9 |
+| flow | 1 | 2.6 | 2.6 |
+| comp | 1 | 2.2 | 2.2 |
+| startup | 3 | 0.3 to 0.4 | 1.1 |
+| noise | 3 | 0.1 | 0.3 |
+| rtl | 1 | under 0.1 | 0.0 |
+| all rows | 60 | | 359.2 |
+| planted faults, after every row | | 9.3 (wall) | |
+
+The top bench ran from the start to 51.8 minutes, every other row had finished 44.5 minutes in, and
+all eight cores were busy until then. The faults took 556 s after the top bench, most of it the
+DAC1 unit fault's model runs.
+
+Most of the rise against the run of 03:58 is the machine. flow and comp, which hold nothing that
+changed, took 2.6 and 2.2 minutes against 1.7 and 0.9, and the first 128 clocks of the top bench at
+tt (the deck of this run, cut at 2 us) took 304.9 s of CPU with the present rc2 and 301.1 s with
+the rc2 and int2 wires of commit 7f339e9, side by side with nothing else running (20:37). The same
+deck of the circuit before the quantizer was drawn took 114.5 and 112.7 s on the quiet machine of
+2026-12-22 22:57. So the shields cost a whole-circuit clock about 1%, and the machine ran this deck
+2.3 times slower than on 2026-12-22 evening and about 1.6 times slower than at 03:58.
+
+The cal bench's own cost grew with int2 and its load: a cal run at tt took 168.0 s of CPU with int2
+and the seven comparators as its load, and 112.9 s without the comparators, side by side beside two `signoff sim` runs of the cal bench (hand runs of the deck at tt with the
+mended rc2, its int2 window then starting at 630 ns, 2026-12-23 19:05). Before int2 was added, the same runs took 1.3 to 1.4 minutes
+each, five at once. Its 20 runs add about 40 run-minutes, which run beside the top bench on the
+other cores.
 
 ### The run with the quantizer drawn
 
