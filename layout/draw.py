@@ -182,20 +182,16 @@ class Block:
                 if ring_net == net and y1 < y < y2:
                     xs.append(x)
                     self.via1(x, y)
-            if net in self.spine:
-                xs.append(self.spine[net])
-                box(self.cell, L_VIA2, self.spine[net] - 0.1, y - 0.1, self.spine[net] + 0.1, y + 0.1)
-                drops.setdefault(net, []).append(y)
-            for shield, x in self.shields:
-                if shield == net:
-                    xs.append(x)
-                    box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-                    drops.setdefault((net, x), []).append(y)
+            columns = [self.spine[net]] if net in self.spine else []
+            columns += [x for shield, x in self.shields if shield == net]
+            for x in columns:
+                xs.append(x)
+                box(self.cell, L_VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                drops.setdefault((net, x), []).append(y)
             box(self.cell, L_M2, min(xs) - 0.2, y - 0.15, max(xs) + 0.2, y + 0.15)
-        for key, ys in drops.items():
-            net, x = key if isinstance(key, tuple) else (key, self.spine[key])
+        for (net, x), ys in drops.items():
             box(self.cell, L_M3, x - 0.2, min(ys) - 0.4, x + 0.2, max(ys) + 0.4)
-            if key in ports:
+            if net in ports and x == self.spine[net]:
                 label(self.cell, L_M3, net, x, (min(ys) + max(ys)) / 2)
 
 
