@@ -626,6 +626,11 @@ mended rc2, its int2 window then starting at 630 ns, 2026-12-23 19:05). Before i
 each, five at once. Its 20 runs add about 40 run-minutes, which run beside the top bench on the
 other cores.
 
+The commits after 4e47971 change documents, the crossings' scratch configuration, a comment in the
+cal deck and the layout helpers' code, whose GDS came out the same. A fresh clone of the last of
+them ran `make build layout unit` and `signoff run` of signoff/int1.toml, int2.toml and
+quantizer.toml to SIGNOFF PASS (2026-12-23 21:10). The whole `.ci/run` was not rerun on it.
+
 ### The run with the quantizer drawn
 
 `.ci/run` in a fresh clone with an empty HOME and CI=true, started 2026-12-23 03:58 at commit
