@@ -218,6 +218,15 @@ def ordered_tracks(order, nets, y0):
     return found, shields, top
 
 
+def interleaved(nets, shield):
+    """an order for ordered_tracks with a shield track first, last and between every two nets"""
+    order = [shield]
+    for net in nets:
+        if net and net != shield and net not in order:
+            order += [net, shield]
+    return order
+
+
 def row_width(kind, units, gap=0.5):
     return sum(device(kind, **p)[4].width() * 0.001 + gap for p, *_ in units) - gap
 
@@ -355,11 +364,7 @@ def cap_row(blk, y0, caps, x0=0.0, gap=1.5, tracks=None, shield=None):
         bottoms = sorted({b for _, _, b in caps} - {"vss"})
         nets = bottoms[:1] + [n for _, a, b in caps for n in (a, b) if n == "vss"] + bottoms[1:] + [a for _, a, _ in caps]
         if shield:
-            order = [shield]
-            for net in nets:
-                if net != shield and net not in order:
-                    order += [net, shield]
-            sd_y, shields, y = ordered_tracks(order, nets, y0)
+            sd_y, shields, y = ordered_tracks(interleaved(nets, shield), nets, y0)
         else:
             sd_y, y = tracks_for(nets, y0)
     y += 1.6
@@ -580,11 +585,7 @@ def bank_switches(blk, y, width, virtual, shielded=False):
         for kind, units in rows:
             below = ()
             if shielded and kind.endswith("lvt"):
-                below = [net]
-                for _, _, d, s in units:
-                    for sd in (d, s):
-                        if sd and sd not in below:
-                            below += [sd, net]
+                below = interleaved([sd for _, _, d, s in units for sd in (d, s)], net)
             y, _ = mos_row(blk, kind, y, units, x0=1.0, taps=(-0.8, x2), below=below)
         ring(blk, net, -0.8, start, x2, y + 0.4)
     return y
