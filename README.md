@@ -66,8 +66,8 @@ The second integrator's bank is set by the same search as the first's, so its RC
 same 5%. Its drawn top-plate nets, which sit on the virtual ground while their bit is on and on the
 output while it is off, are parted from each other and from the outputs and summing nodes by vss
 shields, and C2's plates and units are sized for the wiring and OTA2's feed-forward pair that
-remain across C2 (see the design notes, second integrator layout). In rc2's extraction the
-shielded layout carries 53 and 72 fF more on OTA2's outputs, 12 and 14 fF more on its summing nodes
+remain across C2 (see the design notes, second integrator layout). In rc2's extraction
+(`signoff extract signoff/int2.toml rc2` on both layouts, 2026-12-23 20:45) the shielded layout carries 53 and 72 fF more on OTA2's outputs, 12 and 14 fF more on its summing nodes
 and 40 and 33 fF more between R_z and C2, and OTA2's loop unity-gain frequency is 65.9 MHz at ss
 (67.7 at tt, 73.8 at ff), against 78.0 MHz at ss before and the schematic's 153 MHz (loop2 at
 commit 8bfeec4, 2026-12-22 22:10), with the phase margins at 66.0 deg or more. How much of the fall

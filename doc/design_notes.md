@@ -162,6 +162,7 @@ names a corner, on 2026-12-22 between 21:55 and 22:30.
 | With int2 extracted, OTA2's loop unity-gain frequency fell to 85.6, 82.5 and 92.5 MHz at tt, ss and ff, from 159, 153 and 173 MHz on the schematic, below the plan's 2 fs at ss | wiring capacitance. rc2's extraction puts 229 and 222 fF on outp and outn (MIM bottom plates and one track a side in every row of the array), 72 and 74 fF on sp and sn and about 105 fF on zp and zn, against estimates of 5 to 15 fF; ota2_core's puts about 100 fF on each output. With rc2 extracted alone and its capacitors kept a group at a time, loop2 gave 137 to 142.5 MHz with those of outp and outn only, 145.8 with sp and sn only, 150.3 with zp and zn only and 135 to 145 with the bank's inner nets only, against 170 to 175.6 with none. 100 fF added on each output of OTA2's schematic cost 9% and 16 fF on its inputs 2.6% | not mended. The phase margins rose (63.1, 61.5 and 64.5 deg, CMFB loops 58.2 deg or more) and the model, which takes OTA2's unity gain from the transistors, gives 79.54 dB at tt on its nominal die against 79.40 dB before int2 was drawn (`signoff sim signoff/tumctsd.toml model --corner tt --samples 0`, 22:24, and the same command at 15:19). The pulse agreement went from 1.46, 1.91 and 0.72% to 2.43, 2.68 and 1.37% at tt, ss and ff, inside the 5% limit. Joining the bank's bottom plates column by column, or a wider feed-forward pair, would win the bandwidth back if a later change needs it |
 | The model's worst die (sample 3) fell from 76.07, 76.63 and 75.87 dB to 75.53, 75.32 and 75.57 dB at tt, ss and ff, with hd2 from -78.8 to -77.8 dBc at tt (the .ci/run started 2026-12-22 23:02, against the one of 17:00) | not OTA2's bandwidth but another die for the retiming block. int2's fingers add instances, and the kit draws mismatch in instantiation order, so every block instantiated after int2 (the retiming flops) draws other values for the same seed, and DAC1's edge offsets per bit change. On tt sample 3 (parameters of that run, and of `signoff sim signoff/tumctsd.toml model --corner tt --samples 3` at commit 8bfeec4, with groups swapped by hand and run through `model/run.py`, 23:30), the old retiming edges in the new parameters give 75.88 dB and hd2 at -79.0 dBc, while the old OTA2 gain, unity gain and fitted coefficients in the new parameters give 75.54 dB | none; the die is another draw, and every sample stays above the 74 dB stretch row. The whole circuit keeps the model's instantiation order, so the top bench's seeds are still the model's dies |
 | The second integrator's RC stood 5.3 to 7.6% above nominal at the code that calibration chose, against a limit of 5%, while int1's was within 2.8% (cal bench with its rc2_cal row on the layout before the mend, `signoff sim signoff/tumctsd.toml cal --corner tt,ss,ff`, started 2026-12-23 19:04) | the bank's top-plate nets sit on the virtual ground while their bit is on and on the output while it is off, so any coupling between two of them in different states, or between one of them and zp, sp or an output, counts in C2. rc2's spines ran the top-plate nets side by side, tn0 beside outp and zp beside outn, and the array and switch rows ran their tracks side by side. The capacitors of `signoff extract signoff/int2.toml rc2`, summed by hand for each code, put 34.9 fF across C2 at code 0, 67.4 fF at code 12 and 91.2 fF at code 11, so the bank was not monotonic. The cal bench's step also counts OTA2's feed-forward pair, whose gates and drains sit on the summing nodes and the outputs (5.2 fF of overlap a 20 um device at tt, two a side). int1 has the same structure, but its C1 is 3.2 times larger | a vss spine between every two of those nets (Block takes a net named again as a shield), and a vss or vdd track between every two tracks of the array and switch rows. What remained is 33 fF across C2 at any code, mostly the switches' source-drain wiring, which counts on one side while the bit is off and on the other while it is on, and 0.46 fF a unit. With the feed-forward pair's 11.6 fF, the plates went from 13.63 to 13.22 um and the units from 2.96 to 2.92 um. The row then gave 0.10 to 0.53% at tt, 0.50 to 1.20% at ss and 0.59 to 2.17% at ff, with int1's figures unchanged (same command, started 18:49) |
+| With rc2's shields, OTA2's loop unity-gain frequency fell from 80.9, 78.0 and 89.1 MHz to 67.7, 65.9 and 73.8 MHz at tt, ss and ff, and to 56.0 MHz at ff with high passives, while its phase margins rose to 66.0 deg or more and its CMFB margin fell to 54.0 deg at ff (.ci/run started 2026-12-23 19:22, and the crossings' loop2 run started 20:53) | the shields turn coupling between the hot nets into load to ground: rc2's extraction carries 53 and 72 fF more on outp and outn, 12 and 14 fF on sp and sn and 40 and 33 fF on zp and zn (`signoff extract signoff/int2.toml rc2` on both layouts, 20:45), and C2 is 5% smaller. Which of them sets the fall was not measured | not mended. No row bounds OTA2's bandwidth, the model takes it from the transistors, and the model's worst die rose by 0.2 to 0.5 dB in the same run |
 
 ## Quantizer layout
 
