@@ -629,7 +629,7 @@ other cores.
 The commits after 4e47971 change documents, the crossings' scratch configuration, a comment in the
 cal deck and the layout helpers' code, whose GDS came out the same. A fresh clone of the last of
 them ran `make build layout unit` and `signoff run` of signoff/int1.toml, int2.toml and
-quantizer.toml to SIGNOFF PASS (started 2026-12-23 21:05). The whole `.ci/run` was not rerun on it.
+quantizer.toml to SIGNOFF PASS (started 2026-12-23 21:27). The whole `.ci/run` was not rerun on it.
 
 ### The run with the quantizer drawn
 
